@@ -4,14 +4,15 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD := build
 
-LEAF_CELLS := ssi ssi_latch ssi_mux4 tswitch sampler comparator
+LEAF_CELLS := ssi ssi_latch ssi_mux4 bottom_switch tswitch sampler comparator
 NETLISTS := $(LEAF_CELLS:%=$(BUILD)/cells/%.spice) $(BUILD)/cells/dac_array.spice
 
 .PHONY: all netlists test dc ripple-phases clean
 
-all: netlists rtl synth
+all: netlists rtl synth layout
 
 include rtl.mk
+include layout.mk
 
 # Leaf netlists
 netlists: $(NETLISTS)
@@ -40,9 +41,14 @@ dc: all
 	signoff sim signoff/sar9.toml dc_codes --corner tt --samples 0
 	cat $(BUILD)/signoff/sar9.sim.dc_codes/spec/dc_codes/tt/post.log
 
-# Ripple with edges on decisions 1 and 8, both polarities, at the typical corner
-ripple-phases: all
-	signoff sim signoff/sar9.toml ripple_phases --corner tt
+# Ripple with edges on decisions 1 and 8, both polarities, one run folder a corner
+RIPPLE_PHASES_CORNERS ?= tt ss_cold ff_hot
+
+ripple-phases: $(RIPPLE_PHASES_CORNERS:%=ripple-phases-%)
+
+ripple-phases-%: all
+	signoff sim signoff/sar9.toml ripple_phases --corner $* --out $(BUILD)/signoff/ripple_phases_$* \
+	  > $(BUILD)/ripple_phases_$*.log 2>&1; status=$$?; cat $(BUILD)/ripple_phases_$*.log; exit $$status
 
 clean:
 	rm -rf $(BUILD)

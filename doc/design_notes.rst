@@ -21,6 +21,27 @@ Last-bit common mode is about 2 mV
    input common mode. The probe above measured 1.8 mV. The comparator is therefore checked
    at a 2 mV common mode as well as at 20 mV.
 
+Comparator kick turned differential near the ends of the range
+   In a conversion of the code 2 centre at tt, the top plates held top_n - top_p = -2.28 mV
+   before decision 9, and 20 ns into the comparator's integration the difference had moved
+   by +4.76 mV, so the bit was decided as 1. The input pair's gate charge lifts both top
+   plates by about 10 mV as the tail turns on. The bottom plates on vref followed that kick
+   and the grounded ones hardly did, because every group had the same small switches and the
+   vref path was five times weaker than the ground path (4.5 kohm against 0.81 kohm at tt,
+   from an operating point of the two paths, and 6.6 against 0.90 kohm at ss_cold). With one
+   side's groups nearly all on vref and the other's on ground, the common-mode kick became a
+   differential error of 1 LSB. We widened the vref PMOS from W 2 to W 10, which gives
+   0.89 kohm at tt and matches the ground switch, and made each group's switches grow with
+   the group. The mux's own switches now drive 8 units, and each larger group adds a
+   bottom_switch slice for every further 8 units on the mux's enables (15 slices for the MSB
+   group), so every group holds its bottom plates with about 0.14 ns. Read from the waveforms
+   of scratch runs of the kick deck on the schematic array, the same decision then moved by
+   0.09 mV, and decisions 8 and 9 by at most 0.13, 0.11 and 0.21 mV at tt, ss_cold and
+   ff_hot. The kick row's own runs on the extracted array are in the README. Earlier decisions
+   still show a differential kick of a few millivolts, but it comes from the input pair's own
+   imbalance and only shrinks residues of tens of millivolts, so the kick row is taken at
+   decisions 8 and 9.
+
 Sampler
 -------
 

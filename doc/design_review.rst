@@ -128,3 +128,84 @@ three more cases. Each was run on the shortest bench that shows it.
      - Both are magnitudes of the change.
      - Tests ``ripple-lowered``, ``ripple-raised``, ``droop-either-sign`` and
        ``ripple-worst-either-order``.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read as netlists and waveforms, and its benches were run on a
+scratch copy with other inputs. The table keeps each finding in our own words.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The comparator's turn-on kicks both top plates by about 10 mV. Every group had the
+       same small bottom-plate switches, and the vref path was five times weaker than the
+       ground path, so the bottom plates on vref followed the kick. At the code 30 centre
+       a residue of -2.3 mV before decision 9 moved to +2.5 mV and was decided as 1, and
+       code centres near both ends converted 1 LSB toward mid-scale.
+     - serious
+     - The vref PMOS is widened until the two paths match, and each group's switches grow
+       with the group through bottom_switch slices, so the kick stays common mode (see the
+       design notes).
+     - Row kick (the project's own, 0.5 mV at three corners), and rows function_tt,
+       codes and codes_mismatch with inputs within 3 codes of each end.
+   * - The eight dc_codes inputs spanned codes 30 to 481, where the switch states are least
+       unequal, so the kick error never showed at its worst.
+     - serious
+     - The inputs now include the centres of codes 2 and 509.
+     - Rows function_tt, codes and codes_mismatch.
+   * - The power bench drove the gate-level sequencer with a plain pulse clock, which flipped
+       flops at random in the sequencer's own bench, and its post read only supply currents.
+     - serious
+     - Every gate-level bench uses one PWL clock with dense corners through each edge, and
+       the power post fails unless each of the four codes is within 1 LSB of its ideal code.
+     - Row power, and the post tests of the power figure.
+   * - dc_codes printed only an integer, so five mismatch samples that all convert exactly
+       would print the same values, and signoff refuses such a sampled row.
+     - serious
+     - dc_codes also prints min_residue_mv, the smallest top-plate residue before decision 9,
+       which mismatch moves.
+     - Row codes_mismatch, and the post tests of the residue figure.
+   * - Measured runs of 12 to 15 CPU minutes against the 8 planned, 15 long runs, and the
+       extracted array and the model still to come put CI over 30 minutes.
+     - serious
+     - The array is extracted once at the start of a run, and the README records each
+       bench's measured time and where a whole run's time goes.
+     - The README's bench-time table, and CI's own run time.
+   * - A reset switch drawn as one short nfet_01v8 leaks too little to fail droop, and a
+       comparator pair cut to a tenth of its area cannot fail sndr, so neither planted fault
+       would be caught.
+     - serious
+     - The circuit fault copies the T-switch's lvt device of W 3 into the reset switch. The
+       layout fault runs a top-plate strap along a bottom-plate bus. A fault that moves a
+       model figure waits for the model.
+     - Faults reset_switch_lvt (row droop) and dac_top_over_bottom (row group_weights). The
+       model's fault is listed in ``signoff/pending``.
+   * - A sequencer bench that checks dout from done's rising edge, the edge that loads it,
+       fails every conversion or depends on event order.
+     - minor
+     - dout is checked from 1 us after done rises until after it falls.
+     - The sequencer bench, which is not built yet and is listed in ``signoff/pending``.
+   * - An SNDR test against 55.4 dB with a tight window fails on the scatter of one record.
+     - minor
+     - The FFT's SNDR is compared with the same record's time-domain signal-to-error ratio.
+     - The spectrum tests, which come with the model and are listed in ``signoff/pending``.
+   * - With one side all on vref and the other all on ground, the top plates sit near 2 mV,
+       so a kick bench at a 0.6 V input common mode needs an input below ground.
+     - minor
+     - The kick bench converts the code 2 and 509 centres from a 0.6 V input common mode,
+       so the switch states and common modes of decisions 8 and 9 are the real ones, and it
+       prints the common mode beside the kick.
+     - Row kick.
+   * - When sample_d rises, each bottom plate steps from vref or ground to the input while the
+       stacked reset switches hold the top plates, and the top plates dip below ground for
+       about 100 ns (top_n to -0.88 V at ss_cold after a code 2 conversion), which
+       forward-biases the reset switches' drain junctions.
+     - minor
+     - Not fixed yet.
+     - Listed in ``signoff/pending``.

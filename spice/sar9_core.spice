@@ -6,7 +6,8 @@
 + bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 vdd vss
 
 * Wire loads are estimated at 0.1 fF per um of routing, with the lengths of a floorplan sketch
-* that puts the two DAC halves side by side and the logic in a row above them.
+* that puts the drawn DAC array below a row of muxes and logic. The array's own wiring is
+* extracted with it, so only the runs outside it are estimated here.
 .param wire_c_per_um = 0.1f
 
 * sequencer lines enter through kit buffers
@@ -50,31 +51,31 @@ xswitches sample_d t1 t2 t3 t4 t5 t6 t7 t8
 + bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 bus_p bus_n vref
 + bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bpf bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bnf vdd vss sar_switches
 
-* wire loads: top plates
-cw_top_p top_p vss {1000*wire_c_per_um}
-cw_top_n top_n vss {1000*wire_c_per_um}
+* wire loads: top plates from the array's edge to the comparator and sampler
+cw_top_p top_p vss {100*wire_c_per_um}
+cw_top_n top_n vss {100*wire_c_per_um}
 
-* wire loads: sample buses and bottom plates, a group's run grows with its units
+* wire loads: sample buses, and bottom plates from the mux row to the array's edge
 cw_bus_p bus_p vss {300*wire_c_per_um}
 cw_bus_n bus_n vss {300*wire_c_per_um}
-cw_bp1 bp1 vss {740*wire_c_per_um}
-cw_bp2 bp2 vss {420*wire_c_per_um}
-cw_bp3 bp3 vss {260*wire_c_per_um}
-cw_bp4 bp4 vss {180*wire_c_per_um}
-cw_bp5 bp5 vss {140*wire_c_per_um}
-cw_bp6 bp6 vss {120*wire_c_per_um}
-cw_bp7 bp7 vss {110*wire_c_per_um}
-cw_bp8 bp8 vss {105*wire_c_per_um}
-cw_bpf bpf vss {105*wire_c_per_um}
-cw_bn1 bn1 vss {740*wire_c_per_um}
-cw_bn2 bn2 vss {420*wire_c_per_um}
-cw_bn3 bn3 vss {260*wire_c_per_um}
-cw_bn4 bn4 vss {180*wire_c_per_um}
-cw_bn5 bn5 vss {140*wire_c_per_um}
-cw_bn6 bn6 vss {120*wire_c_per_um}
-cw_bn7 bn7 vss {110*wire_c_per_um}
-cw_bn8 bn8 vss {105*wire_c_per_um}
-cw_bnf bnf vss {105*wire_c_per_um}
+cw_bp1 bp1 vss {100*wire_c_per_um}
+cw_bp2 bp2 vss {100*wire_c_per_um}
+cw_bp3 bp3 vss {100*wire_c_per_um}
+cw_bp4 bp4 vss {100*wire_c_per_um}
+cw_bp5 bp5 vss {100*wire_c_per_um}
+cw_bp6 bp6 vss {100*wire_c_per_um}
+cw_bp7 bp7 vss {100*wire_c_per_um}
+cw_bp8 bp8 vss {100*wire_c_per_um}
+cw_bpf bpf vss {100*wire_c_per_um}
+cw_bn1 bn1 vss {100*wire_c_per_um}
+cw_bn2 bn2 vss {100*wire_c_per_um}
+cw_bn3 bn3 vss {100*wire_c_per_um}
+cw_bn4 bn4 vss {100*wire_c_per_um}
+cw_bn5 bn5 vss {100*wire_c_per_um}
+cw_bn6 bn6 vss {100*wire_c_per_um}
+cw_bn7 bn7 vss {100*wire_c_per_um}
+cw_bn8 bn8 vss {100*wire_c_per_um}
+cw_bnf bnf vss {100*wire_c_per_um}
 
 * wire loads: clock, selects and the decision line across the logic row
 cw_clk clk_core vss {400*wire_c_per_um}

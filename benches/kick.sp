@@ -1,0 +1,93 @@
+* SAR9 kick: comparator turn-on seen on the top plates in the last decisions at both ends of the range
+* At the default reltol of 1e-3 the solver error rivals the last residue of 2 mV.
+.option reltol=1e-4
+.include $ROOT/spice/sar9_core.spice
+.include $ROOT/spice/sar_register.spice
+.include $ROOT/spice/sar_switches.spice
+.include $ROOT/spice/sequencer_cosim.spice
+.model sar_sequencer_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_sequencer.vvp"]
+
+* supply and reference
+vsupply vdd 0 {vdd}
+vreference vref_source 0 {vref}
+rreference vref_source vref 10
+creference vref 0 100n
+
+* clock rises at 5 us + n 10 us, rst_n is released at 13 us
+vclock clock_source 0 pulse(0 {vdd} 5u 2n 2n 4.998u 10u)
+rclock clock_source clk 50
+vreset reset_source 0 pwl(0 0 13u 0 13.002u {vdd})
+rreset reset_source rst_n 50
+
+* Code 2 from 25 us and code 509 from 125 us, at a 0.6 V common mode. Code 2 grounds nearly
+* every p-side group and code 509 nearly every n-side group, so the bottom plates of the two
+* top plates sit on opposite rails in the last decisions.
+vin_p vin_p 0 pwl(0 0.005859375 75u 0.005859375 75.1u 1.194140625)
+vin_n vin_n 0 pwl(0 1.194140625 75u 1.194140625 75.1u 0.005859375)
+rin_p vin_p vinp 1k
+rin_n vin_n vinn 1k
+
+xsequencer clk rst_n bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0
++ sample conv st1 st2 st3 st4 st5 st6 st7 st8 st9 t1 t2 t3 t4 t5 t6 t7 t8
++ dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done vdd 0 sar_sequencer_cosim
+
+xcore vinp vinn vref clk sample conv st1 st2 st3 st4 st5 st6 st7 st8 st9
++ t1 t2 t3 t4 t5 t6 t7 t8 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 vdd 0 sar9_core
+
+* The kick is the change of top_n - top_p from 10 ns before the comparator clock's fall to the
+* point where its latch nodes part by a tenth of the supply, in decisions 8 and 9, where the
+* residue is within a few LSB. Earlier decisions carry a larger kick from the input pair's own
+* imbalance, which only shrinks a residue of tens of millivolts.
+.control
+set num_threads=1
+save vdd xcore.top_p xcore.top_n xcore.comp_clk xcore.xcomparator.latch_p xcore.xcomparator.latch_n
+tran 100n 225u
+
+let difference = v(xcore.top_n) - v(xcore.top_p)
+let common = (v(xcore.top_n) + v(xcore.top_p)) / 2
+let split = abs(v(xcore.xcomparator.latch_p) - v(xcore.xcomparator.latch_n))
+meas tran supply find v(vdd) at=1u
+let clock_threshold = supply / 2
+let split_threshold = supply / 10
+
+* decision k of conversion c at 30 us + 10 us k + 100 us c
+let worst = -1
+let worst_common = -1
+let conversion = 0
+while conversion < 2
+  let decision = 8
+  while decision <= 9
+    let fall = 30e-6 + 10e-6 * decision + 100e-6 * conversion
+    let before = fall - 10e-9
+    let search = fall - 5e-9
+    let held = -1
+    let held_common = -1
+    let turn_on = -1
+    let decided = -1
+    let kick_max = -1
+    meas tran held find difference at=$&before
+    meas tran held_common find common at=$&before
+    meas tran turn_on when v(xcore.comp_clk)=$&clock_threshold rise=1 td=$&search
+    meas tran decided when split=$&split_threshold rise=1 td=$&turn_on
+    let kick = abs(difference - held)
+    meas tran kick_max max kick from=$&turn_on to=$&decided
+    if (turn_on lt 0) or (decided le turn_on) or (kick_max lt 0)
+      echo "conversion $&conversion decision $&decision: a measure failed"
+      quit 1
+    end
+    echo "conversion $&conversion decision $&decision: held $&held V, common mode $&held_common V, kick $&kick_max V"
+    if kick_max gt worst
+      let worst = kick_max
+      let worst_common = held_common
+    end
+    let decision = decision + 1
+  end
+  let conversion = conversion + 1
+end
+
+let kick_mv = worst * 1e3
+let common_mode_mv = worst_common * 1e3
+echo "kick_mv = $&kick_mv"
+echo "common_mode_mv = $&common_mode_mv"
+.endc
+.end
