@@ -13,6 +13,7 @@ all: netlists rtl synth layout
 
 include rtl.mk
 include layout.mk
+include crossings.mk
 
 # Leaf netlists
 netlists: $(NETLISTS)

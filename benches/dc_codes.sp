@@ -21,17 +21,19 @@ rreset reset_source rst_n 50
 
 * Conversion n samples from 25 + 100n us. Each input steps 50 us later, in the hold, and
 * settles through the 1 kohm source well before the next sample cycle.
-* Codes 286 30 416 160 481 95 351 225, alternating in sign, about a 0.6 V common mode.
-vin_p vin_p 0 pwl(0 0.671484375
-+ 75u 0.671484375 75.1u 0.071484375 175u 0.071484375 175.1u 0.976171875
-+ 275u 0.976171875 275.1u 0.376171875 375u 0.376171875 375.1u 1.128515625
-+ 475u 1.128515625 475.1u 0.223828125 575u 0.223828125 575.1u 0.823828125
-+ 675u 0.823828125 675.1u 0.528515625)
-vin_n vin_n 0 pwl(0 0.528515625
-+ 75u 0.528515625 75.1u 1.128515625 175u 1.128515625 175.1u 0.223828125
-+ 275u 0.223828125 275.1u 0.823828125 375u 0.823828125 375.1u 0.071484375
-+ 475u 0.071484375 475.1u 0.976171875 575u 0.976171875 575.1u 0.376171875
-+ 675u 0.376171875 675.1u 0.671484375)
+* Codes 290 2 363 77 437 150 509 223, alternating in sign about a 0.6 V common mode, spread
+* over the whole range with one within 3 codes of each end, where the switch states are most
+* unequal. Code c has its centre at vin_p - vin_n = (c - 255.5) 1.2/256 V.
+vin_p vin_p 0 pwl(0 0.680859375
++ 75u 0.680859375 75.1u 0.005859375 175u 0.005859375 175.1u 0.851953125
++ 275u 0.851953125 275.1u 0.181640625 375u 0.181640625 375.1u 1.025390625
++ 475u 1.025390625 475.1u 0.352734375 575u 0.352734375 575.1u 1.194140625
++ 675u 1.194140625 675.1u 0.523828125)
+vin_n vin_n 0 pwl(0 0.519140625
++ 75u 0.519140625 75.1u 1.194140625 175u 1.194140625 175.1u 0.348046875
++ 275u 0.348046875 275.1u 1.018359375 375u 1.018359375 375.1u 0.174609375
++ 475u 0.174609375 475.1u 0.847265625 575u 0.847265625 575.1u 0.005859375
++ 675u 0.005859375 675.1u 0.676171875)
 rin_p vin_p vinp 1k
 rin_n vin_n vinn 1k
 
@@ -42,13 +44,19 @@ xsequencer clk rst_n bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0
 xcore vinp vinn vref clk sample conv st1 st2 st3 st4 st5 st6 st7 st8 st9
 + t1 t2 t3 t4 t5 t6 t7 t8 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 vdd 0 sar9_core
 
+* The top plates give the residue before the last decision.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save done sample vin_p vin_n dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
++ xcore.top_p xcore.top_n
 tran 100n 840u
 linearize done sample vin_p vin_n dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
++ xcore.top_p xcore.top_n
+let top_p = xcore.top_p
+let top_n = xcore.top_n
 wrdata dc_codes.txt done sample vin_p vin_n dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
++ top_p top_n
 .endc
 .end

@@ -85,6 +85,11 @@ while conversion < 2
   let conversion = conversion + 1
 end
 
+* The step of the n-side bottom plates from vref to the code 509 input, as the second
+* conversion starts, pulls top_n below ground. It is printed for the record, not judged.
+meas tran lowest_top_n min v(xcore.top_n) from=124u to=127u
+echo "lowest top_n as the second conversion starts sampling: $&lowest_top_n V"
+
 let kick_mv = worst * 1e3
 let common_mode_mv = worst_common * 1e3
 echo "kick_mv = $&kick_mv"

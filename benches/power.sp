@@ -14,14 +14,14 @@ rreference vref_source vref 10
 creference vref 0 100n
 
 * clock rises at 5 us + n 10 us, rst_n is released at 13 us
-vclock clock_source 0 pulse(0 {vdd} 5u 2n 2n 4.998u 10u)
-rclock clock_source clk 50
+.include $ROOT/benches/clock.sp
 vreset reset_source 0 pwl(0 0 13u 0 13.002u {vdd})
 rreset reset_source rst_n 50
 
 * Conversion n samples from 25 + 100n us. Each input steps 50 us later, in the hold, and
 * settles through the 1 kohm source well before the next sample cycle.
 * Codes 286 30 416 160 481 95 351 225, alternating in sign, about a 0.6 V common mode.
+* The four conversions of the power window take codes 30 416 160 481.
 vin_p vin_p 0 pwl(0 0.671484375
 + 75u 0.671484375 75.1u 0.071484375 175u 0.071484375 175.1u 0.976171875
 + 275u 0.976171875 275.1u 0.376171875 375u 0.376171875 375.1u 1.128515625
@@ -49,15 +49,18 @@ cdout1 dout1 0 5f
 cdout0 dout0 0 5f
 cdone done 0 5f
 
-* The window runs from the first sample cycle after reset to the fifth, at 525 us.
+* sample stays high through reset, so the window runs from its first rise, at 125 us, to the
+* fifth, at 525 us. The last conversion in it is read when done falls at 535 us.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xdut.seq_sample vdd vref_source vsupply#branch vreference#branch
-tran 100n 530u
+save xdut.seq_sample vdd vref_source vsupply#branch vreference#branch vin_p vin_n
++ dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done
+tran 100n 540u
 let sample = xdut.seq_sample
 let vdd_source = vdd
-wrdata power.txt sample vdd_source vsupply#branch vref_source vreference#branch
+wrdata power.txt sample vdd_source vsupply#branch vref_source vreference#branch vin_p vin_n
++ dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done
 .endc
 .end

@@ -42,8 +42,34 @@ Comparator kick turned differential near the ends of the range
    imbalance and only shrinks residues of tens of millivolts, so the kick row is taken at
    decisions 8 and 9.
 
+Overlap charge in the sliced groups
+   With 15 bottom_switch slices on its enables, the mux of the 128-unit group passed 2.8 pC
+   from vref to ground at tt as the group went from ground to vref, against 14 fC when one
+   mux drove the whole group, and up to 0.30 pC from vref into the bus when sampling
+   started. The minimum-size REF_OFF inverter now drives the gates of 16 vref PMOS of W 10,
+   so REF_OFF fell 1.1 ns and GROUND_ON, whose soft supply it is, 1.7 ns after REF_ON rose.
+   A group goes from ground to vref only when a reset clears t_k in mid-conversion, and
+   the steps of a conversion cost at most 0.30 pC from the reference. An inverter of W 4 and
+   W 2 cut the 2.8 pC to 0.8 pC but raised the group's supply leakage at ff_hot from 6.0 nA
+   to 81 nA, so the cell was kept (ssi_mux4 block bench at tt, ss_cold and ff_hot).
+
 Sampler
 -------
+
+Top plates below ground as sampling starts (open)
+   When sample_d rises, each bottom plate steps from vref or ground to the input, and the
+   stacked reset switches (W 0.42, L 0.5) hold the top plates with a time constant of about
+   0.15 us. After a code 2 conversion at ss_cold, top_n fell to -0.88 V for about 100 ns
+   as the next conversion of code 509 began. We tried three remedies in the kick bench at
+   ss_cold. Stacks of W 2 and W 5 held top_n to -0.41 and -0.19 V, but their larger
+   channel charge, released as sampling ends, moved the residues of decisions 8 and 9 from
+   about 2.4 mV to 3.4 and 5.1 mV. A W 6 stack enabled by SAMPLE and CLK, which lets go at
+   mid-cycle, held top_n to -0.15 V, and the droop at ff_hot rose only to 0.072 mV. It
+   failed because the clock rises a few nanoseconds before the sequencer lowers sample, so
+   the enable pulses high again just as sampling ends and the strong stack's charge reaches
+   the top plates (residues of 5.4 mV at ss_cold and up to 8.7 mV at ff_hot). The case is
+   open and listed in ``signoff/pending``. A remedy must keep the strong path off from
+   before the clock edge that ends sampling.
 
 Delay measures in the block bench
    A ``.meas`` threshold written as ``{vdd/2}`` inside ``.control`` is not evaluated, and a
@@ -109,16 +135,33 @@ Sequencer
 ---------
 
 Random flop flips at transistor level
-   With a plain pulse clock of 2 ns edges, ngspice took 0.2 to 0.6 ns steps across the clock
-   edges of the gate-level sequencer and flipped flop states at random: lost tokens, flops
-   changing on the falling edge, a stuck synchroniser and missing done pulses. Neither the
-   integration method (trap or gear), nor reltol down to 1e-5, nor trtol or chgtol, nor the
-   kit's extracted cells cured it. A full run with a 5 ns step limit passed but took about
-   1040 s of CPU, and the two-flop synchroniser alone was clean with 20 ps steps, so the flips
-   are numerical. The gate-level block bench now writes the same clock as a PWL with a corner
-   every 200 ps through each edge and for 3 ns after it. The power bench still uses a pulse
-   clock. In its CI run sample rose exactly every 100 us, but its other lines were not
-   checked, so it stands in ``signoff/pending``.
+   With a plain pulse clock of 2 ns edges, flops of the gate-level sequencer took wrong
+   states at random: lost or doubled tokens, flops changing on the falling edge, a stuck
+   synchroniser and missing done pulses. Neither the integration method (trap or gear), nor
+   reltol down to 1e-5, nor trtol or chgtol, nor the kit's extracted cells cured it, and a
+   full run with a 5 ns step limit passed but took about 1040 s of CPU. Short runs of the
+   sequencer's block bench at tt traced it to the time steps. At most rising edges ngspice
+   put points 0.2, 0.6, 1.4 and 2.0 ns into the edge, so the clock crossed mid-supply inside
+   one 0.8 ns step. At 4 of the 39 rising edges it put no point inside the edge at all and
+   stepped about 25 ns from its start. At one of these, at 275 us, the synchroniser released
+   the reset of 30 flops in the same step as the clock edge, and the st1 flop took its D
+   input of 1 instead of staying reset, which doubled the token for a conversion and lost
+   done. Giving every kit transistor junction areas (ad and as of 0.29 um times W, with
+   their perimeters) did not help: the same four edges were skipped and a st3 flop whose D
+   and reset were both 0 came up 1. A PWL clock with corners only at the ends of each edge
+   kept the ring right, but four dout bits failed to load at one edge. The flips are
+   therefore numerical, from steps as long as the flops' switching, not from the missing
+   junction areas. A clock with a corner every 200 ps through each edge and for 3 ns after
+   it puts 42 to 48 points in every edge and gave no errors. The power bench and the
+   sequencer's block bench take that clock from one include file, benches/clock.sp.
+
+Power counted without a converter check
+   The power figure was once taken without checking that the converter converted, although
+   a clock that upset the sequencer's flops would have stopped it. The power post now reads
+   the codes of the four conversions in its window and fails unless each is within 1 LSB of
+   its ideal code. The last of them is read when done falls at 535 us, so the run was
+   lengthened from 530 to 540 us. The clock's 200 ps corners raised the run's CPU time from
+   14.2 to about 21 minutes.
 
 Buffers on aliased nets
    Yosys kept internal names that aliased other nets, and insbuf put buf_1 cells on the st9
@@ -141,3 +184,11 @@ Icarus warnings
    Icarus rejects a constant bit-select of ``state`` inside ``always_latch`` with a "sorry"
    message, so the latch reads the wire ``last_state``. ``$isunknown`` on a concatenation
    reported unknown values where none were shown, so checks use ``^{...} === 1'bx``.
+
+Crossings
+---------
+
+Folder of a run with a moved supply
+   ``signoff sim --at vdd=1.62`` writes its run under ``ff_hot_vdd_1.62`` rather than
+   ``ff_hot``, so the first ``make crossing-dc-codes`` ended with an error after a good run,
+   when it read the post log. The target now reads it from the longer name.

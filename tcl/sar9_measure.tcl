@@ -265,3 +265,40 @@ proc sar9::successive {codes} {
     }
     return 1
 }
+
+# Top-plate residue before the last decision of each conversion, as a magnitude. Cycle 1 starts
+# where sample falls and the next cycle 0 where it rises again, nine cycles later, so the
+# comparator fires for decision 9 half a cycle before that rise. The residue is read a twentieth
+# of a cycle earlier, after the last group has settled and before the comparator's kick.
+proc sar9::last_residues {table conversions supply {positive top_p} {negative top_n} {sample sample}} {
+    set times [column $table time]
+    set plus [column $table $positive]
+    set minus [column $table $negative]
+    set rises [crossings $times [column $table $sample] [expr {0.5 * $supply}] rise]
+
+    set residues {}
+    foreach conversion $conversions {
+        set sampled [dict get $conversion sampled]
+        set next ""
+        foreach rise $rises {
+            if {$rise > $sampled} {
+                set next $rise
+                break
+            }
+        }
+        if {$next eq ""} {
+            error "no sample cycle follows the conversion sampled at $sampled s"
+        }
+        set cycle [expr {($next - $sampled) / 9.0}]
+        set at [expr {$next - 0.55 * $cycle}]
+        lappend residues [expr {abs([value_at $times $minus $at] - [value_at $times $plus $at])}]
+    }
+    return $residues
+}
+
+proc sar9::smallest {values} {
+    if {[llength $values] == 0} {
+        error "no values to take the smallest of"
+    }
+    return [tcl::mathfunc::min {*}$values]
+}

@@ -28,12 +28,16 @@ proc expect_count {conversions expected} {
     }
 }
 
-# A run's conversions, after checking their count and listing them
-proc run_conversions {file expected} {
-    set conversions [sar9::conversions [run_table $file] [setting SIGNOFF_VDD]]
+# A table's conversions, after checking their count and listing them
+proc checked_conversions {table expected} {
+    set conversions [sar9::conversions $table [setting SIGNOFF_VDD]]
     expect_count $conversions $expected
     report_conversions $conversions [setting SIGNOFF_VREF]
     return $conversions
+}
+
+proc run_conversions {file expected} {
+    return [checked_conversions [run_table $file] $expected]
 }
 
 proc run_codes {file expected} {
@@ -46,12 +50,22 @@ proc run_codes {file expected} {
 
 proc dc_codes {} {
     set vref [setting SIGNOFF_VREF]
+    set table [run_table dc_codes.txt]
+    set conversions [checked_conversions $table 8]
     set errors {}
-    foreach conversion [run_conversions dc_codes.txt 8] {
+    foreach conversion $conversions {
         lappend errors [expr {[dict get $conversion code]
                               - [sar9::ideal_code [dict get $conversion vdiff] $vref]}]
     }
+
+    set residues [sar9::last_residues $table $conversions [setting SIGNOFF_VDD]]
+    set index 0
+    foreach residue $residues {
+        incr index
+        puts [format "conversion %d: residue %.4f mV before decision 9" $index [expr {$residue * 1e3}]]
+    }
     puts "max_error_lsb = [sar9::max_abs $errors]"
+    puts "min_residue_mv = [format %.4f [expr {[sar9::smallest $residues] * 1e3}]]"
 }
 
 # The first four conversions are clean and the next four rippled, on the same inputs.
@@ -101,15 +115,46 @@ proc droop {} {
     puts "droop_mv = [format %.4f [expr {$droop * 1e3}]]"
 }
 
-# Four whole conversions, from one rising edge of sample to the fourth after it
+# Four whole conversions, from one rising edge of sample to the fourth after it. The power
+# counts only if the converter converted, so each conversion sampled in the window must give
+# its ideal code within 1 LSB.
 proc power {} {
     set table [run_table power.txt]
     set rises [sample_edges $table rise]
     if {[llength $rises] < 5} {
         error "[llength $rises] sample cycles began, five are needed for four conversions"
     }
+    set from [lindex $rises 0]
+    set to [lindex $rises 4]
+
+    set window {}
+    foreach conversion [sar9::conversions $table [setting SIGNOFF_VDD]] {
+        set sampled [dict get $conversion sampled]
+        if {$sampled > $from && $sampled < $to} {
+            lappend window $conversion
+        }
+    }
+    if {[llength $window] != 4} {
+        error "[llength $window] conversions sampled in the power window were read, expected 4"
+    }
+    set vref [setting SIGNOFF_VREF]
+    report_conversions $window $vref
+    set wrong {}
+    set index 0
+    foreach conversion $window {
+        incr index
+        set code [dict get $conversion code]
+        set ideal [sar9::ideal_code [dict get $conversion vdiff] $vref]
+        if {abs($code - $ideal) > 1} {
+            lappend wrong "conversion $index gave $code for $ideal"
+        }
+    }
+    if {[llength $wrong] > 0} {
+        error "codes more than 1 LSB from their ideal codes: [join $wrong {, }]"
+    }
+
     set watts [sar9::average_power $table {vdd_source vsupply#branch vref_source vreference#branch} \
-        [lindex $rises 0] [lindex $rises 4]]
+        $from $to]
     puts "total_nw = [format %.2f [expr {$watts * 1e9}]]"
 }
 

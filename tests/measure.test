@@ -218,4 +218,58 @@ test conversions-partial {a done that never falls is not a result} -body {
     llength [sar9::conversions $table 1.8]
 } -result 1
 
+# residue before the last decision
+
+# Top plates for synthetic_run: top_n - top_p is each conversion's residue, of alternating sign,
+# from 90 to 96 us into its period, and 0.1 V before and 0.2 V after.
+proc with_top_plates {table residues} {
+    dict set table top_p {}
+    dict set table top_n {}
+    foreach time [dict get $table time] {
+        set step [expr {round($time * 1e6)}]
+        set phase [expr {$step % 100}]
+        set index [expr {$step / 100}]
+        if {$index < [llength $residues] && $phase >= 90 && $phase <= 96} {
+            set difference [expr {($index % 2 ? -1 : 1) * [lindex $residues $index]}]
+        } elseif {$phase < 90} {
+            set difference 0.1
+        } else {
+            set difference 0.2
+        }
+        dict lappend table top_p 0.002
+        dict lappend table top_n [expr {0.002 + $difference}]
+    }
+    return $table
+}
+
+test residues-known {residues of both signs come back as magnitudes, in order} -body {
+    set table [with_top_plates [synthetic_run {30 481 95} {-1.0594 1.0594 -0.75}] {1.5e-3 2.5e-3 0.5e-3}]
+    set result {}
+    foreach residue [sar9::last_residues $table [sar9::conversions $table 1.8] 1.8] {
+        lappend result [format %.6f $residue]
+    }
+    set result
+} -result {0.001500 0.002500 0.000500}
+
+test residues-missing-top {a table without the top plates fails} -body {
+    set table [synthetic_run {30 481} {-1.0594 1.0594}]
+    sar9::last_residues $table [sar9::conversions $table 1.8] 1.8
+} -returnCodes error -match glob -result {no column top_p *}
+
+test residues-no-next-sample {a conversion with no sample cycle after it fails} -body {
+    set table [with_top_plates [synthetic_run {30 481} {-1.0594 1.0594}] {1.5e-3 1.5e-3}]
+    foreach name [dict keys $table] {
+        dict set table $name [lrange [dict get $table $name] 0 150]
+    }
+    sar9::last_residues $table [list [dict create sampled 109.5e-6]] 1.8
+} -returnCodes error -match glob -result {no sample cycle follows*}
+
+test smallest-orders {the smallest value wins in any order} -body {
+    list [sar9::smallest {0.7 2.4 3.1}] [sar9::smallest {3.1 2.4 0.7}] [sar9::smallest {2.4 0.7 3.1}]
+} -result {0.7 0.7 0.7}
+
+test smallest-empty {no values fail} -body {
+    sar9::smallest {}
+} -returnCodes error -match glob -result {no values*}
+
 cleanupTests

@@ -15,9 +15,13 @@ proc write_table {path names rows} {
     close $channel
 }
 
-# Eight conversions every 100 us at the given codes and inputs, as a dc_codes deck writes them
-proc write_conversions {path codes inputs} {
-    set names {time done sample vin_p vin_n dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0}
+# Conversions every 100 us at the given codes and inputs, as the converter decks write them.
+# top_n - top_p holds each conversion's residue, of alternating sign, from 90 to 96 us into its
+# period, where decision 9 is read. It is 0.1 V before and 0.2 V after, so that a residue read
+# at the wrong edge is seen.
+proc conversion_table {codes inputs residues} {
+    set names {time done sample vin_p vin_n dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+        top_p top_n}
     set count [llength $codes]
     set rows {}
     for {set step 0} {$step <= 100 * ($count + 1)} {incr step} {
@@ -32,9 +36,57 @@ proc write_conversions {path codes inputs} {
         for {set bit 8} {$bit >= 0} {incr bit -1} {
             lappend row [expr {($code >> $bit) & 1 ? 1.8 : 0.0}]
         }
+        if {$index < $count && $phase >= 90 && $phase <= 96} {
+            set difference [expr {($index % 2 ? -1 : 1) * [lindex $residues $index]}]
+        } elseif {$phase < 90} {
+            set difference 0.1
+        } else {
+            set difference 0.2
+        }
+        lappend row 0.002 [expr {0.002 + $difference}]
         lappend rows $row
     }
-    write_table $path $names $rows
+    return [list $names $rows]
+}
+
+proc drop_columns {table dropped} {
+    lassign $table names rows
+    set kept {}
+    foreach name $names {
+        if {$name ni $dropped} {
+            lappend kept $name
+        }
+    }
+    set kept_rows {}
+    foreach row $rows {
+        set kept_row {}
+        foreach name $names value $row {
+            if {$name ni $dropped} {
+                lappend kept_row $value
+            }
+        }
+        lappend kept_rows $kept_row
+    }
+    return [list $kept $kept_rows]
+}
+
+# A dc_codes table, with a 2 mV residue in every conversion unless residues are given
+proc write_conversions {path codes inputs {residues {}} {dropped {}}} {
+    if {[llength $residues] == 0} {
+        set residues [lrepeat [llength $codes] 2e-3]
+    }
+    write_table $path {*}[drop_columns [conversion_table $codes $inputs $residues] $dropped]
+}
+
+# A power table: the conversions, 100 nA drawn from 1.8 V and 50 nA from 1.2 V
+proc write_power_run {path codes inputs {dropped {}} {last_step end}} {
+    lassign [drop_columns [conversion_table $codes $inputs [lrepeat [llength $codes] 2e-3]] \
+        [concat top_p top_n $dropped]] names rows
+    set powered {}
+    foreach row [lrange $rows 0 $last_step] {
+        lappend powered [concat $row 1.8 -100e-9 1.2 -50e-9]
+    }
+    write_table $path [concat $names vdd_source vsupply#branch vref_source vreference#branch] $powered
 }
 
 proc run_post {folder bench} {
@@ -93,6 +145,33 @@ test dc-codes-garbled {a garbled ngspice output fails} -body {
     run_post $folder dc_codes
 } -match glob -result {1 {*not a number*}}
 
+test dc-residue-known {a 1.5 mV residue of either sign gives 1.5 mV} -body {
+    set folder [makeDirectory dc_residue]
+    write_conversions [file join $folder dc_codes.txt] $ideal $inputs [lrepeat 8 1.5e-3]
+    lassign [run_post $folder dc_codes] status output
+    list $status [regexp -line {^min_residue_mv = 1.5000$} $output] \
+        [regexp -all -line {^conversion \d: residue 1.5000 mV before decision 9$} $output]
+} -result {0 1 8}
+
+test dc-residue-smallest {the smallest residue is found first or last} -body {
+    set residues {0.7e-3 2.4e-3 3.1e-3 2.0e-3 2.9e-3 1.6e-3 3.3e-3 2.2e-3}
+    set figures {}
+    foreach order [list $residues [lreverse $residues]] name {first last} {
+        set folder [makeDirectory dc_residue_$name]
+        write_conversions [file join $folder dc_codes.txt] $ideal $inputs $order
+        lassign [run_post $folder dc_codes] status output
+        regexp -line {^min_residue_mv = (\S+)$} $output -> figure
+        lappend figures $status $figure
+    }
+    set figures
+} -result {0 0.7000 0 0.7000}
+
+test dc-residue-missing {a table without the top plates fails} -body {
+    set folder [makeDirectory dc_no_top]
+    write_conversions [file join $folder dc_codes.txt] $ideal $inputs {} {top_p top_n}
+    run_post $folder dc_codes
+} -match glob -result {1 {*no column top_p*}}
+
 test ripple-figures {clean and rippled codes give both figures} -body {
     set folder [makeDirectory ripple_known]
     set codes {254 255 256 257 253 255 255 256}
@@ -135,17 +214,44 @@ test droop-known {a 3 mV rise of top_n gives 3 mV of droop} -body {
     list $status [expr {abs($droop - 90e-6 / 189.9e-6 * 3.0) < 1e-3}]
 } -result {0 1}
 
+# The run before the power window samples during reset, then four conversions fall in it.
+set power_inputs {0.14296875 -1.05703125 0.75234375 -0.44765625 1.05703125}
+set power_ideal {286 30 416 160 481}
+
 test power-known {a steady 100 nA from 1.8 V and 50 nA from 1.2 V give 240 nW} -body {
     set folder [makeDirectory power_known]
-    set rows {}
-    for {set step 0} {$step <= 600} {incr step} {
-        set sample [expr {$step % 100 < 10 ? 1.8 : 0.0}]
-        lappend rows [list [expr {$step * 1e-6}] $sample 1.8 -100e-9 1.2 -50e-9]
-    }
-    write_table [file join $folder power.txt] {time sample vdd_source vsupply#branch vref_source vreference#branch} $rows
+    write_power_run [file join $folder power.txt] $power_ideal $power_inputs
+    lassign [run_post $folder power] status output
+    list $status [regexp -line {^total_nw = 240.00$} $output] \
+        [regexp -all -line {^conversion \d: input .*, code +(\d+), ideal +\1$} $output]
+} -result {0 1 4}
+
+test power-code-off {a code 2 LSB from its ideal code fails} -body {
+    set folder [makeDirectory power_code_off]
+    write_power_run [file join $folder power.txt] [lreplace $power_ideal 2 2 418] $power_inputs
+    lassign [run_post $folder power] status output
+    list $status [string match {*conversion 2 gave 418 for 416*} $output] \
+        [regexp -line {^total_nw} $output]
+} -result {1 1 0}
+
+test power-one-lsb {codes 1 LSB off pass, and the run before the window is not judged} -body {
+    set folder [makeDirectory power_one_lsb]
+    write_power_run [file join $folder power.txt] {200 31 415 161 480} $power_inputs
     lassign [run_post $folder power] status output
     list $status [regexp -line {^total_nw = 240.00$} $output]
 } -result {0 1}
+
+test power-missing-code {a table without a code column fails} -body {
+    set folder [makeDirectory power_missing_code]
+    write_power_run [file join $folder power.txt] $power_ideal $power_inputs dout3
+    run_post $folder power
+} -match glob -result {1 {*no column dout3*}}
+
+test power-last-unread {a run that ends before the last code is read fails} -body {
+    set folder [makeDirectory power_last_unread]
+    write_power_run [file join $folder power.txt] $power_ideal $power_inputs {} 505
+    run_post $folder power
+} -match glob -result {1 {*3 conversions sampled in the power window were read, expected 4*}}
 
 test unknown-bench {an unknown bench name fails} -body {
     run_post [makeDirectory unknown] noise

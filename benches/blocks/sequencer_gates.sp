@@ -8,20 +8,7 @@ vdd vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd}
 
 * Clock, reset and register bits
-* The clock has a PWL corner every 200 ps through each 2 ns edge and for 3 ns after it, so the
-* simulator takes short steps through the flops' switching. With plain edges it steps across the
-* switching and flips flop states at random, whatever the method or tolerances.
-vclock clock_source 0 pwl(0 0 0.2n 0 0.4n 0 0.6n 0 0.8n 0 1n 0 1.2n 0 1.4n 0 1.6n 0 1.8n 0
-+ 2n 0 2.2n 0 2.4n 0 2.6n 0 2.8n 0 3n 0
-+ 5000n 0 5000.2n {0.1*vdd} 5000.4n {0.2*vdd} 5000.6n {0.3*vdd} 5000.8n {0.4*vdd}
-+ 5001n {0.5*vdd} 5001.2n {0.6*vdd} 5001.4n {0.7*vdd} 5001.6n {0.8*vdd} 5001.8n {0.9*vdd}
-+ 5002n {vdd} 5002.2n {vdd} 5002.4n {vdd} 5002.6n {vdd} 5002.8n {vdd} 5003n {vdd}
-+ 5003.2n {vdd} 5003.4n {vdd} 5003.6n {vdd} 5003.8n {vdd} 5004n {vdd} 5004.2n {vdd}
-+ 5004.4n {vdd} 5004.6n {vdd} 5004.8n {vdd} 5005n {vdd}
-+ 9998n {vdd} 9998.2n {0.9*vdd} 9998.4n {0.8*vdd} 9998.6n {0.7*vdd} 9998.8n {0.6*vdd}
-+ 9999n {0.5*vdd} 9999.2n {0.4*vdd} 9999.4n {0.3*vdd} 9999.6n {0.2*vdd} 9999.8n {0.1*vdd}
-+ 10000n 0) r=0
-rclock clock_source clk 50
+.include $ROOT/benches/clock.sp
 
 * rst_n is released at 23.7 us and pulsed low again for 1 us in cycle 2 of the third conversion.
 vreset reset_source 0 pwl(0 0 23.7u 0 23.702u {vdd} 262.3u {vdd} 262.302u 0 263.3u 0 263.302u {vdd})

@@ -26,6 +26,7 @@ xquarter_4 bottom top group_32
 
 * Supplies and reference
 vdd_large vdd_large 0 {vdd}
+vdd_octet vdd_octet 0 {vdd}
 vdd_small vdd_small 0 {vdd}
 vdrive vdrive 0 {vdd}
 vref_source vref_source 0 {vref}
@@ -47,23 +48,54 @@ vq q_in 0 {vdd}
 xdrive_tb tb_in 0 0 vdrive vdrive tb sky130_fd_sc_hd__buf_1
 xdrive_q q_in 0 0 vdrive vdrive q sky130_fd_sc_hd__buf_1
 
-* 128-unit group
+* 128-unit group, as group 1 in the converter
+* The mux drives its own 8 units and, through its enables, 15 bottom_switch slices for the rest.
 xdrive_a_large sample_in 0 0 vdrive vdrive a_large sky130_fd_sc_hd__buf_1
 xcontrol_large tb q b_large vdrive 0 ssi
 vbus_large bus bus_large 0
 vref_large vref_board vref_large 0
-xlarge a_large b_large bus_large vref_large y_large vdd_large 0 ssi_mux4
+xlarge a_large b_large bus_large vref_large y_large ref_on_large ref_off_large ground_on_large
++ vdd_large 0 ssi_mux4
+xslice_1 ref_on_large ref_off_large ground_on_large vref_large y_large vdd_large 0 bottom_switch
+xslice_2 ref_on_large ref_off_large ground_on_large vref_large y_large vdd_large 0 bottom_switch
+xslice_3 ref_on_large ref_off_large ground_on_large vref_large y_large vdd_large 0 bottom_switch
+xslice_4 ref_on_large ref_off_large ground_on_large vref_large y_large vdd_large 0 bottom_switch
+xslice_5 ref_on_large ref_off_large ground_on_large vref_large y_large vdd_large 0 bottom_switch
+xslice_6 ref_on_large ref_off_large ground_on_large vref_large y_large vdd_large 0 bottom_switch
+xslice_7 ref_on_large ref_off_large ground_on_large vref_large y_large vdd_large 0 bottom_switch
+xslice_8 ref_on_large ref_off_large ground_on_large vref_large y_large vdd_large 0 bottom_switch
+xslice_9 ref_on_large ref_off_large ground_on_large vref_large y_large vdd_large 0 bottom_switch
+xslice_10 ref_on_large ref_off_large ground_on_large vref_large y_large vdd_large 0 bottom_switch
+xslice_11 ref_on_large ref_off_large ground_on_large vref_large y_large vdd_large 0 bottom_switch
+xslice_12 ref_on_large ref_off_large ground_on_large vref_large y_large vdd_large 0 bottom_switch
+xslice_13 ref_on_large ref_off_large ground_on_large vref_large y_large vdd_large 0 bottom_switch
+xslice_14 ref_on_large ref_off_large ground_on_large vref_large y_large vdd_large 0 bottom_switch
+xslice_15 ref_on_large ref_off_large ground_on_large vref_large y_large vdd_large 0 bottom_switch
 vload_large y_large plate_large 0
 xload_large plate_large 0 group_128
+cwire_large plate_large 0 74f
+
+* 8-unit group, the largest that a mux drives alone
+xdrive_a_octet sample_in 0 0 vdrive vdrive a_octet sky130_fd_sc_hd__buf_1
+xcontrol_octet tb q b_octet vdrive 0 ssi
+vbus_octet bus bus_octet 0
+vref_octet vref_board vref_octet 0
+xoctet a_octet b_octet bus_octet vref_octet y_octet ref_on_octet ref_off_octet ground_on_octet
++ vdd_octet 0 ssi_mux4
+vload_octet y_octet plate_octet 0
+xload_octet plate_octet 0 group_8
+cwire_octet plate_octet 0 14f
 
 * 1-unit group
 xdrive_a_small sample_in 0 0 vdrive vdrive a_small sky130_fd_sc_hd__buf_1
 xcontrol_small tb q b_small vdrive 0 ssi
 vbus_small bus bus_small 0
 vref_small vref_board vref_small 0
-xsmall a_small b_small bus_small vref_small y_small vdd_small 0 ssi_mux4
+xsmall a_small b_small bus_small vref_small y_small ref_on_small ref_off_small ground_on_small
++ vdd_small 0 ssi_mux4
 vload_small y_small plate_small 0
 xload_small 0 plate_small sky130_fd_pr__cap_mim_m3_1 W=3 L=3
+cwire_small plate_small 0 10.5f
 
 * Static cells for on-resistance, 1 uA pushed into each output
 vsweep sweep 0 0
@@ -71,9 +103,10 @@ vbus_fixed bus_fixed 0 0.6
 vref_fixed vref_fixed 0 {vref}
 xhigh vdrive 0 0 vdrive vdrive high sky130_fd_sc_hd__buf_1
 xlow 0 0 0 vdrive vdrive low sky130_fd_sc_hd__buf_1
-xron_bus high low sweep vref_fixed y_ron_bus vdrive 0 ssi_mux4
-xron_ref low low bus_fixed vref_fixed y_ron_ref vdrive 0 ssi_mux4
-xron_ground low high bus_fixed vref_fixed y_ron_ground vdrive 0 ssi_mux4
+xron_bus high low sweep vref_fixed y_ron_bus ref_on_bus ref_off_bus ground_on_bus vdrive 0 ssi_mux4
+xron_ref low low bus_fixed vref_fixed y_ron_ref ref_on_ref ref_off_ref ground_on_ref vdrive 0 ssi_mux4
+xron_ground low high bus_fixed vref_fixed y_ron_ground ref_on_ground ref_off_ground ground_on_ground
++ vdrive 0 ssi_mux4
 itest_bus 0 y_ron_bus 1u
 itest_ref 0 y_ron_ref 1u
 itest_ground 0 y_ron_ground 1u
@@ -94,8 +127,9 @@ let ron_bus = (v(y_ron_bus) - v(sweep)) / 1u
 let ron_bus_max_ohm = vecmax(ron_bus)
 echo "ron_bus_max_ohm = $&ron_bus_max_ohm"
 
-save v(vdd_large) v(a_large) v(b_large) v(bus) v(vref_board) v(y_large) v(y_small)
-+ i(vbus_large) i(vref_large) i(vload_large) i(vbus_small) i(vref_small) i(vload_small) i(vdd_large)
+save v(vdd_large) v(a_large) v(b_large) v(bus) v(vref_board) v(y_large) v(y_octet) v(y_small)
++ i(vbus_large) i(vref_large) i(vload_large) i(vbus_octet) i(vref_octet) i(vload_octet)
++ i(vbus_small) i(vref_small) i(vload_small) i(vdd_large)
 
 * Selection run
 * A tight truncation tolerance keeps the overlap charges, a few fC against pC of load charge,
@@ -111,6 +145,7 @@ let k = 0
 repeat 10
   let tcheck = times[k]
   meas tran ylarge find v(y_large) at=$&tcheck
+  meas tran yoctet find v(y_octet) at=$&tcheck
   meas tran ysmall find v(y_small) at=$&tcheck
   meas tran vref_now find v(vref_board) at=$&tcheck
   meas tran bus_now find v(bus) at=$&tcheck
@@ -122,6 +157,9 @@ repeat 10
     let wanted = bus_now
   end
   if abs(ylarge - wanted) > 1m
+    let errors = errors + 1
+  end
+  if abs(yoctet - wanted) > 1m
     let errors = errors + 1
   end
   if abs(ysmall - wanted) > 1m
@@ -153,7 +191,7 @@ echo "settle_bus_ns = $&settle_bus_ns"
 let shoot_ref_ground = 0
 let shoot_ref_bus = 0
 let shoot_bus_ground = 0
-foreach group large small
+foreach group large octet small
   meas tran q_ref_1 integ i(vref_$group) from=2u to=2.5u
   meas tran q_bus_2 integ i(vbus_$group) from=4u to=4.5u
   meas tran q_ref_3 integ i(vref_$group) from=6u to=6.5u
