@@ -53,6 +53,16 @@ Overlap charge in the sliced groups
    W 2 cut the 2.8 pC to 0.8 pC but raised the group's supply leakage at ff_hot from 6.0 nA
    to 81 nA, so the cell was kept (ssi_mux4 block bench at tt, ss_cold and ff_hot).
 
+Power rose with the sliced switches
+   One power run at tt before the switches were resized gave 252.47 nW, and one after gave
+   365.25 nW, which leaves 35 nW to the 400 nW limit. The slices add about 660 um of vref
+   PMOS and 100 um of NMOS gate, about 1.3 pF, and the mux enables charge and discharge it
+   about once a conversion, which is about 4.4 pJ or 44 nW. The rest of the rise was not
+   broken down. It is likely to come from the minimum-size REF_OFF inverters driving the
+   slices' gates with slow edges, and from the overlap charge described above. A narrower
+   vref PMOS in the muxes of the groups of four units and fewer would save about a tenth of
+   the added gate.
+
 Sampler
 -------
 
@@ -107,6 +117,30 @@ Noise bench
    ``noise`` left no noise data. The deck holds only ``set num_threads=1`` in ``.control``,
    uses 1 nH during the transient and alters it to 1e9 H before ``.noise``, and saves
    nothing before the noise run.
+
+Offset search at the 2 mV common mode
+   The offset bench finds each sample's trip point by bisection on the differential input.
+   At reltol 1e-4 with a 20 ns step, one sample swept in 0.5 mV steps at a 2 mV common mode
+   decided low at +0.5 mV, high at +1.0 mV and low again at +1.5 mV, and the trip points
+   found after a low and after a high decision differed by up to 3 mV over twenty samples.
+   At reltol 1e-5 with a 2 ns step the sweep was monotonic. On two samples the offset at
+   2 mV moved by 0.9 and 0.75 mV and the one at 0.55 V by at most 0.06 mV, and the two
+   latch histories agreed within 0.04 mV. The bench now runs at the tighter setting, which
+   takes about 13 minutes a sample on a shared machine instead of about 2.
+
+Comparisons in control blocks
+   Inside ``.control`` ngspice reads ``>`` and ``<`` in a ``let`` line as redirection, so a
+   window written as ``(time > 9e-6)`` wrote a file and gave a wrong vector. The offset and
+   DAC mismatch decks compare with ``gt`` and ``lt``. A ``.meas find`` at the stop time of a
+   transient fails as out of interval, so the offset bench reads each decision as the least
+   and greatest output difference over a window before the next clock edge, and fails the
+   run unless both lie near the same rail.
+
+Mean offset over one seed set
+   Over seeds 1 to 20 the offset at 0.55 V had a mean of +1.36 mV, but six samples of
+   another seed set had a mean of -1.45 mV, and without mismatch the offset is -0.06 mV.
+   The mean of one set of samples is therefore not taken as a systematic offset, and the
+   budget is judged on the spread.
 
 SSI cells and T-switch
 ----------------------
@@ -184,6 +218,46 @@ Icarus warnings
    Icarus rejects a constant bit-select of ``state`` inside ``always_latch`` with a "sorry"
    message, so the latch reads the wire ``last_state``. ``$isunknown`` on a concatenation
    reported unknown values where none were shown, so checks use ``^{...} === 1'bx``.
+
+DAC array
+---------
+
+Tables from the DAC mismatch bench
+   The simulation's setup defines a two-argument function ``max``, so ``max`` of one vector
+   fails with "no function as max with that arity", and the deck uses ``vecmax``. The INL and
+   DNL vectors differ in length and have no common scale, so ``wr_singlescale`` is refused.
+   The deck sets each vector's scale with ``setscale`` before ``wrdata``.
+
+Charge steps read solver error
+   The first weight bench stepped each group from 0 to 1 V with a 1 ns edge and integrated
+   the top-plate source's current. At tt it read errors of up to 0.63 LSB, where the
+   extracted coupling predicts about 0.02 LSB. The kit's MIM model and the extracted wiring
+   are linear capacitors, so the weight benches drive one node at a time with a 1 V AC
+   source at 1 MHz and read each capacitance from the top-plate source's current.
+
+Cell named after its folder
+   Saving with ``save build/layout/dac_array`` gave the GDS cell the name
+   build/layout/dac_array. The script now moves into the output folder before it saves the
+   cell and writes the GDS.
+
+Dummy ring without a port
+   Tying the dummy ring to a new VSS port would have changed the subcircuit that sar9_core
+   instantiates. One substrate tap ties the ring's m3 sheet to the substrate instead. Magic
+   extracts the shorted dummies on the substrate net, LVS drops them, and dac_array keeps
+   its 20 ports.
+
+Cross coupling between the two sides
+   In the converter a group's weight is its capacitance to its own top plate less its
+   capacitance to the other side's, so the row group_weights judges that differential
+   weight, normalised to the side's sum of differential weights (a coupling shared by every
+   unit is then a gain error and is left out). In the first drawing each column's m4
+   top-plate strip ran along the edge facing the other side's column, 1.5 um from its m3
+   bottom plates, and the extraction gave every group about 0.02 fF per unit to the other
+   top plate (2.56 fF for BN1, 0.14 LSB of its weight when normalised to the own
+   capacitances). Every odd column is now mirrored so that each strip faces a column of its
+   own side, and a grounded m4 shield, tied to the dummy ring, runs down each gap between a
+   p and an n column. The largest coupling from a bottom plate to the other top plate fell
+   to 0.028 fF, and the top plates' coupling to each other from 43 to 16.5 fF.
 
 Crossings
 ---------
