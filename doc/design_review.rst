@@ -204,8 +204,10 @@ scratch copy with other inputs. The table keeps each finding in our own words.
      - Row kick.
    * - When sample_d rises, each bottom plate steps from vref or ground to the input while the
        stacked reset switches hold the top plates, and the top plates dip below ground for
-       about 100 ns (top_n to -0.88 V at ss_cold after a code 2 conversion), which
+       about 100 ns (top_n to -0.86 V at ss_cold after a code 2 conversion), which
        forward-biases the reset switches' drain junctions.
      - minor
-     - Not fixed yet.
-     - Listed in ``signoff/pending``.
+     - Not fixed yet. Wider reset stacks and a clock-gated strong stack were tried (see the
+       design notes), and each moved the residues of the last decisions.
+     - The kick bench prints the lowest top_n as its second conversion starts sampling. The
+       case is listed in ``signoff/pending``.

@@ -1,0 +1,121 @@
+Error budget
+============
+
+The code rows hold DC inputs at code centres, so each input sits half an LSB (2.34 mV)
+from both of its transitions, and about 2.28 mV on the top plates after the attenuation by
+their parasitic. A conversion gives the ideal code while the errors that the last decisions
+see stay under that half LSB. The corner rows allow 1 LSB and the mismatch row 2 LSB, so
+the budget below leaves room for a sum of worst cases at the corners and for about three
+sigma of the random sources in the mismatch samples.
+
+Shares
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 28 20
+
+   * - Source
+     - Budget
+     - Measured
+     - Where
+   * - Comparator offset, untrimmed
+     - sigma 2.5 mV (0.53 LSB)
+     - OFFSET_MEASURED
+     - OFFSET_WHERE
+   * - DAC capacitor mismatch
+     - INL sigma 0.15 LSB, MSB DNL sigma 0.21 LSB
+     - INL sigma 0.017 LSB at worst, MSB DNL sigma 0.014 LSB
+     - dac_weights_mismatch bench, 20 samples at tt, schematic array
+   * - DAC layout, differential group weights of the drawn array
+     - 0.1 LSB
+     - 0.018 LSB at worst (ff_hot)
+     - row group_weights of ``signoff/dac_array.toml``
+   * - Droop at the fast corner
+     - 2 mV (0.43 LSB)
+     - 0.0135 mV at ff_hot
+     - row droop
+   * - Comparator turn-on kick on the top plates
+     - 0.5 mV (0.1 LSB)
+     - 0.119, 0.110 and 0.173 mV at tt, ss_cold and ff_hot
+     - row kick
+   * - Settling, reference and charge injection
+     - 0.1 LSB
+     - up to 0.17 LSB at ff_hot near the ends of the range
+     - residues of the dc_codes runs, below
+   * - Comparator noise
+     - 0.6 mV rms (row limit 1.0 mV)
+     - 0.149 to 0.217 mV rms
+     - row comparator_noise
+
+The kick's share sets the limit of the kick row. 0.1 LSB is 0.47 mV, which we round to
+0.5 mV. The kick bench reads it at decisions 8 and 9, where the residue is within a few LSB.
+Earlier decisions also show a differential kick of a few millivolts, but it comes from the
+input pair's own imbalance and grows with the residue, so it only shrinks a residue of tens
+of millivolts.
+
+The layout's share sets the limit of the group_weights row. It is the largest error of a
+group's differential weight (its capacitance to its own top plate less that to the other
+side's) with no mismatch, so it adds to the random share above.
+
+Residues without mismatch
+-------------------------
+
+With no mismatch, the smallest residue before decision 9 over the eight dc_codes inputs shows
+what the deterministic errors leave of the 2.28 mV. The first three rows come from the
+dc_codes runs of the clean-clone CI run of commit 44c9db3, and the last from
+``make crossing-dc-codes``, all on the extracted array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply
+     - Smallest residue
+     - At input
+   * - tt
+     - 1.8 V
+     - 2.04 mV
+     - code 509 (code 2 gave 2.05 mV)
+   * - ss_cold
+     - 1.62 V
+     - 2.12 mV
+     - code 509 (code 2 gave 2.12 mV)
+   * - ff_hot
+     - 1.98 V
+     - 1.51 mV
+     - code 509 (code 2 gave 1.61 mV)
+   * - ff, 70 C
+     - 1.62 V
+     - 2.07 mV
+     - code 509
+
+At ff_hot the two inputs nearest the ends of the range lose 0.7 to 0.8 mV (up to 0.17 LSB)
+toward mid-scale, and the loss goes away at the same corner with a 1.62 V supply. It is over
+the 0.1 LSB share of settling and charge injection. A look at the schematic array's
+waveforms at ff_hot showed the error already present in the held charge, before the first
+decision, so it arises while sampling. We expect the reset switches' channel charge,
+which grows with the supply, to reach the two top plates through bottom plates held at
+opposite ends of the input range by input switches of unequal resistance, in the same way
+as the comparator's kick did through the bottom-plate switches. No run has yet tested that
+mechanism. The codes at ff_hot are exact, and 1.51 mV still separates the smallest residue
+from the decision threshold, so the rows are met. The case is recorded here and in
+``signoff/pending`` rather than fixed.
+
+The figures in the table of shares without their own run named come from the same CI run.
+
+Mismatch
+--------
+
+DAC mismatch
+   The dac_weights_mismatch bench reads the group capacitances of the schematic array with
+   the kit's cap_mim_m3_1 mismatch and derives every transition level of the converter from
+   them. Over 20 fixed-seed samples at tt (seeds 1 to 20, run with ``signoff sim`` from a
+   scratch copy of the configuration before the bench joined ``signoff/sar9.toml``), the
+   largest INL sigma of any code was 0.017 LSB against 0.15, and the DNL sigma at the MSB transition 0.014 LSB against
+   0.21. The worst INL of any sample was 0.056 LSB and the worst DNL 0.043 LSB. The kit's
+   coefficient is 0.47 % um against the 2.8 % um that the budget assumed. Scaled by hand to
+   the budget's coefficient (not simulated), the figures would be about 0.10 and 0.084 LSB.
+   No mismatch run has been made on the extracted array.
+
+OFFSET_TEXT

@@ -6,57 +6,89 @@ its 1.8 V supply and its 1.2 V reference. Full scale is ±1.2 V differential, so
 4.6875 mV. The bit register and the bottom-plate switch control are soft-supply inverters
 (SSI, Y = !A & B), after the maximal-simplicity SAR of the soft-supply inverter thesis. SKY130
 has no high-threshold NMOS, so the rate is 10 kS/s rather than 1 kS/s, which bounds the hold to
-90 us, and the top-plate reset switches are built for low leakage.
+90 us, and the top-plate reset switches are built for low leakage. The DAC unit array is drawn
+as a common-centroid array in Magic, and every row that uses it runs on its extracted netlist.
 
 ## Block diagram
 
 ```
-                 sample_d                        top_p
- vinp ──[tswitch]── bus_p ──[ssi_mux4 x9]── bp1..bp8, bpf ──[dac_array p]──┐
- vinn ──[tswitch]── bus_n ──[ssi_mux4 x9]── bn1..bn8, bnf ──[dac_array n]──┤ top_n
- vref, ground ─────────────────┘   ▲                                       │
-                                   │ sel = t_k & q_k (n), t_k & qb_k (p)   ├─[sampler] reset to ground
-                         [ssi switch control]                              │
-                                   ▲ q_k, qb_k                             ▼
+                 sample_d                                                   top_p
+ vinp ──[tswitch]── bus_p ──[ssi_mux4 x9 + bottom_switch slices]── bp1..bp8, bpf ──[dac_array p]──┐
+ vinn ──[tswitch]── bus_n ──[ssi_mux4 x9 + bottom_switch slices]── bn1..bn8, bnf ──[dac_array n]──┤ top_n
+ vref, ground ─────────────────┘   ▲                                                              │
+                                   │ sel = t_k & q_k (n), t_k & qb_k (p)                          ├─[sampler] reset to ground
+                         [ssi switch control]                                                     │
+                                   ▲ q_k, qb_k                                                    ▼
  clk ──[en_k = !clk & st_k]──[ssi_latch x9]◄── dec ◄──[comparator: PMOS StrongARM + NOR SR]
    │                                                   ▲ comp_clk = !clk & conv
    └──[sar_sequencer, sky130_fd_sc_hd]── sample, conv, st[9:1], t[8:1] ──[19 kit buffers]──► core
                        ▲ q[8:0]          dout[8:0], done ──► outputs
 ```
 
+Each group's vref and ground switches grow with the group, so that the comparator's turn-on
+kick stays common mode on the top plates whatever the switch state. The mux drives 8 units
+with its own switches, and every further 8 units of a group add one bottom_switch slice on
+the mux's enables (15 slices for the 128-unit group). The vref PMOS is ten times as wide as
+the ground NMOS, which matches the two paths at tt.
+
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted by xschem, upper levels in
-SPICE with estimated wire loads); nothing is extracted yet. All of them come from one run of
-`.ci/run` on a clean clone, that is one whole `signoff run signoff/sar9.toml`, which ended
-SIGNOFF OPEN with every row that is not listed in `signoff/pending` met.
+The figures below come from one run of `.ci/run` on a clean clone of commit 44c9db3, which
+ran `signoff run` on both configurations. In every transistor row the DAC unit array is the
+drawn one, extracted with capacitance only, and the other blocks are their schematics (leaf
+cells netlisted by xschem, upper levels in SPICE with estimated wire loads outside the
+array). The margin is the limit less the worst figure, in the row's unit.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| function_tt: largest code error, eight DC inputs | 1 LSB | 1 | | | dc_codes, schematic |
-| codes: the same at every corner | 1 LSB | 1 | 1 | 1 | dc_codes, schematic |
-| codes_mismatch: five fixed seeds, untrimmed | 2 LSB | 2 (1 to 2) | | | dc_codes, schematic |
-| power: supply and reference at 10 kS/s | 400 nW | 252.98 | | | power, schematic, gate-level sequencer |
-| droop: 90 us hold near full scale | 2 mV | | | 0.0114 | droop, schematic |
-| ripple_code: largest code shift | 1 LSB | 0 | 0 | 0 | ripple, schematic |
-| ripple_mean: shift of the mean of four codes | 0.5 LSB | 0 | 0 | 0 | ripple, schematic |
-| ripple_successive: clean codes 254 to 257 in order | 1 | 1 | 1 | 1 | ripple, schematic |
-| comparator_noise: input-referred, .noise estimate | 1.0 mV rms | 0.184 | 0.149 | 0.217 | comparator_noise, schematic |
-| sndr, model_agreement, sequencer and flow rows | | not built | | | see signoff/pending |
+| Row | Limit | tt | ss_cold | ff_hot | Margin | Source |
+|---|---|---|---|---|---|---|
+| function_tt: largest code error, eight DC inputs | 1 LSB | 0 | | | 1 LSB | dc_codes, extracted DAC |
+| codes: the same at every corner | 1 LSB | 0 | 0 | 0 | 1 LSB | dc_codes, extracted DAC |
+| codes_mismatch: five fixed seeds, untrimmed | 2 LSB | 1 (0 in four samples) | | | 1 LSB | dc_codes, extracted DAC |
+| power: supply and reference at 10 kS/s | 400 nW | 365.25 | | | 34.75 nW | power, extracted DAC, gate-level sequencer |
+| droop: 90 us hold near full scale | 2 mV | | | 0.0135 | 1.99 mV | droop, extracted DAC |
+| ripple_code: largest code shift | 1 LSB | 0 | 0 | 0 | 1 LSB | ripple, extracted DAC |
+| ripple_mean: shift of the mean of four codes | 0.5 LSB | 0 | 0 | 0 | 0.5 LSB | ripple, extracted DAC |
+| ripple_successive: clean codes 254 to 257 in order | 1 | 1 | 1 | 1 | met (a yes or no figure) | ripple, extracted DAC |
+| comparator_noise: input-referred, .noise estimate | 1.0 mV rms | 0.184 | 0.149 | 0.217 | 0.78 mV rms | comparator_noise, schematic |
+| kick: differential top-plate kick | 0.5 mV | 0.119 | 0.110 | 0.173 | 0.33 mV | kick, extracted DAC |
+| group_weights (dac_array): differential group weight error | 0.1 LSB | 0.0151 | 0.0128 | 0.0180 | 0.082 LSB | dac_array_weights, extracted array alone |
+| sndr, model_agreement, sequencer and flow rows | | not built | | | | see signoff/pending |
 
-The sequencer's block benches check every output once a cycle over 39 cycles, with a reset
-release and a reset pulse in mid-conversion. One `signoff sim` run of each at tt, ss_cold and
-ff_hot gave no errors, both with the RTL through d_cosim (`sequencer_cosim`) and with the gate
-netlist at transistor level (`sequencer_gates`). The gate netlist drew 74.6 nW at tt, 53.8 nW
-at ss_cold and 117.5 nW at ff_hot.
+In the mismatch row, one sample of the five converted all eight inputs 1 LSB low, which
+is what an input offset of a few millivolts gives, and the other four converted them
+exactly. Its smallest residue before decision 9 ranged from 1.69 to 2.13 mV over the five
+samples. The kick row is our own. It holds the differential top-plate kick during the comparator's
+integration in decisions 8 and 9 of the code 2 and code 509 conversions to the error
+budget's share of 0.1 LSB (`doc/error_budget.rst`).
 
-The ripple bench puts its edges where the plan does, on decisions 4 and 9. A second bench,
-ripple_phases, puts them on decision 1 and on decision 8, each in both polarities. It takes
-twenty conversions, so it runs outside CI as `make ripple-phases`. Its one run at tt gave no
-code shift in any of its four windows (largest shift 0 LSB, mean shift 0 LSB), with the
-four clean codes in order.
+The drawn array (`layout/dac_array.tcl`, picture in `doc/dac_array_layout.png`) is 154.6 by
+111.4 um, two interleaved 256-unit arrays of 3 by 3 um cap_mim_m3_1 units in a ring of
+dummies. `signoff run signoff/dac_array.toml` found no DRC error and matched its LVS, and
+its row group_weights reads the largest error of a group's differential weight on the
+extracted array.
 
-The rows that are still open are listed in `signoff/pending`, with the reason for each.
+The rows that are still open, and the parts that are not built yet, are listed in
+`signoff/pending` with the reason for each.
+
+### Runs outside CI
+
+The ripple bench puts its edges on decisions 4 and 9. A second bench, ripple_phases, puts
+them on decision 1 and on decision 8, each in both polarities, with twenty conversions a run,
+so it runs outside CI as `make ripple-phases`. Its runs on the present design were made with
+`make -j2 ripple-phases RIPPLE_PHASES_CORNERS="ss_cold ff_hot"`. The tt figure is from the
+first cut, before the bottom-plate switches were resized and the array was drawn.
+
+| Corner | Largest code shift | Mean shift | Clean codes in order | CPU time |
+|---|---|---|---|---|
+| tt (first cut) | 0 LSB | 0 LSB | yes | 32 min |
+| ss_cold | 0 LSB | 0 LSB | yes | 53 min (wall, shared machine) |
+| ff_hot | 0 LSB | 0 LSB | yes | 48 min (wall, shared machine) |
+
+Each block's shortest bench was also run at the crossings of the specification's ranges
+(`make crossings`), and the converter's dc_codes bench at ff, 70 C and 1.62 V
+(`make crossing-dc-codes`, all eight codes exact). Every block passed what its bench checks.
+The table of runs is in `doc/crossings.rst`. The error budget and the measured share of each
+source are in `doc/error_budget.rst`.
 
 ## Running
 
@@ -70,45 +102,63 @@ The tests of the measurements:
     make test
 
 Both need the sign-off tool `signoff` (version 1.6c was used), ngspice 45 with its `ivlng`
-code model for d_cosim, Icarus Verilog, xschem, Yosys and the SKY130 kit under `$PDK_ROOT`.
-`signoff run signoff/sar9.toml` runs every bench at every corner and judges each row. Its last
-line is the verdict, and only SIGNOFF PASS is signed off. `.ci/run` installs the Debian
-packages that the build uses, builds everything, runs the tests and the sign-off, and prints
-`signoff/pending`.
+code model for d_cosim, Icarus Verilog, xschem, Yosys, Magic, Netgen, KLayout and the SKY130
+kit under `$PDK_ROOT`. `make` also draws the DAC array into `build/layout/`. `signoff run
+signoff/sar9.toml` runs every bench at every corner and judges each row, and `signoff run
+signoff/dac_array.toml` checks the drawn array. The last line of each is the verdict, and only
+SIGNOFF PASS is signed off. `.ci/run` installs the Debian packages that the build uses,
+builds everything, runs the tests and both sign-off runs, and prints `signoff/pending`.
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the DAC array (part of `make all`) |
+| `make layout-png` | renders `doc/dac_array_layout.png` from the drawn array |
+| `make ripple-phases` | the ripple bench with edges on decisions 1 and 8, one run a corner |
+| `make crossings` | the block benches at the crossings of the corners |
+| `make crossing-dc-codes` | dc_codes at ff, 70 C and 1.62 V |
 
 ## Bench times
 
-CPU time of one run of each bench on one core, from one run each on this machine while
-other simulations shared it, so each is a benchmark rather than a timed test.
+The whole `.ci/run` of commit 44c9db3 took 44 minutes on 8 cores (216 CPU minutes), while
+three runs of the comparator's offset bench shared the machine. The table gives the wall
+time of each run in it, from its run folder. Up to eleven simulations shared the eight
+cores, so each is a benchmark rather than a timed test.
 
-| Bench | Conversions | CPU time | Where the time goes |
+| Bench | Conversions | Wall time in the CI run | Where the time goes |
 |---|---|---|---|
-| dc_codes | 8 | 11.7 min (tt, the mean of six runs: nominal and five mismatch samples) | 840 us of about 780 transistors and 512 capacitors with the sequencer in Icarus; reltol 1e-4 |
-| ripple | 8 | 15.4 min (tt), 14.6 (ss_cold), 13.9 (ff_hot) | as dc_codes, plus 2 ns supply edges every 485 ns in the rippled half |
-| ripple_phases | 20 | 32.0 min (tt) | 2 ms of simulation, ripple in four windows |
-| power | 4 | 14.2 min (tt) | the gate-level sequencer, about 60 kit cells at transistor level, switching at every clock edge |
-| droop | 0 (one hold) | 0.5 min (ff_hot) | 110 us with no conversion |
-| comparator_noise | none | 2.4 s (tt) | two short transients and two .noise runs |
+| dc_codes | 8 | 19 to 22 min (eight runs side by side) | 840 us of about 940 transistors, 512 MIM units and the extracted array's wiring, with the sequencer in Icarus; reltol 1e-4 |
+| ripple | 8 | 22 to 24 min | as dc_codes, plus 2 ns supply edges every 485 ns in the rippled half |
+| power | 4 | 23 min | the gate-level sequencer, about 60 kit cells at transistor level, with a clock corner every 200 ps through each edge |
+| kick | 2 | 5 min | 225 us, as dc_codes |
+| droop | 0 (one hold) | 1 min (ff_hot) | 110 us with no conversion |
+| comparator_noise | none | 2 to 5 s | two short transients and two .noise runs |
 
-The plan asks for at most 8 minutes for an 8-conversion run, and neither the dc_codes nor the
-ripple run meets it. The dc_codes run takes about 12 minutes and the ripple run about 15, because the benches set
-reltol to 1e-4: at the default of 1e-3 the solver error on the comparator's integration nodes
-is as large as the 2 mV residue of the last decision (see the design notes), and the tighter
-tolerance roughly doubles the run time. signoff runs the corners and samples of a bench side
-by side, so the whole `.ci/run` took 26 minutes on 8 cores (130 CPU minutes). Each bench's `minutes`
-in `signoff/sar9.toml` is about three times its measured time.
+signoff ran the eight dc_codes runs first and the power, ripple and kick runs after them,
+so the whole run takes about two of the longest runs. The plan asks for at most 8 minutes for
+an 8-conversion run. One run of the kick deck alone on one core took 179 s for its two
+conversions at tt, that is about 12 minutes for eight, while the machine carried six other
+simulations. ngspice takes about 5,000 time points a conversion, most of them through the
+twenty clock edges and the nine regenerations of the comparator, and each one solves the
+whole core. Two levers were tried on that deck. KLU in place of ngspice's default sparse
+solver took 161 s instead of 179 s and gave the same kick within 0.05 %, but its operating
+point then needed gmin stepping, and a failed operating point silently becomes a transient
+one, so it was not taken. The kit's MIM model adds two inner nodes to each of the 612 units
+(512 and the dummies). A copy with plain capacitors in their place took 209 s under a
+heavier load, so those nodes are not where the time goes. Each bench's `minutes` in
+`signoff/sar9.toml` is about twice its measured time.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `cells/*.sch` | leaf cells in xschem: ssi, ssi_latch, ssi_mux4, tswitch, sampler, comparator |
-| `cells/dac_array.spice` | DAC array, typed out by `cells/dac_array.tcl` |
+| `cells/*.sch` | leaf cells in xschem: ssi, ssi_latch, ssi_mux4, bottom_switch, tswitch, sampler, comparator |
+| `cells/dac_array.spice` | DAC array schematic, typed out by `cells/dac_array.tcl` |
+| `layout/` | Magic Tcl script that draws the DAC array, and the script that renders its picture |
 | `spice/` | upper levels: sar_register, sar_switches, sar9_core, sar9, and the d_cosim wrapper |
 | `rtl/sar_sequencer.sv` | conversion sequencer |
 | `synth/` | Yosys script and the converter of its netlist to kit-cell SPICE |
-| `benches/` | ngspice decks of the specification's rows, and block benches in `benches/blocks/` |
+| `benches/` | ngspice decks of the specification's rows, the shared bench clock, the crossings configuration, and block benches in `benches/blocks/` |
 | `tcl/` | measurements that turn the decks' tables into figures |
-| `tests/` | tests of the measurements, with their inputs in `tests/cases/` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `tests/` | tests of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `doc/` | design review, design notes, error budget, crossings and the layout picture |
