@@ -21,8 +21,8 @@ Shares
      - Where
    * - Comparator offset, untrimmed
      - sigma 2.5 mV (0.53 LSB)
-     - OFFSET_MEASURED
-     - OFFSET_WHERE
+     - sigma 2.21 mV at a 2 mV common mode, 1.60 mV at 0.55 V
+     - comparator_offset bench, 20 samples at tt
    * - DAC capacitor mismatch
      - INL sigma 0.15 LSB, MSB DNL sigma 0.21 LSB
      - INL sigma 0.017 LSB at worst, MSB DNL sigma 0.014 LSB
@@ -116,6 +116,28 @@ DAC mismatch
    0.21. The worst INL of any sample was 0.056 LSB and the worst DNL 0.043 LSB. The kit's
    coefficient is 0.47 % um against the 2.8 % um that the budget assumed. Scaled by hand to
    the budget's coefficient (not simulated), the figures would be about 0.10 and 0.084 LSB.
-   No mismatch run has been made on the extracted array.
+   The same bench on the extracted array, ``signoff sim signoff/sar9.toml
+   dac_weights_mismatch --corner tt --samples 20``, gave a worst INL of 0.016 to 0.070 LSB
+   and a worst DNL of 0.011 to 0.056 LSB over its 20 samples, and a DNL sigma of 0.017 LSB
+   at the MSB transition, so the drawn array's wiring adds little to the mismatch.
 
-OFFSET_TEXT
+Comparator offset
+   The comparator_offset bench finds the offset of one mismatch sample by bisection on the
+   comparator alone, clocked as in the converter, with 5.4 pF top plates fed through 50 kohm
+   and the register's load on the decision line, at the two common modes that the decisions
+   see. Over the 20 fixed-seed samples of ``signoff sim signoff/sar9.toml comparator_offset
+   --corner tt --samples 20 -j 3`` the offset had a sigma of 2.21 mV at a 2 mV common mode
+   and 1.60 mV at 0.55 V, within the budget of 2.5 mV, and ranged from -2.50 to +7.29 mV
+   and from -1.50 to +5.64 mV. The hysteresis was 0.04 mV or less. The mean of these samples
+   was +1.55 and +1.35 mV. Six samples of another seed set had a mean of -1.45 mV at 0.55 V,
+   so we do not read the mean as a systematic offset, but taken about zero the spread at
+   2 mV is 2.65 mV rms, just over the budget. The pair's mismatch dominates the code error
+   in the mismatch row. Three sigma at the 2 mV common mode is 6.6 mV, 1.4 LSB, against the
+   row's 2 LSB, and one of the five dc_codes samples in CI converted every input 1 LSB low.
+
+Breakdown
+   For the mismatch row the comparator offset (sigma 0.47 LSB at 2 mV) outweighs every
+   other source by far: the DAC's random error adds a sigma of under 0.02 LSB, the drawn
+   array's layout 0.02 LSB, the kick under 0.04 LSB and the droop under 0.01 LSB. At the
+   corners, without mismatch, the largest deterministic loss is the 0.17 LSB of the sampling
+   error at ff_hot described above.

@@ -75,14 +75,14 @@ The rows that are still open, and the parts that are not built yet, are listed i
 The ripple bench puts its edges on decisions 4 and 9. A second bench, ripple_phases, puts
 them on decision 1 and on decision 8, each in both polarities, with twenty conversions a run,
 so it runs outside CI as `make ripple-phases`. Its runs on the present design were made with
-`make -j2 ripple-phases RIPPLE_PHASES_CORNERS="ss_cold ff_hot"`. The tt figure is from the
-first cut, before the bottom-plate switches were resized and the array was drawn.
+`make -j2 ripple-phases RIPPLE_PHASES_CORNERS="ss_cold ff_hot"` and then
+`make ripple-phases RIPPLE_PHASES_CORNERS=tt`, on a shared machine.
 
-| Corner | Largest code shift | Mean shift | Clean codes in order | CPU time |
+| Corner | Largest code shift | Mean shift | Clean codes in order | Wall time |
 |---|---|---|---|---|
-| tt (first cut) | 0 LSB | 0 LSB | yes | 32 min |
-| ss_cold | 0 LSB | 0 LSB | yes | 53 min (wall, shared machine) |
-| ff_hot | 0 LSB | 0 LSB | yes | 48 min (wall, shared machine) |
+| tt | 0 LSB | 0 LSB | yes | 43 min |
+| ss_cold | 0 LSB | 0 LSB | yes | 53 min |
+| ff_hot | 0 LSB | 0 LSB | yes | 48 min |
 
 Each block's shortest bench was also run at the crossings of the specification's ranges
 (`make crossings`), and the converter's dc_codes bench at ff, 70 C and 1.62 V
