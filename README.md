@@ -48,16 +48,18 @@ array). The margin is the limit less the worst figure, in the row's unit.
 | droop: 90 us hold near full scale | 2 mV | | | 0.0135 | 1.99 mV | droop, extracted DAC |
 | ripple_code: largest code shift | 1 LSB | 0 | 0 | 0 | 1 LSB | ripple, extracted DAC |
 | ripple_mean: shift of the mean of four codes | 0.5 LSB | 0 | 0 | 0 | 0.5 LSB | ripple, extracted DAC |
-| ripple_successive: clean codes 254 to 257 in order | 1 | 1 | 1 | 1 | met (a yes or no figure) | ripple, extracted DAC |
+| ripple_successive: clean codes 254 to 257 in order | at least 1 | 1 | 1 | 1 | 0 (a yes or no figure) | ripple, extracted DAC |
 | comparator_noise: input-referred, .noise estimate | 1.0 mV rms | 0.184 | 0.149 | 0.217 | 0.78 mV rms | comparator_noise, schematic |
 | kick: differential top-plate kick | 0.5 mV | 0.119 | 0.110 | 0.173 | 0.33 mV | kick, extracted DAC |
 | group_weights (dac_array): differential group weight error | 0.1 LSB | 0.0151 | 0.0128 | 0.0180 | 0.082 LSB | dac_array_weights, extracted array alone |
 | sndr, model_agreement, sequencer and flow rows | | not built | | | | see signoff/pending |
 
-In the mismatch row, one sample of the five converted all eight inputs 1 LSB low, which
-is what an input offset of a few millivolts gives, and the other four converted them
-exactly. Its smallest residue before decision 9 ranged from 1.69 to 2.13 mV over the five
-samples. The kick row is our own. It holds the differential top-plate kick during the comparator's
+In the mismatch row, one sample of the five converted all eight inputs 1 LSB low, which is
+what an input offset of a few millivolts gives, and the other four converted them exactly.
+The smallest residue before decision 9, which dc_codes prints beside the code error, ranged
+from 1.69 to 2.13 mV over the five samples.
+
+The kick row is our own. It holds the differential top-plate kick during the comparator's
 integration in decisions 8 and 9 of the code 2 and code 509 conversions to the error
 budget's share of 0.1 LSB (`doc/error_budget.rst`).
 
