@@ -34,9 +34,9 @@ xsequencer clk rst_n bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0
 xcore vinp vinn vref clk sample conv st1 st2 st3 st4 st5 st6 st7 st8 st9
 + t1 t2 t3 t4 t5 t6 t7 t8 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 vdd 0 sar9_core
 
-* The kick is the change of top_n - top_p from 10 ns before the comparator clock's fall to the
-* point where its latch nodes part by a tenth of the supply, in decisions 8 and 9, where the
-* residue is within a few LSB. Earlier decisions carry a larger kick from the input pair's own
+* The kick is the largest change of top_n - top_p from its value 10 ns before the clock falls,
+* between the rise of comp_clk and the point where the latch nodes part by a tenth of the
+* supply, in decisions 8 and 9, where the residue is within a few LSB. Earlier decisions carry a larger kick from the input pair's own
 * imbalance, which only shrinks a residue of tens of millivolts.
 .control
 set num_threads=1
