@@ -23,8 +23,8 @@ Last-bit common mode is about 2 mV
 
 Comparator kick turned differential near the ends of the range
    In a conversion of the code 2 centre at tt, the top plates held top_n - top_p = -2.28 mV
-   before decision 9, and 20 ns into the comparator's integration the difference had moved
-   by +4.76 mV, so the bit was decided as 1. The input pair's gate charge lifts both top
+   before decision 9, and during the comparator's integration the difference moved by up
+   to +4.76 mV, enough to decide the bit as 1. The input pair's gate charge lifts both top
    plates by about 10 mV as the tail turns on. The bottom plates on vref followed that kick
    and the grounded ones hardly did, because every group had the same small switches and the
    vref path was five times weaker than the ground path (4.5 kohm against 0.81 kohm at tt,
@@ -69,17 +69,19 @@ Sampler
 Top plates below ground as sampling starts (open)
    When sample_d rises, each bottom plate steps from vref or ground to the input, and the
    stacked reset switches (W 0.42, L 0.5) hold the top plates with a time constant of about
-   0.15 us. After a code 2 conversion at ss_cold, top_n fell to -0.88 V for about 100 ns
-   as the next conversion of code 509 began. We tried three remedies in the kick bench at
+   0.1 us. After a code 2 conversion at ss_cold, top_n fell to -0.88 V for about 100 ns
+   as the next conversion of code 509 began. We tried four remedies in the kick bench at
    ss_cold. Stacks of W 2 and W 5 held top_n to -0.41 and -0.19 V, but their larger
    channel charge, released as sampling ends, moved the residues of decisions 8 and 9 from
-   about 2.4 mV to 3.4 and 5.1 mV. A W 6 stack enabled by SAMPLE and CLK, which lets go at
-   mid-cycle, held top_n to -0.15 V, and the droop at ff_hot rose only to 0.072 mV. It
-   failed because the clock rises a few nanoseconds before the sequencer lowers sample, so
-   the enable pulses high again just as sampling ends and the strong stack's charge reaches
-   the top plates (residues of 5.4 mV at ss_cold and up to 8.7 mV at ff_hot). The case is
-   open and listed in ``signoff/pending``. A remedy must keep the strong path off from
-   before the clock edge that ends sampling.
+   about 2.4 mV to 3.4 and 5.1 mV. Two stronger stacks of W 6 that let go at mid-cycle were
+   added beside the small one, the first with a CLK-gated device in the middle of a stack of
+   three, the second enabled by the NAND of SAMPLE and CLK. The second held top_n to
+   -0.15 V at ss_cold and -0.22 V at ff_hot, and the droop at ff_hot rose only to
+   0.072 mV, but both moved the residues to about 5.4 mV at ss_cold (up to 8.7 mV at
+   ff_hot). The likely cause, not yet confirmed from the waveforms, is that the clock rises
+   a few nanoseconds before the sequencer lowers sample, so the strong path turns on again
+   just as sampling ends. The case is open and listed in ``signoff/pending``. A remedy must
+   keep the strong path off from before the clock edge that ends sampling.
 
 Delay measures in the block bench
    A ``.meas`` threshold written as ``{vdd/2}`` inside ``.control`` is not evaluated, and a

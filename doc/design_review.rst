@@ -207,7 +207,7 @@ scratch copy with other inputs. The table keeps each finding in our own words.
        about 100 ns (top_n to -0.86 V at ss_cold after a code 2 conversion), which
        forward-biases the reset switches' drain junctions.
      - minor
-     - Not fixed yet. Wider reset stacks and a clock-gated strong stack were tried (see the
+     - Not fixed yet. Wider reset stacks and clock-gated strong stacks were tried (see the
        design notes), and each moved the residues of the last decisions.
      - The kick bench prints the lowest top_n as its second conversion starts sampling. The
        case is listed in ``signoff/pending``.
