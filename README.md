@@ -33,8 +33,9 @@ the ground NMOS, which matches the two paths at tt.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 44c9db3, which
-ran `signoff run` on both configurations. In every transistor row the DAC unit array is the
+The figures below come from one run of `.ci/run` on a clean clone of commit f4a7a46, which
+ran `signoff run` on both configurations. An earlier run of commit 44c9db3, which differs
+only in comments and documents, gave the same figures. In every transistor row the DAC unit array is the
 drawn one, extracted with capacitance only, and the other blocks are their schematics (leaf
 cells netlisted by xschem, upper levels in SPICE with estimated wire loads outside the
 array). The margin is the limit less the worst figure, in the row's unit.
@@ -121,33 +122,34 @@ builds everything, runs the tests and both sign-off runs, and prints `signoff/pe
 
 ## Bench times
 
-The whole `.ci/run` of commit 44c9db3 took 44 minutes on 8 cores (216 CPU minutes), while
-three runs of the comparator's offset bench shared the machine. The table gives the wall
-time of each run in it, from its run folder. Up to eleven simulations shared the eight
-cores, so each is a benchmark rather than a timed test.
+The whole `.ci/run` of commit f4a7a46 took 24 minutes on 8 cores (143 CPU minutes), with
+nothing else running. The table gives the wall time of each run in it, from its run folder.
+Up to eight simulations shared the eight cores, so each is a benchmark rather than a timed
+test. The earlier run of commit 44c9db3 took 44 minutes while three runs of the comparator's
+offset bench shared the machine.
 
 | Bench | Conversions | Wall time in the CI run | Where the time goes |
 |---|---|---|---|
-| dc_codes | 8 | 19 to 22 min (eight runs side by side) | 840 us of about 940 transistors, 512 MIM units and the extracted array's wiring, with the sequencer in Icarus; reltol 1e-4 |
-| ripple | 8 | 22 to 24 min | as dc_codes, plus 2 ns supply edges every 485 ns in the rippled half |
-| power | 4 | 23 min | the gate-level sequencer, about 60 kit cells at transistor level, with a clock corner every 200 ps through each edge |
-| kick | 2 | 5 min | 225 us, as dc_codes |
-| droop | 0 (one hold) | 1 min (ff_hot) | 110 us with no conversion |
-| comparator_noise | none | 2 to 5 s | two short transients and two .noise runs |
+| dc_codes | 8 | 10 to 11 min (eight runs side by side) | 840 us of about 940 transistors, 512 MIM units and the extracted array's wiring, with the sequencer in Icarus; reltol 1e-4 |
+| ripple | 8 | 11.5 to 12.5 min | as dc_codes, plus 2 ns supply edges every 485 ns in the rippled half |
+| power | 4 | 13.6 min | the gate-level sequencer, about 60 kit cells at transistor level, with a clock corner every 200 ps through each edge |
+| kick | 2 | 2.5 to 3 min | 225 us, as dc_codes |
+| droop | 0 (one hold) | under 1 min (ff_hot) | 110 us with no conversion |
+| comparator_noise | none | a few seconds | two short transients and two .noise runs |
 
 signoff ran the eight dc_codes runs first and the power, ripple and kick runs after them,
 so the whole run takes about two of the longest runs. The plan asks for at most 8 minutes for
-an 8-conversion run. One run of the kick deck alone on one core took 179 s for its two
-conversions at tt, that is about 12 minutes for eight, while the machine carried six other
-simulations. ngspice takes about 5,000 time points a conversion, most of them through the
-twenty clock edges and the nine regenerations of the comparator, and each one solves the
-whole core. Two levers were tried on that deck. KLU in place of ngspice's default sparse
-solver took 161 s instead of 179 s and gave the same kick within 0.05 %, but its operating
-point then needed gmin stepping, and a failed operating point silently becomes a transient
-one, so it was not taken. The kit's MIM model adds two inner nodes to each of the 612 units
-(512 and the dummies). A copy with plain capacitors in their place took 209 s under a
-heavier load, so those nodes are not where the time goes. Each bench's `minutes` in
-`signoff/sar9.toml` is about twice its measured time.
+an 8-conversion run, and dc_codes takes 10 to 11. One run of the kick deck alone on one core
+took 179 s for its two conversions at tt, that is about 12 minutes for eight, while the
+machine carried six other simulations. ngspice takes about 5,000 time points a conversion,
+clustered at the twenty clock edges and the nine regenerations of the comparator, and each
+one solves the whole core. Two levers were tried on that deck. KLU in place of ngspice's
+default sparse solver took 161 s instead of 179 s and gave the same kick within 0.05 %, but
+its operating point then needed gmin stepping, and a failed operating point silently becomes
+a transient one, so it was not taken. The kit's MIM model adds two inner nodes to each of the
+612 units (512 and the dummies). A copy with plain capacitors in their place took 209 s
+under a heavier load, so we found no saving there. Each bench's `minutes` in
+`signoff/sar9.toml` is at least three times its time in the idle run.
 
 ## Files
 
