@@ -196,8 +196,8 @@ Power counted without a converter check
    a clock that upset the sequencer's flops would have stopped it. The power post now reads
    the codes of the four conversions in its window and fails unless each is within 1 LSB of
    its ideal code. The last of them is read when done falls at 535 us, so the run was
-   lengthened from 530 to 540 us. The clock's 200 ps corners raised the run's CPU time from
-   14.2 to about 21 minutes.
+   lengthened from 530 to 540 us. The clock's 200 ps corners add time points, and the run
+   took about 21 minutes on a shared machine and 13.6 minutes in an idle CI run.
 
 Buffers on aliased nets
    Yosys kept internal names that aliased other nets, and insbuf put buf_1 cells on the st9
