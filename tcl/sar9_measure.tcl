@@ -142,6 +142,16 @@ proc sar9::mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
+# First of the ascending times later than the given one, or an empty string
+proc sar9::first_after {times after} {
+    foreach time $times {
+        if {$time > $after} {
+            return $time
+        }
+    }
+    return ""
+}
+
 # Conversions in a run: each result is read at done's falling edge, and its input is
 # the differential source voltage where sample fell before done rose.
 proc sar9::conversions {table supply {done done} {sample sample} {inputs {vin_p vin_n}} {bit_prefix dout}} {
@@ -157,13 +167,7 @@ proc sar9::conversions {table supply {done done} {sample sample} {inputs {vin_p 
 
     set result {}
     foreach rise $done_rises {
-        set fall ""
-        foreach candidate $done_falls {
-            if {$candidate > $rise} {
-                set fall $candidate
-                break
-            }
-        }
+        set fall [first_after $done_falls $rise]
         if {$fall eq ""} {
             continue
         }
@@ -279,13 +283,7 @@ proc sar9::last_residues {table conversions supply {positive top_p} {negative to
     set residues {}
     foreach conversion $conversions {
         set sampled [dict get $conversion sampled]
-        set next ""
-        foreach rise $rises {
-            if {$rise > $sampled} {
-                set next $rise
-                break
-            }
-        }
+        set next [first_after $rises $sampled]
         if {$next eq ""} {
             error "no sample cycle follows the conversion sampled at $sampled s"
         }

@@ -48,15 +48,20 @@ proc run_codes {file expected} {
     return $codes
 }
 
-proc dc_codes {} {
-    set vref [setting SIGNOFF_VREF]
-    set table [run_table dc_codes.txt]
-    set conversions [checked_conversions $table 8]
+# Each conversion's code less its ideal code
+proc code_errors {conversions vref} {
     set errors {}
     foreach conversion $conversions {
         lappend errors [expr {[dict get $conversion code]
                               - [sar9::ideal_code [dict get $conversion vdiff] $vref]}]
     }
+    return $errors
+}
+
+proc dc_codes {} {
+    set table [run_table dc_codes.txt]
+    set conversions [checked_conversions $table 8]
+    set errors [code_errors $conversions [setting SIGNOFF_VREF]]
 
     set residues [sar9::last_residues $table $conversions [setting SIGNOFF_VDD]]
     set index 0
@@ -141,12 +146,11 @@ proc power {} {
     report_conversions $window $vref
     set wrong {}
     set index 0
-    foreach conversion $window {
+    foreach conversion $window error [code_errors $window $vref] {
         incr index
-        set code [dict get $conversion code]
-        set ideal [sar9::ideal_code [dict get $conversion vdiff] $vref]
-        if {abs($code - $ideal) > 1} {
-            lappend wrong "conversion $index gave $code for $ideal"
+        if {abs($error) > 1} {
+            set code [dict get $conversion code]
+            lappend wrong "conversion $index gave $code for [expr {$code - $error}]"
         }
     }
     if {[llength $wrong] > 0} {
