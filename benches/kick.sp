@@ -54,9 +54,9 @@ let split_threshold = supply / 10
 let worst = -1
 let worst_common = -1
 let conversion = 0
-while conversion < 2
+while conversion lt 2
   let decision = 8
-  while decision <= 9
+  while decision le 9
     let fall = 30e-6 + 10e-6 * decision + 100e-6 * conversion
     let before = fall - 10e-9
     let search = fall - 5e-9
