@@ -34,8 +34,9 @@ the ground NMOS, which matches the two paths at tt.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit f4a7a46, which
-ran `signoff run` on both configurations. An earlier run of commit 44c9db3, which differs
-only in comments and documents, gave the same figures. In every transistor row the DAC unit array is the
+ran `signoff run` on both configurations. Runs of commits 44c9db3 and fbffa24 gave the same
+figures. The commits between them change documents, comments, the kick deck's loop syntax and
+the measurements' internal helpers. In every transistor row the DAC unit array is the
 drawn one, extracted with capacitance only, and the other blocks are their schematics (leaf
 cells netlisted by xschem, upper levels in SPICE with estimated wire loads outside the
 array). The margin is the limit less the worst figure, in the row's unit.
