@@ -14,6 +14,8 @@ all: netlists rtl synth layout
 include rtl.mk
 include layout.mk
 include crossings.mk
+include logic.mk
+include plots.mk
 
 # Leaf netlists
 netlists: $(NETLISTS)

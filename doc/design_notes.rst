@@ -268,3 +268,31 @@ Folder of a run with a moved supply
    ``signoff sim --at vdd=1.62`` writes its run under ``ff_hot_vdd_1.62`` rather than
    ``ff_hot``, so the first ``make crossing-dc-codes`` ended with an error after a good run,
    when it read the post log. The target now reads it from the longer name.
+
+Model
+-----
+
+Trip search bounded by its first span
+   The DNL levels were first bisected within 0.25 V of their ideal values, and the
+   comparator's trip point searched over +-200 mV. With the length slip described below, the
+   comparator tripped at -330 mV, and the level bisection stopped the model bench with an
+   error, so it printed no SNDR at all. The trip search now spans +-600 mV in three
+   staircases of 25 steps (0.08 mV at the end), and the levels are bisected over +-2.4 V, so
+   such a comparator prints a poor SNDR instead.
+
+Input-pair width slip moves the offset too little
+   With one input device typed at a tenth of its twin's width (W 1.5 against 15), the trip
+   search at ss_cold read 14.4 mV at a 2 mV common mode and 9.9 mV at 0.55 V. The narrow
+   device's drain capacitance falls with its current, so the integration nodes still race
+   nearly evenly. That offset is 3 LSB, inside the 14 LSB of headroom of the -0.5 dBFS sine,
+   and the SNDR row would not see it. The same device drawn from the high-threshold symbol
+   read 74 mV and 65 mV, and an SNDR of 51.3 dB, a fail by too narrow a margin to serve as a
+   planted fault. With L 0.2 in place of 2 it read -330 mV, which is the planted fault
+   comparator_input_length.
+
+Top plates unequal in parasitic
+   At ss_cold the drawn array with its loads gives the p-side top plate 143.8 fF of
+   parasitic and the n side 140.0 fF. The two plates are attenuated differently, so their
+   difference moves with the common mode by 0.6 mV per volt, and the MSB decision, taken at a
+   0.58 V common mode, trips 0.36 mV low. The model carries this, and it is the largest DNL
+   on the model without mismatch (0.09 LSB at code 256).

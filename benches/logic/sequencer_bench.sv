@@ -1,0 +1,354 @@
+// Self-checking testbench of the conversion sequencer around the real-number model
+`timescale 1ns / 1ps
+
+module sequencer_bench;
+
+  localparam realtime PERIOD = 10000.0;
+  localparam realtime SETTLE = 1000.0;
+  localparam real LSB = 1.2 / 256.0;
+  localparam real COMMON_MODE = 0.6;
+  localparam int RECOVERY_EDGES = 10;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  real        vinp = COMMON_MODE;
+  real        vinn = COMMON_MODE;
+  logic       sample;
+  logic       conv;
+  logic [9:1] st;
+  logic [8:1] t;
+  logic [8:0] q;
+  logic [8:0] dout;
+  logic       done;
+  real        top_p;
+  real        top_n;
+
+  sar9_model model (
+      .clk(clk),
+      .rst_n(rst_n),
+      .vinp(vinp),
+      .vinn(vinn),
+      .sample(sample),
+      .conv(conv),
+      .st(st),
+      .t(t),
+      .q(q),
+      .dout(dout),
+      .done(done),
+      .top_p(top_p),
+      .top_n(top_n)
+  );
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // Checks
+  int failures = 0;
+  int checks = 0;
+
+  function automatic void check(input logic pass, input string what);
+    checks++;
+    if (pass !== 1'b1) begin
+      failures++;
+      $display("failure at %0.1f ns: %s", $realtime, what);
+    end
+  endfunction
+
+  // Tokens in the ring, sample as state 0
+  function automatic int tokens();
+    logic [9:0] ring;
+    int count;
+    ring = {st, sample};
+    if ($isunknown(ring)) return -1;
+    count = 0;
+    for (int index = 0; index < 10; index++) count += ring[index];
+    return count;
+  endfunction
+
+  function automatic int ideal_code(input real difference);
+    int code;
+    code = $rtoi($floor(difference / LSB)) + 256;
+    return code < 0 ? 0 : (code > 511 ? 511 : code);
+  endfunction
+
+  function automatic real centre(input int code);
+    return (code - 255.5) * LSB;
+  endfunction
+
+  // Expected sequence
+  // The reference follows the architecture's timing table. RESET lasts from rst_n low until
+  // the second rising edge after its release, which starts a full sample cycle. DISTURBED
+  // lasts from an upset of the ring until the first cycle with a lone token in state 0.
+  typedef enum {RESET, RUN, DISTURBED} mode_type;
+
+  mode_type   mode = RESET;
+  int         cycle = 0;
+  int         release_edges = 0;
+  int         disturbed_edges = 0;
+  logic       released = 1'b0;
+  logic       late_reported = 1'b0;
+  logic [8:1] t_expected = '0;
+  logic       t_known = 1'b1;
+  logic       done_expected = 1'b0;
+  int         sampled_code = 0;
+  int         result_code = 0;
+  logic       result_valid = 1'b0;
+  realtime    last_rise = 0.0;
+  realtime    reset_time = -1.0;
+  event       cycle_zero;
+
+  task automatic start_sample_cycle;
+    mode = RUN;
+    cycle = 0;
+    done_expected = 1'b0;
+    ->cycle_zero;
+  endtask
+
+  function automatic void advance;
+    cycle = (cycle + 1) % 10;
+    if (cycle == 1) begin
+      t_expected = '0;
+      t_known = 1'b1;
+      sampled_code = ideal_code(vinp - vinn);
+    end else if (cycle >= 2) begin
+      t_expected[cycle-1] = 1'b1;
+    end
+    done_expected = (cycle == 0);
+    if (cycle == 0) begin
+      result_code = sampled_code;
+      result_valid = 1'b1;
+    end
+  endfunction
+
+  always @(negedge rst_n) begin
+    mode = RESET;
+    release_edges = 0;
+    reset_time = $realtime;
+    result_valid = 1'b0;
+  end
+
+  always @(posedge clk) begin
+    last_rise = $realtime;
+    case (mode)
+      RESET:
+      if (rst_n) begin
+        release_edges++;
+        if (release_edges == 2) begin
+          t_expected = '0;
+          t_known = 1'b1;
+          start_sample_cycle();
+        end
+      end
+      RUN: begin
+        advance();
+        if (cycle == 0) ->cycle_zero;
+      end
+      DISTURBED: begin
+        disturbed_edges++;
+        #1;
+        if (tokens() == 1 && sample === 1'b1) begin
+          t_known = 1'b0;
+          start_sample_cycle();
+        end else if (released && disturbed_edges > RECOVERY_EDGES && !late_reported) begin
+          late_reported = 1'b1;
+          check(1'b0, "ring not back to one token in state 0 within one conversion");
+        end
+      end
+    endcase
+  end
+
+  // Outputs on every half cycle
+  always @(clk) begin
+    #(SETTLE);
+    case (mode)
+      RESET: begin
+        check(sample === 1'b1, $sformatf("reset: sample %b", sample));
+        check(conv === 1'b0, $sformatf("reset: conv %b", conv));
+        check(st === '0, $sformatf("reset: st %b", st));
+        check(t === '0, $sformatf("reset: t %b", t));
+        check(done === 1'b0, $sformatf("reset: done %b", done));
+      end
+      RUN: begin
+        check(tokens() == 1, $sformatf("cycle %0d: sample %b st %b is not one token", cycle, sample, st));
+        check(sample === (cycle == 0), $sformatf("cycle %0d: sample %b", cycle, sample));
+        check(st === (cycle == 0 ? 9'b0 : 9'b1 << (cycle - 1)),
+              $sformatf("cycle %0d: st %b", cycle, st));
+        check(conv === (cycle != 0), $sformatf("cycle %0d: conv %b", cycle, conv));
+        if (t_known)
+          check(t === t_expected, $sformatf("cycle %0d: t %b, expected %b", cycle, t, t_expected));
+        check(done === done_expected,
+              $sformatf("cycle %0d: done %b, expected %b", cycle, done, done_expected));
+        if (done_expected)
+          check(dout === result_code[8:0],
+                $sformatf("cycle 0: dout %0d 1 us after done rose, expected %0d", dout, result_code));
+      end
+      DISTURBED:
+      if (disturbed_edges > 0)
+        check(done === 1'b0, $sformatf("ring upset: done %b before one full conversion", done));
+    endcase
+    check(!$isunknown(dout), $sformatf("dout %b unknown", dout));
+  end
+
+  // No output moves between rising edges, except on reset or an upset
+  always @(sample or conv or st or t or done)
+    if (mode != DISTURBED && $realtime != last_rise && $realtime != reset_time)
+      check(1'b0, $sformatf("outputs moved between clock edges: sample %b conv %b st %b t %b done %b",
+                            sample, conv, st, t, done));
+
+  // Reading dout
+  // The user takes dout on the falling edge of done, and dout must not move from 1 us
+  // after done rises until 1 us after it falls.
+  logic    verified[0:511];
+  realtime done_rise = 0.0;
+  realtime dout_moved = 0.0;
+
+  initial foreach (verified[code]) verified[code] = 1'b0;
+
+  logic    pulse = 1'b0;
+
+  always @(dout) dout_moved = $realtime;
+
+  always @(posedge done)
+    if (done === 1'b1) begin
+      done_rise = $realtime;
+      pulse = 1'b1;
+    end
+
+  always @(negedge done) if (pulse) begin
+    logic [8:0] taken;
+    realtime rise;
+    pulse = 1'b0;
+    taken = dout;
+    rise = done_rise;
+    if (result_valid) begin
+      check(taken === result_code[8:0],
+            $sformatf("code %0d read at the fall of done, ideal code %0d", taken, result_code));
+      if (taken === result_code[8:0]) verified[result_code] = 1'b1;
+    end
+    #(SETTLE);
+    check(dout_moved <= rise + SETTLE,
+          $sformatf("dout moved at %0.1f ns, inside the window around done", dout_moved));
+  end
+
+  // Stimulus
+  logic required[0:511];
+
+  initial foreach (required[code]) required[code] = 1'b0;
+
+  task automatic apply(input real difference);
+    vinp = COMMON_MODE + difference / 2.0;
+    vinn = COMMON_MODE - difference / 2.0;
+  endtask
+
+  // The input is set in cycle 0 and taken at the rising edge that ends it.
+  task automatic convert(input real difference);
+    @(cycle_zero);
+    #(PERIOD / 4);
+    apply(difference);
+    required[ideal_code(difference)] = 1'b1;
+  endtask
+
+  task automatic wait_cycle(input int wanted);
+    do begin
+      @(posedge clk);
+      #2;
+    end while (!(mode == RUN && cycle == wanted));
+  endtask
+
+  // Ring upset in cycle at_cycle of a conversion, then the first full conversion after it
+  logic [9:0] forced_ring;
+
+  task automatic upset(input logic [9:0] ring, input int at_cycle, input int next_code);
+    @(cycle_zero);
+    #(PERIOD / 4);
+    apply(centre(400));
+    if (at_cycle != 0) wait_cycle(at_cycle);
+    #(PERIOD / 8);
+
+    mode = DISTURBED;
+    disturbed_edges = 0;
+    released = 1'b0;
+    late_reported = 1'b0;
+    forced_ring = ring;
+    force model.sequencer.state = forced_ring;
+    #(PERIOD / 8);
+    release model.sequencer.state;
+    released = 1'b1;
+
+    repeat (3 * RECOVERY_EDGES) begin
+      if (mode == RUN) break;
+      @(posedge clk);
+      #2;
+    end
+    if (mode != RUN) begin
+      check(1'b0, $sformatf("ring %b never recovered", ring));
+      reset_pulse();
+      @(cycle_zero);
+    end
+    #(PERIOD / 4);
+    apply(centre(next_code));
+    required[next_code] = 1'b1;
+  endtask
+
+  task automatic reset_pulse;
+    rst_n = 1'b0;
+    #(PERIOD / 10);
+    rst_n = 1'b1;
+  endtask
+
+  // Reset in cycle at_cycle of a conversion, then the first full conversion after it
+  task automatic reset_during(input int at_cycle, input int next_code);
+    @(cycle_zero);
+    #(PERIOD / 4);
+    apply(centre(450));
+    wait_cycle(at_cycle);
+    #(PERIOD / 4);
+    reset_pulse();
+    convert(centre(next_code));
+  endtask
+
+  int codes[16] = '{0, 1, 255, 256, 510, 511, 2, 127, 128, 383, 384, 509, 100, 170, 300, 431};
+
+  initial begin
+    repeat (3) @(posedge clk);
+    @(negedge clk) rst_n = 1'b1;
+
+    // Codes of both signs and both ends
+    foreach (codes[index]) convert(centre(codes[index]));
+    convert(-1.2);
+    convert(1.2);
+    convert(centre(254));
+    convert(centre(257));
+
+    // Lost and doubled tokens
+    upset(10'b00_0000_0000, 4, 20);
+    upset(10'b00_0000_0000, 0, 21);
+    upset(10'b00_0000_0000, 9, 22);
+    upset(10'b01_0001_0000, 4, 490);
+    upset(10'b00_0001_0001, 4, 491);
+    upset(10'b10_0000_0001, 9, 492);
+    upset(10'b10_0000_0010, 1, 493);
+    upset(10'b00_0000_0011, 0, 494);
+
+    // Reset in mid-conversion and just before done
+    reset_during(5, 30);
+    reset_during(9, 31);
+
+    // Last result
+    @(cycle_zero);
+    @(cycle_zero);
+    #(PERIOD * 2);
+
+    foreach (required[code])
+      if (required[code])
+        check(verified[code], $sformatf("code %0d was never read correctly", code));
+    $display("checks made: %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  initial begin
+    #(PERIOD * 2000);
+    $fatal(1, "sequencer_bench: stimulus did not finish");
+  end
+
+endmodule

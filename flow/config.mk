@@ -1,0 +1,36 @@
+# Sequencer on the stock OpenROAD flow, sky130hd
+SEQUENCER_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
+SEQUENCER_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = sar_sequencer
+export DESIGN_NICKNAME = sar_sequencer
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(SEQUENCER_ROOT)/rtl/sar_sequencer.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(SEQUENCER_ROOT)/flow/constraint.sdc
+
+# Slow and fast corners
+# The kit has no view at the converter's ss_cold and ff_hot corners. We take the ss view at
+# 1.60 V and -40 C, slower than the one at 100 C, and the ff view at 1.95 V and -40 C, faster
+# than the one at 100 C. No ff view goes above 1.95 V, 30 mV short of ff_hot's supply.
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(SEQUENCER_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(SEQUENCER_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# Floorplan
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.55
+
+# Clock tree
+# The default list built the 100 kHz tree of clkbuf_16, whose power in report_power at tt was
+# about twice that of all the flops, so the tree gets the small clock buffers only.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2
+
+# Timing repair
+# The flow's own repair after the clock tree is skipped, and post_cts.tcl repairs against the
+# SDC read again with the built tree, so port budgets count from the mean clock arrival.
+export HOLD_SLACK_MARGIN = 0.1
+export SKIP_CTS_REPAIR_TIMING = 1
+export SEQUENCER_SDC = $(SEQUENCER_ROOT)/flow/constraint.sdc
+export POST_CTS_TCL = $(SEQUENCER_ROOT)/flow/post_cts.tcl

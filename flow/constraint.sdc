@@ -1,0 +1,54 @@
+# Sequencer constraints, 100 kHz converter clock
+source /opt/signoff/sdc.tcl
+
+set period 10000.0
+
+# Clock
+create_clock -name clk -period $period [get_ports clk]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [all_clocks]
+}
+
+# Drivers and loads
+# The bench clock and rst_n come with 2 ns edges. q comes from the static inverters that
+# buffer the SSI latches, and every output drives one kit buf_2 (1.7 fF) and its wire.
+set_input_transition 2.0 [get_ports {clk rst_n}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [get_ports {q[*]}]
+set_load 0.01 [all_outputs]
+
+# Derates
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+set outside [at_mean_arrival clk]
+
+# Bit register
+# The SSI latches are transparent while clk is low and settle within a few hundred ns of
+# the falling edge, when the comparator fires. They open at that edge, so q may move from
+# it on, and 1 us covers the settling with margin at the slow corner.
+set_input_delay {*}$outside -clock_fall -max 1000.0 [get_ports {q[*]}]
+set_input_delay {*}$outside -clock_fall -min 0.0 [get_ports {q[*]}]
+
+# Core lines
+# t clears at the edge where sample falls and must reach the muxes before sample_d falls,
+# which the sampler delays by 25 ns or more (ff_hot). Every core line therefore settles
+# within 10 ns of the rising edge, and st and conv, which the core gates with the inverted
+# clock, are then steady long before the falling edge.
+set core_lines [get_ports {sample conv st[*] t[*]}]
+set_output_delay {*}$outside -max [expr {$period - 10.0}] $core_lines
+set_output_delay {*}$outside -min 0.0 $core_lines
+
+# Converter outputs
+# dout is loaded on the edge that raises done and is sampled on the falling edge of done a
+# whole cycle later, so both need only settle within 1 us of their edge.
+set user_lines [get_ports {dout[*] done}]
+set_output_delay {*}$outside -max [expr {$period - 1000.0}] $user_lines
+set_output_delay {*}$outside -min 0.0 $user_lines
+
+# Reset
+# rst_n is asserted asynchronously and its release is retimed by the two-flop
+# synchroniser, so its path keeps only a bound of 100 ns, far inside a half cycle, and no
+# hold check. The input delay only starts the path.
+set_input_delay {*}$outside 0.0 [get_ports rst_n]
+set_max_delay -ignore_clock_latency -from [get_ports rst_n] 100.0
+set_false_path -hold -from [get_ports rst_n]
