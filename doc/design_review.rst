@@ -26,7 +26,7 @@ First review
        p-side group on t_k & qb_k, and dout = q. The comparator takes top_n on INP.
      - Rows function_tt and codes (dc_codes inputs of both signs, alternating), and the
        test ``dc-codes-swapped``, which shows a swapped polarity erring by over 400 LSB.
-       The sequencer bench around the model is not built yet.
+       Row sequencer_bench converts inputs of both signs and both ends on the model.
    * - A PMOS-input StrongARM resets both outputs low, and a NAND SR latch then drives
        both outputs high, so a 0 bit is stored as 1 whenever the reset beats the closing
        latch.
@@ -39,8 +39,8 @@ First review
      - serious
      - Two-flop reset synchroniser, state 0 loaded from the NOR of states 0 to 8, a full
        sample cycle after release, and done low after a partial conversion.
-     - The RTL has all four. Rows sequencer_bench and sequencer_reset are not built yet
-       and are listed as pending.
+     - Rows sequencer_bench (zero and two tokens forced into the ring, rst_n pulsed in
+       mid-conversion) and sequencer_reset, and the planted fault ring_state0_from_last.
    * - 1.03 MHz over a 100 us conversion is exactly 103 periods, so four conversions of one
        input are copies, and a 0 V input sits on the 255/256 transition.
      - serious
@@ -78,8 +78,8 @@ First review
        has no setup time.
      - minor
      - dout is sampled on done's falling edge, 10 us after it was loaded.
-     - The dc_codes and ripple measurements read dout at done's falling edge. The sequencer
-       bench is not built yet.
+     - The dc_codes and ripple measurements read dout at done's falling edge, and row
+       sequencer_bench checks dout from 1 us after done rises until after it falls.
    * - A .noise point at mid common mode understates the noise of the last bits, where the
        top-plate common mode is below 20 mV.
      - minor
@@ -182,19 +182,20 @@ scratch copy with other inputs. The table keeps each finding in our own words.
        would be caught.
      - serious
      - The circuit fault copies the T-switch's lvt device of W 3 into the reset switch. The
-       layout fault runs a top-plate strap along a bottom-plate bus. A fault that moves a
-       model figure waits for the model.
-     - Faults reset_switch_lvt (row droop) and dac_top_over_bottom (row group_weights). The
-       model's fault is listed in ``signoff/pending``.
+       layout fault runs a top-plate strap along a bottom-plate bus. The model's fault types
+       one comparator input device with a tenth of its twin's length, since a tenth of the
+       width moved the offset only 10 to 14 mV (see the design notes).
+     - Faults reset_switch_lvt (row droop), dac_top_over_bottom (row group_weights) and
+       comparator_input_length (row sndr).
    * - A sequencer bench that checks dout from done's rising edge, the edge that loads it,
        fails every conversion or depends on event order.
      - minor
      - dout is checked from 1 us after done rises until after it falls.
-     - The sequencer bench, which is not built yet and is listed in ``signoff/pending``.
+     - Row sequencer_bench.
    * - An SNDR test against 55.4 dB with a tight window fails on the scatter of one record.
      - minor
      - The FFT's SNDR is compared with the same record's time-domain signal-to-error ratio.
-     - The spectrum tests, which come with the model and are listed in ``signoff/pending``.
+     - The tests sndr-ideal and sndr-half-amplitude in ``tests/spectrum.test``.
    * - With one side all on vref and the other all on ground, the top plates sit near 2 mV,
        so a kick bench at a 0.6 V input common mode needs an input below ground.
      - minor

@@ -29,15 +29,16 @@ module sar9_model (
   real c_p[0:8];
   real c_n[0:8];
   real c_parasitic_p, c_parasitic_n;
-  real offset_low_cm, offset_mid_cm;
-  real noise_low_cm, noise_mid_cm;
+  real offset_low_cm, offset_middle_cm, offset_high_cm;
+  real noise_low_cm, noise_high_cm;
   real leak_p, leak_n;
   real kick;
   integer seed;
 
   localparam real UNIT = 20.3e-15;
   localparam real LOW_CM = 0.002;
-  localparam real MID_CM = 0.55;
+  localparam real MIDDLE_CM = 0.28;
+  localparam real HIGH_CM = 0.55;
 
   initial begin
     string path;
@@ -55,9 +56,10 @@ module sar9_model (
     c_parasitic_p = 0.0;
     c_parasitic_n = 0.0;
     offset_low_cm = 0.0;
-    offset_mid_cm = 0.0;
+    offset_middle_cm = 0.0;
+    offset_high_cm = 0.0;
     noise_low_cm = 0.0;
-    noise_mid_cm = 0.0;
+    noise_high_cm = 0.0;
     leak_p = 0.0;
     leak_n = 0.0;
     kick = 0.0;
@@ -82,9 +84,10 @@ module sar9_model (
     else if (name == "c_parasitic_p") c_parasitic_p = value;
     else if (name == "c_parasitic_n") c_parasitic_n = value;
     else if (name == "offset_low_cm") offset_low_cm = value;
-    else if (name == "offset_mid_cm") offset_mid_cm = value;
+    else if (name == "offset_middle_cm") offset_middle_cm = value;
+    else if (name == "offset_high_cm") offset_high_cm = value;
     else if (name == "noise_low_cm") noise_low_cm = value;
-    else if (name == "noise_mid_cm") noise_mid_cm = value;
+    else if (name == "noise_high_cm") noise_high_cm = value;
     else if (name == "leak_p") leak_p = value;
     else if (name == "leak_n") leak_n = value;
     else if (name == "kick") kick = value;
@@ -176,14 +179,18 @@ module sar9_model (
   end
 
   // Comparator
-  // The offset is the trip point of top_n - top_p, and the offset and the noise are taken at the
-  // two common modes that the block benches use and interpolated between them. The kick is the
-  // differential part of the turn-on kick for a full imbalance of the units on vref.
-  real plate_p, plate_n, common_mode, share, trip, sigma, imbalance, draw, difference;
+  // The offset is the trip point of top_n - top_p. The block benches take it at three common
+  // modes and the noise at the lowest and the highest, and both are interpolated linearly in
+  // the common mode between them and held beyond. The kick is the differential part of the
+  // turn-on kick for a full imbalance of the units on vref.
+  real plate_p, plate_n, common_mode, trip, sigma, imbalance, draw, difference;
   logic decision;
 
-  function automatic real between(input real low, input real mid, input real fraction);
-    return low + (mid - low) * fraction;
+  function automatic real between(input real x, input real x0, input real y0, input real x1,
+                                  input real y1);
+    if (x <= x0) return y0;
+    if (x >= x1) return y1;
+    return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
   endfunction
 
   function automatic real units_on_vref(input logic is_n);
@@ -199,10 +206,11 @@ module sar9_model (
       plate_p = plate(1'b0, charge_p);
       plate_n = plate(1'b1, charge_n);
       common_mode = (plate_p + plate_n) / 2.0;
-      share = (common_mode - LOW_CM) / (MID_CM - LOW_CM);
-      share = share < 0.0 ? 0.0 : (share > 1.0 ? 1.0 : share);
-      trip = between(offset_low_cm, offset_mid_cm, share);
-      sigma = between(noise_low_cm, noise_mid_cm, share);
+      if (common_mode < MIDDLE_CM)
+        trip = between(common_mode, LOW_CM, offset_low_cm, MIDDLE_CM, offset_middle_cm);
+      else
+        trip = between(common_mode, MIDDLE_CM, offset_middle_cm, HIGH_CM, offset_high_cm);
+      sigma = between(common_mode, LOW_CM, noise_low_cm, HIGH_CM, noise_high_cm);
       imbalance = (units_on_vref(1'b1) - units_on_vref(1'b0)) / (total(1'b1) - c_parasitic_n);
       draw = sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
       difference = plate_n - plate_p + kick * imbalance + draw - trip;

@@ -100,16 +100,17 @@ proc model::block_parameters {} {
     }
 
     set trip [simulate comparator_trip benches/model/comparator_trip.sp]
-    foreach name {offset_low_cm offset_mid_cm} {
+    foreach name {offset_low_cm offset_middle_cm offset_high_cm} {
         dict set parameters $name [take $trip $name comparator_trip]
     }
 
-    # The noise deck is the one that the comparator_noise row runs, and it prints millivolts.
+    # The noise deck is the one that the comparator_noise row runs. It prints millivolts, and
+    # its higher common mode, 0.55 V, is the one that it calls mid.
     set noise [simulate comparator_noise benches/comparator_noise.sp]
-    foreach common {low mid} {
-        dict set parameters noise_${common}_cm \
-            [expr {[take $noise noise_mv_rms_${common}_cm comparator_noise] * 1e-3}]
-    }
+    dict set parameters noise_low_cm \
+        [expr {[take $noise noise_mv_rms_low_cm comparator_noise] * 1e-3}]
+    dict set parameters noise_high_cm \
+        [expr {[take $noise noise_mv_rms_mid_cm comparator_noise] * 1e-3}]
 
     set leakage [simulate reset_leakage benches/model/reset_leakage.sp]
     foreach side {p n} {
@@ -132,7 +133,7 @@ proc model::write_parameters {parameters path} {
 
 proc model::quiet {parameters} {
     dict set parameters noise_low_cm 0.0
-    dict set parameters noise_mid_cm 0.0
+    dict set parameters noise_high_cm 0.0
     return $parameters
 }
 
@@ -146,8 +147,10 @@ proc model::report_parameters {parameters} {
         puts "c_parasitic_${side}_ff = [format %.1f [expr {[dict get $parameters c_parasitic_$side] * 1e15}]]"
         puts "leak_${side}_pa = [format %.4f [expr {[dict get $parameters leak_$side] * 1e12}]]"
     }
-    foreach common {low mid} {
+    foreach common {low middle high} {
         puts "offset_${common}_cm_mv = [format %.3f [expr {[dict get $parameters offset_${common}_cm] * 1e3}]]"
+    }
+    foreach common {low high} {
         puts "noise_${common}_cm_mv = [format %.4f [expr {[dict get $parameters noise_${common}_cm] * 1e3}]]"
     }
 }

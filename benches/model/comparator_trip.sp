@@ -1,7 +1,9 @@
-SAR9 model parameters: comparator trip point at two top-plate common modes
+SAR9 model parameters: comparator trip point at three top-plate common modes
 * The differential input climbs a staircase, one step a decision, and the trip point is where
-* the decisions turn from low to high. Three staircases of 25 steps, each spanning one step of
-* the last, find it over +-600 mV to 0.08 mV. A wide first span lets a grossly unbalanced
+* the decisions turn from low to high. Three staircases of 25 steps, each running from one of
+* its own steps below the last low level of the one before to one step above its first high
+* level, find it over +-600 mV to 0.1 mV. Near the trip point the same input can decide
+* either way from one transient to the next, so each staircase overlaps the last step. A wide first span lets a grossly unbalanced
 * comparator still print its offset, which the model then carries.
 
 vdd vdd 0 {vdd}
@@ -59,7 +61,9 @@ setplot new
 set store = $curplot
 let failures = 0
 
-foreach common 0.002 0.55
+* The common modes are those of decisions 9, 2 and 1 for a mid-scale input.
+let point = 0
+foreach common 0.002 0.28 0.55
   alter vcm dc = $common
   let start = -0.6
   let stepsize = 0.05
@@ -118,14 +122,19 @@ foreach common 0.002 0.55
       let failures = failures + 1
     end
     let trip = start + stepsize*(lows - 0.5)
-    let start = trip - stepsize/2
-    let stepsize = stepsize/25
+    let start = trip - stepsize/2 - stepsize/22
+    let stepsize = stepsize/22
   end
-  if $common lt 0.1
+  if point eq 0
     let offset_low_cm = trip
-  else
-    let offset_mid_cm = trip
   end
+  if point eq 1
+    let offset_middle_cm = trip
+  end
+  if point eq 2
+    let offset_high_cm = trip
+  end
+  let point = point + 1
 end
 
 if failures gt 0
@@ -134,6 +143,7 @@ if failures gt 0
 end
 
 echo "offset_low_cm = $&offset_low_cm"
-echo "offset_mid_cm = $&offset_mid_cm"
+echo "offset_middle_cm = $&offset_middle_cm"
+echo "offset_high_cm = $&offset_high_cm"
 .endc
 .end

@@ -1,0 +1,32 @@
+# Plots for the datasheet, outside all
+
+GNUPLOT ?= gnuplot
+COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null)
+
+DROOP_RUN ?= $(BUILD)/signoff/sheet_droop
+DROOP_LABEL ?= ff_hot, commit $(COMMIT)
+MODEL_SAMPLE ?= $(BUILD)/signoff/sheet_model/spec/model/ss_cold_sample_1
+MODEL_LABEL ?= ss_cold, $(notdir $(MODEL_SAMPLE)), commit $(COMMIT)
+
+DROOP_DATA := $(DROOP_RUN)/spec/droop/ff_hot/droop.txt
+
+.PHONY: plots plot-droop plot-model
+
+plots: plot-droop plot-model
+
+plot-droop: doc/droop_ff_hot.png
+
+plot-model: doc/model_spectrum_ss_cold.png doc/model_linearity_ss_cold.png
+
+# The droop run takes about a minute. The model's run folder must exist already.
+$(DROOP_DATA): | all
+	signoff sim signoff/sar9.toml droop --corner ff_hot --out $(DROOP_RUN)
+
+doc/droop_ff_hot.png: doc/plots/droop.gp $(DROOP_DATA)
+	$(GNUPLOT) -e "data='$(DROOP_DATA)'; output='$@'; run='$(DROOP_RUN)'; label='$(DROOP_LABEL)'" $<
+
+doc/model_spectrum_ss_cold.png: doc/plots/spectrum.gp $(MODEL_SAMPLE)/spectrum.txt
+	$(GNUPLOT) -e "data='$(MODEL_SAMPLE)/spectrum.txt'; output='$@'; run='$(MODEL_SAMPLE)'; label='$(MODEL_LABEL)'" $<
+
+doc/model_linearity_ss_cold.png: doc/plots/linearity.gp $(MODEL_SAMPLE)/linearity.txt
+	$(GNUPLOT) -e "data='$(MODEL_SAMPLE)/linearity.txt'; output='$@'; run='$(MODEL_SAMPLE)'; label='$(MODEL_LABEL)'" $<
