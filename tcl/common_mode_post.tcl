@@ -21,6 +21,23 @@ proc last_common_mode {table conversion rises} {
                          + [sar9::value_at $times [sar9::column $table top_n] $at])}]
 }
 
+# Largest absolute code error at each common mode, from pairs of common mode (V) and error,
+# keyed by the common mode in whole millivolts
+proc worst_by_common_mode {pairs} {
+    if {[llength $pairs] == 0} {
+        error "no conversions to group"
+    }
+    set worst [dict create]
+    foreach pair $pairs {
+        lassign $pair common error
+        set key [expr {int(round($common * 1e3))}]
+        if {![dict exists $worst $key] || abs($error) > [dict get $worst $key]} {
+            dict set worst $key [expr {abs($error)}]
+        }
+    }
+    return $worst
+}
+
 proc common_mode_errors {} {
     set supply [setting SIGNOFF_VDD]
     set vref [setting SIGNOFF_VREF]
@@ -33,7 +50,7 @@ proc common_mode_errors {} {
     set rises [sar9::crossings $times [sar9::column $table sample] [expr {0.5 * $supply}] rise]
 
     # Each conversion, and the largest error at its common mode
-    set worst [dict create]
+    set pairs {}
     set index 0
     foreach conversion $conversions {
         incr index
@@ -48,11 +65,9 @@ proc common_mode_errors {} {
             top plates %+.1f mV before decision 9" $index $common $vdiff $code $ideal \
             [expr {1e3 * [last_common_mode $table $conversion $rises]}]]
 
-        set key [expr {int(round($common * 1e3))}]
-        if {![dict exists $worst $key] || abs($error) > [dict get $worst $key]} {
-            dict set worst $key [expr {abs($error)}]
-        }
+        lappend pairs [list $common $error]
     }
+    set worst [worst_by_common_mode $pairs]
 
     foreach key [lsort -integer [dict keys $worst]] {
         puts "max_error_lsb_at_${key}mv = [dict get $worst $key]"
@@ -60,6 +75,9 @@ proc common_mode_errors {} {
     puts "max_error_lsb = [sar9::max_abs [dict values $worst]]"
 }
 
+if {[info exists ::common_mode_library]} {
+    return
+}
 if {[catch common_mode_errors message]} {
     puts stderr "input_common_mode: $message"
     exit 1

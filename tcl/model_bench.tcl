@@ -268,8 +268,9 @@ proc model::agreement {} {
     }
     close $channel
 
-    set parameters [quiet [block_parameters]]
+    set parameters [block_parameters]
     report_parameters $parameters
+    set parameters [quiet $parameters]
     set path [file join [folder] parameters_quiet.txt]
     write_parameters $parameters $path
     set image [compile]
