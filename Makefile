@@ -9,7 +9,7 @@ NETLISTS := $(LEAF_CELLS:%=$(BUILD)/cells/%.spice) $(BUILD)/cells/dac_array.spic
 
 .PHONY: all netlists test dc ripple-phases clean
 
-all: netlists rtl synth layout
+all: netlists rtl synth routed layout
 
 include rtl.mk
 include layout.mk

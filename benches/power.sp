@@ -1,11 +1,12 @@
-* SAR9 power: four conversions of the whole converter with the gate-level sequencer
+* SAR9 power: four conversions of the whole converter with the routed gate-level sequencer
 * At the default reltol of 1e-3 the solver error rivals the last residue of 2 mV.
 .option reltol=1e-4
 .include $ROOT/spice/sar9.spice
 .include $ROOT/spice/sar9_core.spice
 .include $ROOT/spice/sar_register.spice
 .include $ROOT/spice/sar_switches.spice
-.include $ROOT/build/synth/sar_sequencer.spice
+* The sequencer as the flow placed and routed it, with its clock tree and repair buffers
+.include $ROOT/build/routed/sar_sequencer.spice
 
 * supply and reference
 vsupply vdd 0 {vdd}

@@ -221,6 +221,18 @@ Icarus warnings
    message, so the latch reads the wire ``last_state``. ``$isunknown`` on a concatenation
    reported unknown values where none were shown, so checks use ``^{...} === 1'bx``.
 
+Power of the routed sequencer
+   The power row first ran the synthesised gate netlist, about 60 kit cells. The stock flow
+   then added a clock tree, hold repair and a buffer on each of the 39 ports, and the flow
+   chose a clkdlybuf4s15_1 delay buffer for every port. With the routed netlist in its place,
+   the power bench at tt read 392.03 nW against 365.25 nW. The ports need no buffers, since
+   every input comes from a static inverter of the core and every output enters the core
+   through its own kit buffer, so the flow now runs with DONT_BUFFER_PORTS. The tree builder
+   then balanced one leaf of the clock tree with a bufinv_16 as a dummy load, and the power
+   bench read 402.32 nW. With dummy loads turned off in the tree's arguments, the routed
+   netlist has 72 cells and the power bench reads 382.04 nW (``signoff sim signoff/sar9.toml
+   power --corner tt``). The power bench now runs the routed netlist (``make routed``).
+
 DAC array
 ---------
 

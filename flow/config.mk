@@ -22,10 +22,22 @@ export FAST_LIB_FILES = $(SEQUENCER_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.55
 
+# Ports
+# Every input comes from a static inverter of the core and every output enters the core through
+# its own kit buffer, so the flow's port buffers add only power. They put a delay buffer on each
+# of the 39 ports and added about 27 nW to the converter at tt in the power bench.
+export DONT_BUFFER_PORTS = 1
+
 # Clock tree
 # The default list built the 100 kHz tree of clkbuf_16, whose power in report_power at tt was
 # about twice that of all the flops, so the tree gets the small clock buffers only.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2
+
+# Without port buffers the tree builder balanced one leaf with a bufinv_16 as a dummy load, and
+# the power bench rose to 402.32 nW. These are the flow's own tree arguments with dummy loads
+# turned off.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
+  -buf_list {$(CTS_BUF_LIST)}
 
 # Timing repair
 # The flow's own repair after the clock tree is skipped, and post_cts.tcl repairs against the

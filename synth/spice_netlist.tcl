@@ -29,13 +29,28 @@ proc read_text {path} {
     return $text
 }
 
-# Verilog bit names such as q[3] or \st[1] become q3 and st1
+# Verilog bit names such as q[3] or \st[1] become q3 and st1. Other escaped names, such as the
+# placer's complete$_DFFE_PN0P_, have each odd character replaced, and two names that meet
+# there stop the conversion.
+set escaped_names [dict create]
+
 proc spice_net {name} {
-    set name [string trim [string trimleft [string trim $name] "\\"]]
+    global escaped_names
+    set name [string trim $name]
+    set escaped [expr {[string index $name 0] eq "\\"}]
+    set name [string trim [string trimleft $name "\\"]]
     if {[regexp {^'|^[0-9]+'} $name]} {
         fail "constant $name reaches a cell pin, map it to a tie cell"
     }
     regsub -all {\[([0-9]+)\]} $name {\1} name
+    if {$escaped && ![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+        set plain [regsub -all {[^A-Za-z0-9_]} $name _]
+        if {[dict exists $escaped_names $plain] && [dict get $escaped_names $plain] ne $name} {
+            fail "nets $name and [dict get $escaped_names $plain] both become $plain"
+        }
+        dict set escaped_names $plain $name
+        set name $plain
+    }
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
         fail "net name $name has no SPICE form"
     }
@@ -59,8 +74,25 @@ set verilog [read_text $verilog_file]
 regsub -all {/\*.*?\*/} $verilog {} verilog
 regsub -all {//[^\n]*} $verilog {} verilog
 
+# An assign that names one net by a port's name, which the flow leaves where it removes a
+# buffer, merges the two nets under the port's name. Any other assign stops the conversion.
+set aliases [dict create]
+foreach {statement left right} [regexp -all -inline \
+        {\massign\s+(\\?[^\s=]+)\s*=\s*(\\?[^\s;]+)\s*;} $verilog] {
+    dict set aliases [spice_net $right] [spice_net $left]
+    set verilog [string map [list $statement ""] $verilog]
+}
 if {[regexp {\massign\M} $verilog]} {
-    fail "the gate netlist has assign statements, insert buffers in synthesis"
+    fail "the gate netlist has assign statements that are not plain aliases"
+}
+
+proc node {name} {
+    global aliases
+    set net [spice_net $name]
+    if {[dict exists $aliases $net]} {
+        return [dict get $aliases $net]
+    }
+    return $net
 }
 
 set module_nets [dict create]
@@ -104,7 +136,7 @@ foreach {-> cell instance body} [regexp -all -inline \
         if {[info exists supply_net($pin)]} {
             lappend nodes $supply_net($pin)
         } elseif {[dict exists $connections $pin] && [string trim [dict get $connections $pin]] ne ""} {
-            lappend nodes [spice_net [dict get $connections $pin]]
+            lappend nodes [node [dict get $connections $pin]]
             dict unset connections $pin
         } elseif {$pin in {LO HI X Y Q Q_N GCLK COUT SUM}} {
             lappend nodes unconnected_[incr unconnected]
