@@ -220,6 +220,8 @@ Icarus warnings
    Icarus rejects a constant bit-select of ``state`` inside ``always_latch`` with a "sorry"
    message, so the latch reads the wire ``last_state``. ``$isunknown`` on a concatenation
    reported unknown values where none were shown, so checks use ``^{...} === 1'bx``.
+   ``$countones`` of ``{st, sample}`` returned 8 for a ring with one token, so the sequencer
+   bench copies the ring into a vector and counts its bits in a loop.
 
 Power of the routed sequencer
    The power row first ran the synthesised gate netlist, about 60 kit cells. The stock flow

@@ -31,9 +31,10 @@ so the parasitic attenuates every step of the DAC alike. Each decision takes
    d = v_{top,n} - v_{top,p} + k_{kick} \, \frac{C_{vref,n} - C_{vref,p}}{\sum_k C_k} + \sigma \, z - v_{trip}
 
 and decides 1 where d is positive. Here z is a standard normal draw from the run's seed, one
-for each decision, and v_trip and sigma are interpolated linearly in the top-plate common mode
-between their values at 2 mV and at 0.55 V, which are the common modes of the last and the
-first decisions. Latch k keeps the decision of cycle k, and a 1 grounds the n-side group of
+for each decision. The trip point v_trip is taken at top-plate common modes of 2 mV, 0.28 V
+and 0.55 V, which are those of decisions 9, 2 and 1 for a mid-scale input, and sigma at 2 mV
+and 0.55 V. Both are interpolated linearly in the common mode between those points and held
+beyond them. Latch k keeps the decision of cycle k, and a 1 grounds the n-side group of
 that bit, as in the core. Between clock edges each top plate above ground loses its reset
 switch's leakage current.
 
@@ -54,11 +55,11 @@ Parameters
    * - c_parasitic_p, c_parasitic_n
      - top-plate capacitance to everything but the bottom plates
      - the same deck, with the sampler, the comparator in reset and the plate's wire estimate
-   * - offset_low_cm, offset_mid_cm
+   * - offset_low_cm, offset_middle_cm, offset_high_cm
      - trip point of top_n - top_p
-     - ``benches/model/comparator_trip.sp``, a coarse and a fine input staircase, 0.25 mV
+     - ``benches/model/comparator_trip.sp``, three overlapping input staircases, 0.1 mV
        resolution
-   * - noise_low_cm, noise_mid_cm
+   * - noise_low_cm, noise_high_cm
      - input-referred noise, an estimate from .noise
      - ``benches/comparator_noise.sp``, the deck of the comparator_noise row
    * - leak_p, leak_n
@@ -91,3 +92,16 @@ The model_agreement bench runs the dc_codes deck on the transistors, reads the s
 where each sampling ended, and converts the same inputs on the model with its own block
 parameters at that corner. The transistors are silent in a transient, so the model's noise
 is off there too. It prints max_diff_lsb, the largest difference between the two codes.
+
+Agreement with the transistors
+------------------------------
+
+The model_agreement runs at tt, ss_cold and ff_hot (``signoff sim signoff/sar9.toml
+model_agreement`` at each corner, design of commit 62394aa) gave the transistors' code for
+every one of the eight inputs. Codes alone leave half an LSB of room at a code centre, so we
+also set the model's difference of the top plates before decision 9 beside the transistors'
+residue in the dc_codes table of the tt run. They agree within 0.05 mV for the six inputs
+inside the range. At the code 2 and code 509 centres the transistors hold 2.06 and 2.04 mV,
+and the model 2.28 and 2.29 mV, so the transistors lose about 0.24 mV (0.05 LSB) near the
+ends of the range, which the model does not carry. The same loss is larger at ff_hot and is
+listed as sampling_injection in ``signoff/pending``.

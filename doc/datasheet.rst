@@ -1,0 +1,558 @@
+SAR9 datasheet
+==============
+
+SAR9 is a 9-bit differential successive-approximation ADC for SKY130, delivered as hard IP for
+a wearable biosignal chip. It converts at 10 kS/s from a 100 kHz clock and draws 382 nW from
+its 1.8 V supply and its 1.2 V reference at the typical corner. Full scale is ±1.2 V
+differential, so one LSB is 4.6875 mV. The input is sampled on the bottom plates of a
+binary-weighted array of 256 MIM units a side, which is switched monotonically between ground
+and the reference. A PMOS-input StrongARM comparator decides each bit. The bit register and
+the switch control are soft-supply inverters (SSI, Y = !A & B) after the maximal-simplicity SAR
+of the soft-supply inverter thesis, and a sequencer of sky130_fd_sc_hd cells steps the
+conversion.
+
+Block diagram
+-------------
+
+::
+
+   vinp --[T-switch]-- bus_p --[SSI 4-1 mux x9, bottom_switch slices]-- DAC p, 256 units -- top_p --+
+   vinn --[T-switch]-- bus_n --[SSI 4-1 mux x9, bottom_switch slices]-- DAC n, 256 units -- top_n --+
+   vref, ground ---------------------------^                                                         |
+                               select = t_k & q_k (n side), t_k & qb_k (p side)   [sampler] top reset
+                                           ^                                                         |
+   clk --[en_k = !clk & st_k]--[SSI register, 9 D-latches]<-- dec <--[StrongARM, NOR SR latch]<------+
+     |                               | q[8:0]                          ^ comp_clk = !clk & conv
+     +--[sequencer]-- sample, conv, st[9:1], t[8:1] --[20 kit buffers]--> core
+              dout[8:0], done --> outputs
+
+The top-level subcircuit is ``sar9`` in ``spice/sar9.spice``. It holds the gate netlist of the
+sequencer and the analog core ``sar9_core``.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 16 56
+
+   * - Port
+     - Direction
+     - Level
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+     - One supply for the analog core, the SSI logic and the sequencer
+   * - vref
+     - supply
+     - 1.2 V
+     - Reference. Every bench feeds it through 10 ohm with 100 nF of board decoupling
+   * - vinp, vinn
+     - analog input
+     - 0 to 1.2 V each
+     - Differential input, sampled in cycle 0
+   * - clk
+     - input
+     - CMOS
+     - 100 kHz, 50 % duty cycle
+   * - rst_n
+     - input
+     - CMOS
+     - Active low, asserted asynchronously and released through two flops
+   * - dout[8:0]
+     - output
+     - CMOS
+     - Offset binary, 0 at -1.2 V and 511 at +1.2 V, loaded at the start of cycle 0
+   * - done
+     - output
+     - CMOS
+     - High for cycle 0 after a complete conversion. Read dout on its falling edge
+
+Code c has its centre at vinp - vinn = (c - 255.5) x 4.6875 mV.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - Condition
+     - Range
+     - Note
+   * - Supply vdd
+     - 1.62 to 1.98 V
+     - 1.8 V nominal
+   * - Temperature
+     - -20 to 70 C
+     -
+   * - Reference vref
+     - 1.2 V
+     - every figure below is taken at 1.2 V
+   * - Clock
+     - 100 kHz
+     - 10 cycles a conversion, 10 kS/s
+   * - vinp and vinn, each
+     - 0 to 1.2 V
+     -
+   * - Differential input
+     - -1.2 to +1.2 V
+     - full scale
+   * - Input common mode
+     - 0.15 to 0.75 V
+     - tt only, see below
+   * - Input source resistance
+     - 1 kohm
+     - as in every bench
+
+During cycle 0 each input charges its side's 256 units of 20.3 fF through its T-switch, and
+every bench drives it through 1 kohm.
+
+Both inputs must stay inside 0 to 1.2 V, so an input of differential amplitude V allows common
+modes from V/2 to 1.2 V - V/2, and a full-scale input needs exactly 0.6 V. Within that, the
+common mode is limited by the top plates. Every group is grounded on exactly one side by the
+last decision, so the two top plates then add up to 2 vref - (vinp + vinn) - 255/256 vref and
+each sits about 0.6 V less the input common mode from ground. The input_common_mode run at tt
+converted the centres of codes 77, 256 and 437 as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input common mode
+     - Codes converted
+     - Top-plate common mode before decision 9
+     - Largest code error
+   * - 0.15 V
+     - 256
+     - +442 mV
+     - 0
+   * - 0.45 V
+     - 77, 437
+     - +149 mV
+     - 0
+   * - 0.60 V
+     - 256
+     - +2 mV
+     - 0
+   * - 0.75 V
+     - 77, 437
+     - -145 mV
+     - 0
+   * - 1.05 V
+     - 256
+     - -375 mV
+     - 11 LSB (code 267)
+
+At 1.05 V the top plates sat at -375 mV, about 60 mV above the -438 mV that a straight line
+through the other four common modes gives, so charge reached them while they were below
+ground. The reset switches' drain junctions are the likely path, but no run has isolated it.
+The limit therefore lies between 0.75 and 1.05 V at tt. The other corners were not run, and
+at ff_hot a junction conducts at a smaller forward bias, so we state the range as 0.15 to
+0.75 V at tt only. Codes 77 and 437 at 0.6 V are dc_codes inputs
+and converted exactly at every corner.
+
+Conversion timing
+-----------------
+
+One conversion takes ten clock cycles. Cycle 0 samples the input, and cycles 1 to 9 each decide
+one bit, MSB first. State changes on the rising clock edge and the comparator fires on the
+falling edge. Latch k is transparent while en_k = !clk & st_k is high and closes on the next
+rising edge. A decided bit moves its group with t_k on the rising edge of the next cycle, which
+leaves half a cycle (5 us) to settle before the next decision. The hold runs from the rising
+edge of cycle 1 to the last decision, 85 us.
+
+::
+
+              0         1         2         3              9         0
+    clk       /~~~~\____/~~~~\____/~~~~\____/~~~~\____ ... /~~~~\____/~~~~\____
+    sample    /~~~~~~~~~\_____________________________ ... __________/~~~~~~~~~
+    sample_d  _/~~~~~~~~~\____________________________ ... ___________/~~~~~~~~
+    conv      __________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~ ... ~~~~~~~~~~\_________
+    st1       __________/~~~~~~~~~\___________________ ... ____________________
+    st2       ____________________/~~~~~~~~~\_________ ... ____________________
+    st9       ________________________________________ ... /~~~~~~~~~\_________
+    t1        ~~~~~~~~~~\_________/~~~~~~~~~~~~~~~~~~~ ... ~~~~~~~~~~~~~~~~~~~~
+    t8        ~~~~~~~~~~\_____________________________ ... /~~~~~~~~~~~~~~~~~~~
+    comp_clk  _______________/~~~\_____/~~~\_____/~~~\ ... _____/~~~\__________
+    en1       _______________/~~~\____________________ ... ____________________
+    en9       ________________________________________ ... _____/~~~\__________
+    dec       ================X=========X=========X=== ... ======X=============
+    done      ________________________________________ ... __________/~~~~~~~~~
+    dout      ======================================== ... ==========X=========
+
+sample_d is sample delayed by the sampler, so the top plates are reset before the bottom plates
+reach the input and released before they leave it. The t lines stay high through cycle 0 and
+clear at the start of cycle 1, so a group leaves the input bus for vref without passing through
+ground. The first cycle after rst_n is released is a full sample cycle, and done stays low
+after a partial conversion.
+
+Performance
+-----------
+
+Every transistor figure is taken on the extracted DAC array (capacitance only), with the other
+blocks as schematics: leaf cells netlisted from xschem, upper levels in SPICE with estimated
+wire loads. The comparator's noise is an estimate from ``.noise`` at its integration point,
+because ngspice has no periodic noise analysis. Limits are the specification's, except in the rows
+marked as our own, and the margin is the limit less the worst figure. The runs are listed
+under Runs below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 8 8 8 10 14 14
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Margin
+     - Source
+     - Run
+   * - Largest code error, eight DC inputs
+     - 1 LSB
+     - 0
+     - 0
+     - 0
+     - 1 LSB
+     - extracted
+     - CI
+   * - The same, five fixed mismatch seeds, untrimmed
+     - 2 LSB
+     - 1
+     -
+     -
+     - 1 LSB
+     - extracted
+     - CI
+   * - Power from supply and reference at 10 kS/s
+     - 400 nW
+     - 382.04
+     -
+     -
+     - 17.96 nW
+     - extracted, routed gate-level sequencer
+     - CI
+   * - Differential droop over the 90 us hold near full scale
+     - 2 mV
+     -
+     -
+     - 0.0135
+     - 1.99 mV
+     - extracted
+     - CI
+   * - Largest code shift under 100 mV supply ripple
+     - 1 LSB
+     - 0
+     - 0
+     - 0
+     - 1 LSB
+     - extracted
+     - CI
+   * - Shift of the mean of four codes under ripple
+     - 0.5 LSB
+     - 0
+     - 0
+     - 0
+     - 0.5 LSB
+     - extracted
+     - CI
+   * - Ripple-free codes 254 to 257 in order (own row)
+     - yes
+     - yes
+     - yes
+     - yes
+     -
+     - extracted
+     - CI
+   * - Comparator input-referred noise (mV rms)
+     - 1.0
+     - 0.184
+     - 0.149
+     - 0.217
+     - 0.78
+     - schematic
+     - CI
+   * - Comparator kick on the top plates (mV, own row)
+     - 0.5
+     - 0.119
+     - 0.110
+     - 0.173
+     - 0.33
+     - extracted
+     - CI
+   * - DAC group weight error (LSB, own row)
+     - 0.1
+     - 0.0151
+     - 0.0128
+     - 0.0180
+     - 0.082
+     - extracted array alone
+     - CI
+   * - SNDR at -0.5 dBFS, 3916.015625 Hz, lowest of five seeds (dB)
+     - 52 (54 stretch)
+     -
+     - 55.21
+     -
+     - 3.21 dB
+     - model
+     - CI
+   * - DNL, largest of five seeds (LSB, stretch)
+     - 0.5
+     -
+     - 0.694
+     -
+     - missed
+     - model
+     - CI
+   * - Model codes against transistor codes, eight inputs
+     - 1 LSB
+     - 0
+     - 0
+     - 0
+     - 1 LSB
+     - model and extracted
+     - CI
+   * - Sequencer bench failures, reset test unknown outputs
+     - 0
+     - 0, 0
+     -
+     -
+     -
+     - RTL and gate netlist
+     - CI
+   * - Sequencer flow: route violations, worst setup and hold slack
+     - 0, 0 ns, 0 ns
+     - 0, 8.170 ns, 0.139 ns
+     -
+     -
+     - 8.170 ns setup, 0.139 ns hold
+     - flow
+     - CI
+
+The model's figures come from the real-number model with the comparator's offset and noise,
+the group capacitances and the leakage taken from block simulations at ss_cold for each of
+the five mismatch seeds (``doc/model.rst``). The five SNDR figures lie between 55.21 and
+55.43 dB, against 55.4 dB for an ideal 9-bit converter. The DNL exceeds the stretch limit in
+one seed, 0.694 LSB at the MSB transition, because that sample's comparator offset moves by
+2.7 mV between the common modes of the first and the last decisions. The other four read
+0.07 to 0.36 LSB, and the same bench without mismatch reads 0.09 LSB. The flow's slack is taken at the kit's
+ss, 1.60 V, -40 C and ff, 1.95 V, -40 C views with a 5 % derate, since the kit has no views at
+the converter's own corners.
+
+The rows marked as our own are not in the specification. The kick row holds the error budget's
+0.1 LSB share for the comparator's turn-on, the group weight row the budget's share for the
+drawn array, and the ordered-codes row catches a last capacitor that never moves, which the
+code rows alone would pass. In the mismatch run one seed converted all eight inputs 1 LSB low,
+as an input offset of a few millivolts does, and the other four converted them exactly.
+
+The droop run below was made again for its waveform and printed the same 0.0135 mV as CI. The
+first 4 us of the trace carry the simulator's point-to-point ringing of about 1 uV while the
+clock is high.
+
+.. image:: droop_ff_hot.png
+   :width: 640px
+
+The model's spectrum and linearity below are those of the seed with the lowest SNDR and the
+largest DNL (sample 4 at ss_cold).
+
+.. image:: model_spectrum_ss_cold.png
+   :width: 640px
+
+.. image:: model_linearity_ss_cold.png
+   :width: 640px
+
+Area
+----
+
+The DAC array is the only drawn block. ``tcl/device_area.tcl`` reads its size from the layout
+and estimates every other block of the core from its netlists. Each transistor is given a
+footprint of (W + 0.4 um)(L + 0.6 um) for its contacted diffusion and poly end caps, and the
+estimate is twice the sum of footprints, MIM plates and kit cell areas (from the kit's LEF), to
+leave room for wells, taps and wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Transistors
+     - Kit cells
+     - W x L (um²)
+     - Area (um²)
+     - How
+   * - DAC array, 2 x 256 units and dummies
+     - 0
+     - 0
+     -
+     - 17227
+     - drawn, 154.6 x 111.4 um
+   * - Switch control and bottom-plate switches
+     - 542
+     - 0
+     - 159.9
+     - 1870
+     - estimated
+   * - Bit register
+     - 239
+     - 0
+     - 15.1
+     - 294
+     - estimated
+   * - Comparator
+     - 29
+     - 0
+     - 65.6
+     - 215
+     - estimated
+   * - Sequencer line buffers
+     - 0
+     - 20
+     -
+     - 200
+     - estimated
+   * - Sampling network (T-switches and sampler)
+     - 26
+     - 0
+     - 22.1
+     - 198
+     - estimated
+   * - Core, without the sequencer
+     -
+     -
+     -
+     - 20004
+     -
+
+The sequencer is placed and routed by the flow bench at 30 % utilisation in a die of
+3395 um², of which the cells take 1110 um² and fill the rest. With it the converter comes to
+about 23400 um².
+
+The array takes 86 % of the core. The estimates only say that the rest of the core is small
+beside it, and they stand until the core is drawn.
+
+Bit register energy
+-------------------
+
+The register_energy bench drives the SSI register (``spice/sar_register.spice``: the comparator
+clock, nine enables and nine SSI D-latches) with three conversions of the core's clocking
+through the core's kit buffers and wire loads, and loads each output with its next stage. The
+decision line toggles at every decision, so every latch changes state once a conversion. The
+same register is built beside it from kit cells, with each enable a sky130_fd_sc_hd__nor2_1 of
+clk and an inverted st_k, nine sky130_fd_sc_hd__dlxtp_1 latches and an inverter for each qb.
+Each register's own supply and the buffers that drive its inputs are counted over the second
+conversion, less the buffers' own energy, which a third set of buffers with the same wires
+measures. The third conversion repeats the figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Own supply
+     - Inputs
+     - Energy per conversion
+     - Repeated conversion
+     - At 10 kS/s
+   * - SSI (sar_register)
+     - 1.18 pJ
+     - 1.33 pJ
+     - 2.51 pJ
+     - 2.55 pJ
+     - 25.1 nW
+   * - Kit latches
+     - 1.44 pJ
+     - 0.83 pJ
+     - 2.27 pJ
+     - 2.30 pJ
+     - 22.7 nW
+
+The SSI register takes about 10 % more energy than the kit-latch register at tt. The SSI
+enables and comp_clk take their charge from st_k and conv, which are their soft supplies, so
+the SSI register draws less from its own supply but more through its inputs. Both registers
+hold about 240 transistors.
+
+Figure of merit
+---------------
+
+The Walden figure of merit is
+
+    FOM = P / (2^ENOB fs), with ENOB = (SNDR - 1.76 dB) / 6.02 dB,
+
+where P is the power at 10 kS/s from the power row, 382.04 nW at tt, which is 38.2 pJ a
+conversion, and fs is 10 kS/s. The SNDR is the model's at ss_cold, so the figure combines the
+typical corner's power with the slow corner's SNDR.
+
+With the lowest SNDR of the five seeds, 55.21 dB, ENOB is 8.88 bits and the figure of merit is
+81.2 fJ a conversion step. The best seed, 55.43 dB, gives 79.1 fJ.
+
+Changes from the high-threshold form
+------------------------------------
+
+In its high-threshold form the converter samples through high-threshold switches and runs at
+1 kS/s. SKY130 has no high-threshold NMOS, so the converter was changed as follows.
+
+Rate raised from 1 to 10 kS/s
+   A plain switch drains the held charge at the fast hot corner. At 10 kS/s the hold falls to
+   90 us, over which 2 mV on the top plates' 5.4 pF allows 120 pA of differential leakage.
+   The droop at ff_hot is 0.0135 mV.
+
+Reset switches built for low leakage
+   Each top plate is reset through two stacked nfet_01v8 of W 0.42 um and L 0.5 um. The
+   planted fault reset_switch_lvt puts the T-switch's low-threshold device in that place, and
+   the droop row fails on it.
+
+PMOS-input StrongARM comparator
+   Monotonic switching walks the top-plate common mode down to about 2 mV by the last decision
+   at a 0.6 V input common mode, where an NMOS input pair would be off. The PMOS StrongARM
+   resets its outputs low, so a NOR SR latch holds each decision through the reset.
+
+Bottom-plate switches that grow with their group
+   The comparator's turn-on lifts both top plates by about 10 mV. In the first cut every group
+   had the same small switches and the vref path was five times weaker than the ground path,
+   so the plates on vref followed the kick and near the ends of the range it became a
+   differential error of 1 LSB. The vref PMOS was widened from W 2 to W 10 um to match the
+   ground path, and every group larger than 8 units adds a bottom_switch slice for each further
+   8 units (15 for the MSB group), so the kick stays common mode.
+
+SSI cells that feed only gates
+   The thesis's D-latch (design II) and 4-1 mux feed one SSI's output into another as its soft
+   supply, which loses charge to the load. Both cells were rebuilt with in-cell inverters and a
+   NOR, and every SSI B input is a rail, the sample bus or a static CMOS output.
+
+Low-threshold input gates
+   A standard-threshold transmission gate reached 200 kohm near 0.8 V at ss_cold, so the
+   T-switches and the muxes' bus gates use nfet_01v8_lvt and pfet_01v8_lvt. Their off current
+   only loads the driven side.
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 60 24
+
+   * - Run
+     - Command
+     - Design
+   * - CI
+     - ``.ci/run`` on a clean clone, which runs ``signoff run signoff/sar9.toml`` and
+       ``signoff run signoff/dac_array.toml`` at tt, ss_cold and ff_hot, five mismatch seeds
+       at tt for the code rows and five at ss_cold for the model rows
+     - commit f4fecf8
+   * - input_common_mode
+     - ``signoff sim signoff/sar9.toml input_common_mode --corner tt --out
+       build/signoff/sheet_input_common_mode``
+     - design files of commit a882d34
+   * - register_energy
+     - ``signoff sim signoff/sar9.toml register_energy --corner tt --out
+       build/signoff/sheet_register_energy``
+     - design files of commit a882d34
+   * - droop picture
+     - ``signoff sim signoff/sar9.toml droop --corner ff_hot --out build/signoff/sheet_droop``,
+       then ``make plot-droop``
+     - design files of commit a882d34
+   * - area
+     - ``make all``, then ``tclsh tcl/device_area.tcl``
+     - design files of commit a882d34
+
+The plots need gnuplot (Debian package gnuplot-nox). ``make plots`` draws all three, and the
+droop plot runs its own droop simulation when its run folder is missing.

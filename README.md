@@ -33,10 +33,9 @@ the ground NMOS, which matches the two paths at tt.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit f4a7a46, which
-ran `signoff run` on both configurations. Runs of commits 44c9db3 and fbffa24 gave the same
-figures. The commits between them change documents, comments, the kick deck's loop syntax and
-the measurements' internal helpers. In every transistor row the DAC unit array is the
+The figures below come from one run of `.ci/run` on a clean clone of commit f4fecf8, which
+ran `signoff run` on both configurations and ended SIGNOFF PASS on each. The commits after it
+change documents only. In every transistor row the DAC unit array is the
 drawn one, extracted with capacitance only, and the other blocks are their schematics (leaf
 cells netlisted by xschem, upper levels in SPICE with estimated wire loads outside the
 array). The margin is the limit less the worst figure, in the row's unit.
@@ -46,7 +45,7 @@ array). The margin is the limit less the worst figure, in the row's unit.
 | function_tt: largest code error, eight DC inputs | 1 LSB | 0 | | | 1 LSB | dc_codes, extracted DAC |
 | codes: the same at every corner | 1 LSB | 0 | 0 | 0 | 1 LSB | dc_codes, extracted DAC |
 | codes_mismatch: five fixed seeds, untrimmed | 2 LSB | 1 (0 in four samples) | | | 1 LSB | dc_codes, extracted DAC |
-| power: supply and reference at 10 kS/s | 400 nW | 365.25 | | | 34.75 nW | power, extracted DAC, gate-level sequencer |
+| power: supply and reference at 10 kS/s | 400 nW | 382.04 | | | 17.96 nW | power, extracted DAC, routed gate-level sequencer |
 | droop: 90 us hold near full scale | 2 mV | | | 0.0135 | 1.99 mV | droop, extracted DAC |
 | ripple_code: largest code shift | 1 LSB | 0 | 0 | 0 | 1 LSB | ripple, extracted DAC |
 | ripple_mean: shift of the mean of four codes | 0.5 LSB | 0 | 0 | 0 | 0.5 LSB | ripple, extracted DAC |
@@ -54,10 +53,25 @@ array). The margin is the limit less the worst figure, in the row's unit.
 | comparator_noise: input-referred, .noise estimate | 1.0 mV rms | 0.184 | 0.149 | 0.217 | 0.78 mV rms | comparator_noise, schematic |
 | kick: differential top-plate kick | 0.5 mV | 0.119 | 0.110 | 0.173 | 0.33 mV | kick, extracted DAC |
 | group_weights (dac_array): differential group weight error | 0.1 LSB | 0.0151 | 0.0128 | 0.0180 | 0.082 LSB | dac_array_weights, extracted array alone |
-| sndr, model_agreement, sequencer and flow rows | | not built | | | | see signoff/pending |
+| sndr: -0.5 dBFS sine, 1024 points, five seeds | 52 dB | | 55.21 (lowest) | | 3.21 dB | model, block parameters from the extracted DAC |
+| sndr_stretch | 54 dB | | 55.21 | | 1.21 dB | model |
+| dnl_stretch: largest DNL, five seeds | 0.5 LSB | | 0.694 (one seed over) | | missed | model |
+| model_agreement: model against transistor codes | 1 LSB | 0 | 0 | 0 | 1 LSB | model and dc_codes, extracted DAC |
+| sequencer_bench: mismatched checks | 0 | 0 | | | | RTL in the ideal model |
+| sequencer_reset: unknown outputs after reset | 0 | 0 | | | | RTL and gate netlist |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 8.170, 0.139 | | | 8.170 ns, 0.139 ns | OpenROAD flow, kit's slow and fast views |
 
 In the mismatch row, one sample of the five converted all eight inputs 1 LSB low, which is
 what an input offset of a few millivolts gives, and the other four converted them exactly.
+
+The model rows run the real-number model (`rtl/sar9_model.sv`, described in
+`doc/model.rst`) with parameters from block simulations at the same corner and seed. The
+DNL stretch row is missed in one seed of five, at the MSB transition, where that sample's
+comparator offset differs by 2.7 mV between the common modes of the first and the last
+decisions. The sequencer rows come from an Icarus bench that checks every output on every
+cycle around the model, a reset test on the RTL and on the gate netlist, and the kit's stock
+OpenROAD flow, timed at the kit's ss, 1.60 V, -40 C and ff, 1.95 V, -40 C views with a 5 %
+derate. The datasheet is `doc/datasheet.rst`.
 The smallest residue before decision 9, which dc_codes prints beside the code error, ranged
 from 1.69 to 2.13 mV over the five samples.
 
@@ -106,8 +120,10 @@ The tests of the measurements:
     make test
 
 Both need the sign-off tool `signoff` (version 1.6c was used), ngspice 45 with its `ivlng`
-code model for d_cosim, Icarus Verilog, xschem, Yosys, Magic, Netgen, KLayout and the SKY130
-kit under `$PDK_ROOT`. `make` also draws the DAC array into `build/layout/`. `signoff run
+code model for d_cosim, Icarus Verilog, xschem, Yosys, Magic, Netgen, KLayout, tcllib, the
+SKY130 kit under `$PDK_ROOT` and the kit's OpenROAD flow under `$FLOW_HOME`. `make` also
+draws the DAC array into `build/layout/` and takes the sequencer through the flow into
+`build/flow/`, because the power bench runs the routed sequencer. `signoff run
 signoff/sar9.toml` runs every bench at every corner and judges each row, and `signoff run
 signoff/dac_array.toml` checks the drawn array. The last line of each is the verdict, and only
 SIGNOFF PASS is signed off. `.ci/run` installs the Debian packages that the build uses,
@@ -120,37 +136,45 @@ builds everything, runs the tests and both sign-off runs, and prints `signoff/pe
 | `make ripple-phases` | the ripple bench with edges on decisions 1 and 8, one run a corner |
 | `make crossings` | the block benches at the crossings of the corners |
 | `make crossing-dc-codes` | dc_codes at ff, 70 C and 1.62 V |
+| `make routed` | the sequencer through the OpenROAD flow and its routed netlist in SPICE (part of `make all`) |
+| `make sequencer-bench`, `make sequencer-reset`, `make flow` | the sequencer's bench, reset test and flow, each printing its figures |
+| `make plots` | the datasheet's droop, spectrum and linearity plots, with gnuplot (outside `all`) |
 
 ## Bench times
 
-The whole `.ci/run` of commit f4a7a46 took 24 minutes on 8 cores (143 CPU minutes), with
-nothing else running. The table gives the wall time of each run in it, from its run folder.
-Up to eight simulations shared the eight cores, so each is a benchmark rather than a timed
-test. The earlier run of commit 44c9db3 took 44 minutes while three runs of the comparator's
-offset bench shared the machine.
+The whole `.ci/run` of commit f4fecf8 took 75 minutes on 8 cores with nothing else of ours
+running. `signoff run signoff/sar9.toml` spent 50 minutes on the rows and 23.5 minutes on the three
+planted faults, and the DAC array's configuration took about a minute. CI therefore misses
+its 30-minute aim by far. The rows take about 340 CPU minutes in this run. signoff starts the
+eight dc_codes runs together, then the power, ripple and model runs, and the three
+model_agreement runs only when those free their cores, so the agreement runs, each a dc_codes
+run followed by the block decks, end the row phase. The model's planted fault then reruns the
+five model samples. The table gives the wall time of each run, from its run folder. The same
+runs took about a third less in the earlier CI run of commit 4c5677b (dc_codes 9.5 to 11
+minutes, 52 minutes in all), so the machine's speed varies between runs.
 
-| Bench | Conversions | Wall time in the CI run | Where the time goes |
+| Bench | Runs | Wall time of one run | Where the time goes |
 |---|---|---|---|
-| dc_codes | 8 | 10 to 11 min (eight runs side by side) | 840 us of about 940 transistors, 512 MIM units and the extracted array's wiring, with the sequencer in Icarus; reltol 1e-4 |
-| ripple | 8 | 11.5 to 12.5 min | as dc_codes, plus 2 ns supply edges every 485 ns in the rippled half |
-| power | 4 | 13.6 min | the gate-level sequencer, about 60 kit cells at transistor level, with a clock corner every 200 ps through each edge |
-| kick | 2 | 2.5 to 3 min | 225 us, as dc_codes |
-| droop | 0 (one hold) | under 1 min (ff_hot) | 110 us with no conversion |
-| comparator_noise | none | a few seconds | two short transients and two .noise runs |
+| dc_codes | 8 (3 corners, 5 seeds) | 14 to 17 min | 840 us of about 940 transistors, 512 MIM units and the extracted array's wiring, with the sequencer in Icarus; reltol 1e-4 |
+| ripple | 3 | 21 to 22 min | as dc_codes, plus 2 ns supply edges every 485 ns in the rippled half |
+| power | 1 | 25 min | the routed gate-level sequencer at transistor level, with a clock corner every 200 ps through each edge |
+| model_agreement | 3 | 23 to 25 min | the dc_codes deck, then the block decks and the model |
+| model | 5 (ss_cold seeds) | 7 min | the comparator's trip search, nine transients of 25.5 us at reltol 1e-5; the model itself takes about a minute |
+| kick | 3 | 3 to 4 min | 225 us, as dc_codes |
+| flow | 1 | 1.5 min | the stock OpenROAD flow on one thread, and OpenSTA at each corner |
+| droop | 1 | under 1 min | 110 us with no conversion |
+| comparator_noise, sequencer_bench, sequencer_reset | 3, 1, 1 | seconds | |
 
-signoff ran the eight dc_codes runs first and the power, ripple and kick runs after them,
-so the whole run takes about two of the longest runs. The plan asks for at most 8 minutes for
-an 8-conversion run, and dc_codes takes 10 to 11. One run of the kick deck alone on one core
-took 179 s for its two conversions at tt, that is about 12 minutes for eight, while the
-machine carried six other simulations. ngspice takes about 5,000 time points a conversion,
-clustered at the twenty clock edges and the nine regenerations of the comparator, and each
-one solves the whole core. Two levers were tried on that deck. KLU in place of ngspice's
-default sparse solver took 161 s instead of 179 s and gave the same kick within 0.05 %, but
-its operating point then needed gmin stepping, and a failed operating point silently becomes
-a transient one, so it was not taken. The kit's MIM model adds two inner nodes to each of the
-612 units (512 and the dummies). A copy with plain capacitors in their place took 209 s
-under a heavier load, so we found no saving there. Each bench's `minutes` in
-`signoff/sar9.toml` is at least three times its time in the idle run.
+The idle run of commit f4a7a46, before the model and the sequencer's benches, took 24
+minutes, with dc_codes at 10 to 11 minutes a run. The plan asks for at most 8 minutes for an
+8-conversion run. ngspice takes about 5,000 time points a conversion, clustered at the twenty
+clock edges and the nine regenerations of the comparator, and each one solves the whole core.
+Two levers were tried on the kick deck. KLU in place of ngspice's default sparse solver took
+161 s instead of 179 s and gave the same kick within 0.05 %, but its operating point then
+needed gmin stepping, and a failed operating point silently becomes a transient one, so it
+was not taken. A copy with plain capacitors in place of the kit's MIM units took 209 s under
+a heavier load, so we found no saving there. Each bench's `minutes` in `signoff/sar9.toml`
+is at least 1.8 times its time in the slower CI run.
 
 ## Files
 
@@ -161,9 +185,11 @@ under a heavier load, so we found no saving there. Each bench's `minutes` in
 | `layout/` | Magic Tcl script that draws the DAC array, and the script that renders its picture |
 | `spice/` | upper levels: sar_register, sar_switches, sar9_core, sar9, and the d_cosim wrapper |
 | `rtl/sar_sequencer.sv` | conversion sequencer |
-| `synth/` | Yosys script and the converter of its netlist to kit-cell SPICE |
-| `benches/` | ngspice decks of the specification's rows, the shared bench clock, the crossings configuration, and block benches in `benches/blocks/` |
-| `tcl/` | measurements that turn the decks' tables into figures |
+| `rtl/sar9_model.sv` | real-number model of the whole converter, around the sequencer RTL |
+| `synth/` | Yosys script and the converter of a gate netlist to kit-cell SPICE |
+| `flow/` | the sequencer's OpenROAD configuration, constraints and flow script |
+| `benches/` | ngspice decks of the specification's rows, the shared bench clock, the crossings configuration, and block benches in `benches/blocks/`, the model's block decks and testbench in `benches/model/`, and the sequencer's benches in `benches/logic/` |
+| `tcl/` | measurements that turn the decks' tables into figures, the spectrum and linearity measurements, and the model and sequencer bench commands |
 | `tests/` | tests of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `doc/` | design review, design notes, error budget, crossings and the layout picture |
+| `doc/` | datasheet, model, design review, design notes, error budget, crossings, and the plots with their gnuplot scripts |
