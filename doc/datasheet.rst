@@ -424,7 +424,7 @@ leave room for wells, taps and wiring.
      -
 
 The sequencer is placed and routed by the flow bench at 30 % utilisation in a die of
-3395 um², of which the cells take 1110 um² and fill the rest. With it the converter comes to
+3395 um², of which the cells take 1086 um² and fill the rest. With it the converter comes to
 about 23400 um².
 
 The array takes 86 % of the core. The estimates only say that the rest of the core is small
