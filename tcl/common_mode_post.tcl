@@ -1,13 +1,6 @@
 # Code errors of the input_common_mode bench, grouped by input common mode
 source [file join [file dirname [info script]] sar9_measure.tcl]
 
-proc setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
 # Top-plate common mode before decision 9, read at the same point as the residue in dc_codes
 proc last_common_mode {table conversion rises} {
     set times [sar9::column $table time]
@@ -39,9 +32,9 @@ proc worst_by_common_mode {pairs} {
 }
 
 proc common_mode_errors {} {
-    set supply [setting SIGNOFF_VDD]
-    set vref [setting SIGNOFF_VREF]
-    set table [sar9::read_table [file join [setting SIGNOFF_DIR] input_common_mode.txt]]
+    set supply [sar9::setting SIGNOFF_VDD]
+    set vref [sar9::setting SIGNOFF_VREF]
+    set table [sar9::read_table [file join [sar9::setting SIGNOFF_DIR] input_common_mode.txt]]
     set conversions [sar9::conversions $table $supply]
     if {[llength $conversions] != 7} {
         error "[llength $conversions] conversions completed, expected 7"

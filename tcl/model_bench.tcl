@@ -13,15 +13,8 @@ namespace eval model {
     variable backoff_db 0.5
 }
 
-proc model::setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
 proc model::folder {} {
-    return [setting SIGNOFF_DIR]
+    return [sar9::setting SIGNOFF_DIR]
 }
 
 # Block decks
@@ -34,8 +27,8 @@ proc model::deck {name source} {
     close $channel
 
     set text [lindex $lines 0]\n
-    append text ".include [setting SIGNOFF_HEADER]\n"
-    append text ".include [setting SIGNOFF_NETLIST]\n"
+    append text ".include [sar9::setting SIGNOFF_HEADER]\n"
+    append text ".include [sar9::setting SIGNOFF_NETLIST]\n"
     append text [string map [list {$ROOT} $root] [join [lrange $lines 1 end] "\n"]]
 
     set path [file join [folder] $name.sp]
@@ -62,14 +55,11 @@ proc model::simulate {name source} {
     if {$status} {
         error "$name: ngspice failed, see $log"
     }
+    set figures [dict create]
     foreach line [split $text "\n"] {
         if {[regexp -nocase {^\s*error\M} $line]} {
             error "$name: $line (see $log)"
         }
-    }
-
-    set figures [dict create]
-    foreach line [split $text "\n"] {
         if {[regexp {^(\w+) = (\S+)$} $line -> key value]} {
             if {![string is double -strict $value]} {
                 error "$name: $key is not a number: $value"
@@ -89,7 +79,7 @@ proc model::take {figures name deck} {
 
 # Model parameters from the block benches
 proc model::block_parameters {} {
-    set parameters [dict create vref [setting SIGNOFF_VREF]]
+    set parameters [dict create vref [sar9::setting SIGNOFF_VREF]]
 
     set dac [simulate dac_capacitance benches/model/dac_capacitance.sp]
     foreach side {p n} {
@@ -253,7 +243,7 @@ proc model::bench {} {
 proc model::agreement {} {
     simulate dc_codes benches/dc_codes.sp
     set table [sar9::read_table [file join [folder] dc_codes.txt]]
-    set conversions [sar9::conversions $table [setting SIGNOFF_VDD]]
+    set conversions [sar9::conversions $table [sar9::setting SIGNOFF_VDD]]
     if {[llength $conversions] != 8} {
         error "[llength $conversions] transistor conversions completed, expected 8"
     }

@@ -6,6 +6,14 @@ namespace eval sar9 {
     variable bits 9
 }
 
+# A setting that signoff passes to a bench in the environment
+proc sar9::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
 # Reads a table written by wrdata with wr_singlescale and wr_vecnames set.
 # Returns a dict from column name to its list of values.
 proc sar9::read_table {path} {

@@ -1,15 +1,8 @@
 # Figures of the SAR9 transistor benches from the tables their decks write
 source [file join [file dirname [info script]] sar9_measure.tcl]
 
-proc setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
 proc run_table {file} {
-    return [sar9::read_table [file join [setting SIGNOFF_DIR] $file]]
+    return [sar9::read_table [file join [sar9::setting SIGNOFF_DIR] $file]]
 }
 
 proc report_conversions {conversions vref} {
@@ -30,9 +23,9 @@ proc expect_count {conversions expected} {
 
 # A table's conversions, after checking their count and listing them
 proc checked_conversions {table expected} {
-    set conversions [sar9::conversions $table [setting SIGNOFF_VDD]]
+    set conversions [sar9::conversions $table [sar9::setting SIGNOFF_VDD]]
     expect_count $conversions $expected
-    report_conversions $conversions [setting SIGNOFF_VREF]
+    report_conversions $conversions [sar9::setting SIGNOFF_VREF]
     return $conversions
 }
 
@@ -61,9 +54,9 @@ proc code_errors {conversions vref} {
 proc dc_codes {} {
     set table [run_table dc_codes.txt]
     set conversions [checked_conversions $table 8]
-    set errors [code_errors $conversions [setting SIGNOFF_VREF]]
+    set errors [code_errors $conversions [sar9::setting SIGNOFF_VREF]]
 
-    set residues [sar9::last_residues $table $conversions [setting SIGNOFF_VDD]]
+    set residues [sar9::last_residues $table $conversions [sar9::setting SIGNOFF_VDD]]
     set index 0
     foreach residue $residues {
         incr index
@@ -105,7 +98,7 @@ proc ripple_phases {} {
 
 proc sample_edges {table direction} {
     return [sar9::crossings [sar9::column $table time] [sar9::column $table sample] \
-        [expr {0.5 * [setting SIGNOFF_VDD]}] $direction]
+        [expr {0.5 * [sar9::setting SIGNOFF_VDD]}] $direction]
 }
 
 # The hold starts 1 us after sample falls, once the bottom plates sit on vref.
@@ -133,7 +126,7 @@ proc power {} {
     set to [lindex $rises 4]
 
     set window {}
-    foreach conversion [sar9::conversions $table [setting SIGNOFF_VDD]] {
+    foreach conversion [sar9::conversions $table [sar9::setting SIGNOFF_VDD]] {
         set sampled [dict get $conversion sampled]
         if {$sampled > $from && $sampled < $to} {
             lappend window $conversion
@@ -142,7 +135,7 @@ proc power {} {
     if {[llength $window] != 4} {
         error "[llength $window] conversions sampled in the power window were read, expected 4"
     }
-    set vref [setting SIGNOFF_VREF]
+    set vref [sar9::setting SIGNOFF_VREF]
     report_conversions $window $vref
     set wrong {}
     set index 0
