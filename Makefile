@@ -39,10 +39,10 @@ cells/dac_array.spice: cells/dac_array.tcl
 test:
 	tclsh tests/all.tcl
 
-# Eight DC conversions at the typical corner
+# Eight DC conversions at the typical corner, then the model on the same inputs
 dc: all
 	signoff sim signoff/sar9.toml dc_codes --corner tt --samples 0
-	cat $(BUILD)/signoff/sar9.sim.dc_codes/spec/dc_codes/tt/post.log
+	cat $(BUILD)/signoff/sar9.sim.dc_codes/spec/dc_codes/tt/command.log
 
 # Ripple with edges on decisions 1 and 8, both polarities, one run folder a corner
 RIPPLE_PHASES_CORNERS ?= tt ss_cold ff_hot

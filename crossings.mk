@@ -16,7 +16,7 @@ crossings: netlists
 	signoff sim $(CROSSINGS) sampler_block -j 3 --corner $(RANGE_CORNERS) --out $(CROSSINGS_OUT)/sampler_block
 	signoff sim $(CROSSINGS) comparator_block -j 3 --corner $(RANGE_CORNERS) --out $(CROSSINGS_OUT)/comparator_block
 
-# Eight DC conversions at ff_hot with the supply at its low end, about 16 CPU minutes
+# Eight DC conversions at ff_hot with the supply at its low end, then the model on the same inputs
 crossing-dc-codes: all
 	signoff sim signoff/sar9.toml dc_codes --corner ff_hot --at vdd=1.62 --samples 0 --out $(BUILD)/signoff/crossing_dc_codes
-	cat $(BUILD)/signoff/crossing_dc_codes/spec/dc_codes/ff_hot_vdd_1.62/post.log
+	cat $(BUILD)/signoff/crossing_dc_codes/spec/dc_codes/ff_hot_vdd_1.62/command.log

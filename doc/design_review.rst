@@ -212,3 +212,31 @@ scratch copy with other inputs. The table keeps each finding in our own words.
        design notes), and each moved the residues of the last decisions.
      - The kick bench prints the lowest top_n as its second conversion starts sampling. The
        case is listed in ``signoff/pending``.
+
+Review of the built converter
+-----------------------------
+
+The converter with its model, logic and drawn array was read again, with trials on scratch
+copies of the landed netlists. This table holds the findings that have been acted on so far.
+The others stay with the blocks that they concern.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The clean-clone CI run took 75 minutes against its 30-minute aim. The model_agreement
+       bench simulated the dc_codes deck a second time at each corner, the model's trip search
+       spent about 5 of each model run's 7 minutes on nine staircase transients, and the
+       planted comparator fault ran the five model samples again, one after another.
+     - serious
+     - The agreement now comes from the dc_codes run itself, which runs the model's block
+       decks and the model after the transistors at each corner without mismatch. The trip
+       search bisects, the longest benches come first in ``signoff/sar9.toml``, and the time
+       points of the conversion benches were profiled for levers that move no residue (see the
+       design notes).
+     - Row model_agreement (dc_codes.max_diff_lsb), the README's bench-time table from the
+       clean-clone run, and the pending row ci_time while the aim is missed.

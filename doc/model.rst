@@ -78,9 +78,9 @@ block bench, so the kick term is left at zero in both model benches.
 Benches
 -------
 
-Both benches are commands in ``tcl/model_bench.tcl``. Each runs the block decks above after
-the run's model header and netlist, fails on any simulator error or missing figure, and then
-compiles and runs the model with ``benches/model/model_tb.sv``.
+Two benches run the model, both through ``tcl/model_bench.tcl``. Each runs the block decks
+above after the run's model header and netlist, fails on any simulator error or missing figure,
+and then compiles and runs the model with ``benches/model/model_tb.sv``.
 
 The model bench converts a 1024-point coherent sine of -0.5 dBFS at 3916.015625 Hz (bin 401)
 with the comparator's noise on and prints sndr_db from the FFT of the codes. It then finds
@@ -88,10 +88,15 @@ every transition level by bisection with the noise off and prints dnl_max_lsb an
 by the endpoint method. The spectrum and the linearity go into spectrum.txt and
 linearity.txt in the run folder for the datasheet's plots.
 
-The model_agreement bench runs the dc_codes deck on the transistors, reads the source voltages
-where each sampling ended, and converts the same inputs on the model with its own block
-parameters at that corner. The transistors are silent in a transient, so the model's noise
-is off there too. It prints max_diff_lsb, the largest difference between the two codes.
+The dc_codes bench first runs the dc_codes deck on the transistors and prints the code error
+and the residues of the eight conversions. At a corner without mismatch it then reads the
+source voltages where each sampling ended and converts the same inputs on the model with its
+own block parameters at that corner. The transistors are silent in a transient, so the model's
+noise is off there. It prints max_diff_lsb, the largest difference between the two codes, and
+max_residue_diff_mv, the largest difference between the model's top-plate difference before
+decision 9 and the transistors'. At a mismatch sample the bench stops after the transistors
+and says so in its log, because the block decks draw their own mismatch and not the
+converter's, so the model would be compared with other samples of the same blocks.
 
 Agreement with the transistors
 ------------------------------

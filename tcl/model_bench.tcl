@@ -5,6 +5,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here spectrum.tcl]
 source [file join $here linearity.tcl]
 source [file join $here sar9_measure.tcl]
+source [file join $here sar9_post.tcl]
 
 namespace eval model {
     variable root [file dirname $::here]
@@ -236,17 +237,27 @@ proc model::bench {} {
     puts "inl_max_lsb = [format %.4f [linearity::worst $inl]]"
 }
 
-# Agreement bench
-# The eight dc_codes inputs convert on the transistors, and the same source voltages, read
-# where sampling ended, convert on the model with this corner's block parameters. The
-# transistors are silent in a transient, so the model's noise is off too.
-proc model::agreement {} {
+# Codes bench
+# The eight dc_codes inputs convert on the transistors. At a corner without mismatch the same
+# source voltages, read where sampling ended, then convert on the model with this corner's
+# block parameters, and the codes and the top-plate differences before decision 9 are compared.
+# The transistors are silent in a transient, so the model's noise is off.
+proc model::codes {} {
     simulate dc_codes benches/dc_codes.sp
-    set table [sar9::read_table [file join [folder] dc_codes.txt]]
-    set conversions [sar9::conversions $table [sar9::setting SIGNOFF_VDD]]
+    set conversions [dc_codes]
     if {[llength $conversions] != 8} {
         error "[llength $conversions] transistor conversions completed, expected 8"
     }
+
+    # The block decks draw their own mismatch and not the converter's, so at a mismatch sample
+    # the model would be compared with another sample of each block.
+    if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
+        puts "mismatch sample $::env(SIGNOFF_SEED): transistors alone, no model run and no\
+            max_diff_lsb, because the block decks would draw other samples of the blocks"
+        return
+    }
+
+    set table [sar9::read_table [file join [folder] dc_codes.txt]]
     set times [sar9::column $table time]
     set inputs [file join [folder] inputs.txt]
     set channel [open $inputs w]
@@ -273,21 +284,27 @@ proc model::agreement {} {
     if {[llength $lines] != 8} {
         error "$codes_path: [llength $lines] model codes, expected 8"
     }
-    set differences {}
+    set code_differences {}
+    set residue_differences {}
     foreach conversion $conversions line $lines {
-        if {![regexp {^\S+ \S+ (\d+)$} $line -> code]} {
+        if {![regexp {^\S+ \S+ (\d+) (\S+)$} $line -> code residue]
+            || ![string is double -strict $residue]} {
             error "$codes_path: unreadable line: $line"
         }
         set transistor [dict get $conversion code]
-        puts [format "input %+.5f V: transistors %3d, model %3d" [dict get $conversion vdiff] \
-            $transistor $code]
-        lappend differences [expr {$code - $transistor}]
+        set held [dict get $conversion difference]
+        puts [format "input %+.5f V: transistors %3d, model %3d; before decision 9\
+            transistors %+.4f mV, model %+.4f mV" [dict get $conversion vdiff] $transistor $code \
+            [expr {$held * 1e3}] [expr {$residue * 1e3}]]
+        lappend code_differences [expr {$code - $transistor}]
+        lappend residue_differences [expr {$residue - $held}]
     }
-    puts "max_diff_lsb = [sar9::max_abs $differences]"
+    puts "max_diff_lsb = [sar9::max_abs $code_differences]"
+    puts "max_residue_diff_mv = [format %.4f [expr {[sar9::max_abs $residue_differences] * 1e3}]]"
 }
 
-if {[llength $argv] != 1 || [lindex $argv 0] ni {bench agreement}} {
-    puts stderr "usage: tclsh tcl/model_bench.tcl bench|agreement"
+if {[llength $argv] != 1 || [lindex $argv 0] ni {bench codes}} {
+    puts stderr "usage: tclsh tcl/model_bench.tcl bench|codes"
     exit 2
 }
 if {[catch {model::[lindex $argv 0]} message]} {

@@ -278,17 +278,18 @@ proc sar9::successive {codes} {
     return 1
 }
 
-# Top-plate residue before the last decision of each conversion, as a magnitude. Cycle 1 starts
-# where sample falls and the next cycle 0 where it rises again, nine cycles later, so the
-# comparator fires for decision 9 half a cycle before that rise. The residue is read a twentieth
-# of a cycle earlier, after the last group has settled and before the comparator's kick.
-proc sar9::last_residues {table conversions supply {positive top_p} {negative top_n} {sample sample}} {
+# Top-plate difference top_n - top_p before the last decision of each conversion, with its
+# sign. Cycle 1 starts where sample falls and the next cycle 0 where it rises again, nine cycles
+# later, so the comparator fires for decision 9 half a cycle before that rise. The difference is
+# read a twentieth of a cycle earlier, after the last group has settled and before the
+# comparator's kick.
+proc sar9::last_differences {table conversions supply {positive top_p} {negative top_n} {sample sample}} {
     set times [column $table time]
     set plus [column $table $positive]
     set minus [column $table $negative]
     set rises [crossings $times [column $table $sample] [expr {0.5 * $supply}] rise]
 
-    set residues {}
+    set differences {}
     foreach conversion $conversions {
         set sampled [dict get $conversion sampled]
         set next [first_after $rises $sampled]
@@ -297,9 +298,16 @@ proc sar9::last_residues {table conversions supply {positive top_p} {negative to
         }
         set cycle [expr {($next - $sampled) / 9.0}]
         set at [expr {$next - 0.55 * $cycle}]
-        lappend residues [expr {abs([value_at $times $minus $at] - [value_at $times $plus $at])}]
+        lappend differences [expr {[value_at $times $minus $at] - [value_at $times $plus $at]}]
     }
-    return $residues
+    return $differences
+}
+
+# The same as magnitudes, the residues that the last decision resolves
+proc sar9::last_residues {table conversions supply {positive top_p} {negative top_n} {sample sample}} {
+    return [lmap difference [last_differences $table $conversions $supply $positive $negative $sample] {
+        expr {abs($difference)}
+    }]
 }
 
 proc sar9::smallest {values} {

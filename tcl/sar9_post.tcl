@@ -51,19 +51,28 @@ proc code_errors {conversions vref} {
     return $errors
 }
 
+# Prints the codes, the residues and the two figures, and returns the conversions with each
+# one's signed top-plate difference before decision 9 added as "difference".
 proc dc_codes {} {
     set table [run_table dc_codes.txt]
     set conversions [checked_conversions $table 8]
     set errors [code_errors $conversions [sar9::setting SIGNOFF_VREF]]
 
-    set residues [sar9::last_residues $table $conversions [sar9::setting SIGNOFF_VDD]]
+    set differences [sar9::last_differences $table $conversions [sar9::setting SIGNOFF_VDD]]
+    set residues {}
     set index 0
-    foreach residue $residues {
+    foreach difference $differences {
         incr index
-        puts [format "conversion %d: residue %.4f mV before decision 9" $index [expr {$residue * 1e3}]]
+        lappend residues [expr {abs($difference)}]
+        puts [format "conversion %d: residue %.4f mV before decision 9" $index \
+            [expr {abs($difference) * 1e3}]]
     }
     puts "max_error_lsb = [sar9::max_abs $errors]"
     puts "min_residue_mv = [format %.4f [expr {[sar9::smallest $residues] * 1e3}]]"
+
+    return [lmap conversion $conversions difference $differences {
+        dict set conversion difference $difference
+    }]
 }
 
 # The first four conversions are clean and the next four rippled, on the same inputs.
@@ -155,13 +164,16 @@ proc power {} {
     puts "total_nw = [format %.2f [expr {$watts * 1e9}]]"
 }
 
-set benches {dc_codes ripple ripple_phases droop power}
-set bench [lindex $argv 0]
-if {$bench ni $benches} {
-    puts stderr "usage: sar9_post.tcl [join $benches |]"
-    exit 2
-}
-if {[catch {$bench} message]} {
-    puts stderr "$bench: $message"
-    exit 1
+# Run as a post script, or sourced by the dc_codes command bench
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set benches {dc_codes ripple ripple_phases droop power}
+    set bench [lindex $argv 0]
+    if {$bench ni $benches} {
+        puts stderr "usage: sar9_post.tcl [join $benches |]"
+        exit 2
+    }
+    if {[catch {$bench} message]} {
+        puts stderr "$bench: $message"
+        exit 1
+    }
 }

@@ -251,6 +251,15 @@ test residues-known {residues of both signs come back as magnitudes, in order} -
     set result
 } -result {0.001500 0.002500 0.000500}
 
+test differences-signed {differences keep their sign, in order} -body {
+    set table [with_top_plates [synthetic_run {30 481 95} {-1.0594 1.0594 -0.75}] {1.5e-3 2.5e-3 0.5e-3}]
+    set result {}
+    foreach difference [sar9::last_differences $table [sar9::conversions $table 1.8] 1.8] {
+        lappend result [format %.6f $difference]
+    }
+    set result
+} -result {0.001500 -0.002500 0.000500}
+
 test residues-missing-top {a table without the top plates fails} -body {
     set table [synthetic_run {30 481} {-1.0594 1.0594}]
     sar9::last_residues $table [sar9::conversions $table 1.8] 1.8

@@ -22,6 +22,11 @@ module model_tb;
 
   always #5000 clk = ~clk;
 
+  // Top-plate difference before decision 9, taken as the model decides it
+  real residue;
+  always @(negedge clk)
+    if (conv && st[9]) #1 residue = converter.plate_n - converter.plate_p;
+
   // One conversion a call
   // Called just after done rises, so the input is sampled in the cycle 0 that follows, and the
   // code is read when done rises again.
@@ -96,7 +101,7 @@ module model_tb;
       count = $fscanf(source, "%f %f\n", positive, negative);
       if (count != 2) $fatal(1, "model_tb: %s: unreadable line", inputs);
       convert(positive, negative, code);
-      $fdisplay(file, "%.9f %.9f %0d", positive, negative, code);
+      $fdisplay(file, "%.9f %.9f %0d %.6e", positive, negative, code, residue);
     end
     $fclose(source);
     $fclose(file);
