@@ -145,5 +145,10 @@ end
 echo "offset_low_cm = $&offset_low_cm"
 echo "offset_middle_cm = $&offset_middle_cm"
 echo "offset_high_cm = $&offset_high_cm"
+
+* Run time
+* ngspice 45 as built here counts wall time under rusage, so the CPU time is read from /proc.
+rusage time
+shell python3 -c "import os; stat = lambda pid: open('/proc/%d/stat' % pid).read().split(); s = stat(os.getppid()); s = s if s[1] == '(ngspice)' else stat(int(s[3])); print('CPU time of ngspice: %.1f s' % ((int(s[13]) + int(s[14])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 .end
