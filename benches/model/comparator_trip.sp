@@ -56,11 +56,10 @@ xcoarse11 outp outn coarse11 coarse search_step weight = {span/4096} decision = 
 * decision therefore follows a decision 750 uV below the approximation's result, which must be
 * low, as every decision below the trip point of a rising staircase does. The window is wider
 * than the approximation's last bracket, so that a trip point moved by that lean still lies
-* inside it.
+* inside it. The last fine decision moves no input, and the control block reads it.
 xfine0 outp outn coarse fine1 search_step weight = {window/2} decision = 13
 xfine1 outp outn fine1 fine2 search_step weight = {window/4} decision = 15
-xfine2 outp outn fine2 fine3 search_step weight = {window/8} decision = 17
-xfine3 outp outn fine3 fine search_step weight = {window/16} decision = 19
+xfine2 outp outn fine2 fine search_step weight = {window/8} decision = 17
 blow low 0 v = u(time - 12u)*(1 - floor(time/1u) + 2*floor(time/2u))
 btrial trial 0 v = v(fine) + v(low)*(v(coarse) - {drop} - v(fine))
 
