@@ -290,9 +290,8 @@ Trip search bounded by its first span
    The DNL levels were first bisected within 0.25 V of their ideal values, and the
    comparator's trip point searched over +-200 mV. With the length slip described below, the
    comparator tripped at -330 mV, and the level bisection stopped the model bench with an
-   error, so it printed no SNDR at all. The trip search now spans +-600 mV in three
-   staircases of 25 steps (0.08 mV at the end), and the levels are bisected over +-2.4 V, so
-   such a comparator prints a poor SNDR instead.
+   error, so it printed no SNDR at all. The trip search now starts from a span of +-600 mV,
+   and the levels are bisected over +-2.4 V, so such a comparator prints a poor SNDR instead.
 
 Input-pair width slip moves the offset too little
    With one input device typed at a tenth of its twin's width (W 1.5 against 15), the trip
@@ -310,3 +309,35 @@ Top plates unequal in parasitic
    difference moves with the common mode by 0.6 mV per volt, and the MSB decision, taken at a
    0.58 V common mode, trips 0.36 mV low. The model carries this, and it is the largest DNL
    on the model without mismatch (0.09 LSB at code 256).
+
+Trip decisions lean on the decisions before them
+   A first draft of the faster trip search ran a successive approximation of 15 decisions
+   and then a rising staircase of six steps of 25 uV. In scratch runs with the model bench's
+   header for ss_cold, mismatch sample 1, at the 2 mV common mode, that staircase decided
+   high, low and then high four times, so it failed. A
+   staircase of 25 uV steps from -1.9 mV, after one low decision at -2.4 mV, turned high at
+   -1.625 mV, fell back to low at -1.575 mV and turned high again from -1.55 mV. The same
+   inputs, each after a decision at -2.4 mV, turned from low to high once, between -1.625
+   and -1.600 mV. Changing only how the search source held its decisions moved the result at
+   0.55 V by 32 uV, so the trip point is defined to a few tens of microvolts at reltol 1e-5.
+   Each fine decision of the search now follows a low decision 750 uV below the
+   approximation's result, and the fine window is 110 uV wider on each side than the
+   approximation's last bracket.
+
+Scratch runs without the run's ngspice settings
+   A copy of the trip deck run by hand with ngspice, outside signoff, started from an
+   operating point with the comparator's output latch at mid-supply (q at 0.74 V, qb at
+   0.75 V), and its search turned at +2.43 mV where the model bench's run of the same deck,
+   corner and seed turned at -1.60 mV. signoff points ngspice at a .spiceinit of its own
+   (``SPICE_USERINIT_DIR``, the ``spice`` folder of the run folder), which among other
+   settings selects HSPICE compatibility, and the hand run lacked it. We did not find which
+   setting moves the operating point. Scratch runs of a block deck now set
+   ``SPICE_USERINIT_DIR`` to the spice folder of a run folder.
+
+CPU time of a deck
+   ``rusage`` in ngspice 45 as built here counts wall time. Two copies of a short deck pinned
+   together to one processor each reported 27.8 s of analysis time, while ``/usr/bin/time``
+   counted 13.9 s of user and system time for each. The trip deck therefore reads its CPU
+   time from ``/proc`` with a ``shell`` command. ngspice's ``shell`` drops single quotes,
+   substitutes words that begin with ``$`` and takes ``<`` as a redirection, so that command
+   is written in double quotes, without ``$`` or ``<``.

@@ -57,8 +57,8 @@ Parameters
      - the same deck, with the sampler, the comparator in reset and the plate's wire estimate
    * - offset_low_cm, offset_middle_cm, offset_high_cm
      - trip point of top_n - top_p
-     - ``benches/model/comparator_trip.sp``, three overlapping input staircases, 0.1 mV
-       resolution
+     - ``benches/model/comparator_trip.sp``, a successive approximation and a bisection in one
+       transient at each common mode, within 16 uV (see Trip search)
    * - noise_low_cm, noise_high_cm
      - input-referred noise, an estimate from .noise
      - ``benches/comparator_noise.sp``, the deck of the comparator_noise row
@@ -92,6 +92,112 @@ The model_agreement bench runs the dc_codes deck on the transistors, reads the s
 where each sampling ended, and converts the same inputs on the model with its own block
 parameters at that corner. The transistors are silent in a transient, so the model's noise
 is off there too. It prints max_diff_lsb, the largest difference between the two codes.
+
+Trip search
+-----------
+
+The trip deck finds the comparator's trip point at each of the three common modes in one
+transient of 20 decisions. The comparator sees the converter's clock path, the register's nine
+latches on its decision line and the 1 kohm sources of the 5.4 pF top plates, with the clock
+ten times faster than the converter's. A behavioural source sets the input of every decision
+from the decisions before it. Each search step follows the comparator's output until its own
+decision has been read, then holds it and moves the input by its weight at the next rising
+clock edge, down after a high decision and up after a low one.
+
+The first 12 decisions are a successive approximation over the first span of +-600 mV, which
+leaves a bracket of +-146 uV. The last 8 decisions bisect a window of +-256 uV around its
+centre. Every other one of them takes the input 750 uV below the approximation's result and
+must decide low, and the one after it is a bisection step. The printed offset is the centre of
+the last 32 uV cell, so it lies within 16 uV of the trip point that the bisection saw.
+
+Near the trip point a decision leans on the decisions before it, by a few tens of microvolts.
+In one mismatch sample at ss_cold, a staircase of 25 uV steps decided high, low and then high
+on rising inputs, whereas the same inputs, each after a decision 0.5 to 1.1 mV below, turned
+from low to high once (see the design notes). A bisection that meets this lean still ends
+inside the band where it acts, but at a point that depends on the order of its decisions.
+Every fine decision therefore follows a low decision shortly below it, which is the history
+of every decision below the trip point in a rising staircase. The window is 110 uV wider on
+each side than the approximation's bracket, so that a trip point which the lean has moved
+out of that bracket is still inside it.
+
+The deck stops with an error line and exit status 1 if a transient ends early, a decision is
+not within 20 % of a rail, an input differs by more than 0.1 uV from the one that the search
+expects from the decisions read, a decision 750 uV below is high, or either search ends at the
+edge of its span (all its decisions alike). It reads the decisions from the waveforms and
+uses no measure. At the end it prints its CPU time, which it reads from the system, because
+ngspice 45 as built here counts wall time under ``rusage``.
+
+The staircase search that it replaced ran three staircases of 25 steps at each common mode,
+nine transients of 25.5 us, and printed the middle of the last step of 0.103 mV in which its
+decisions turned. We ran the model bench with each deck on the same corner and seed
+(``signoff sim signoff/sar9.toml model --corner C --samples 0``, and ``--corner ss_cold
+--samples 2``), the staircases from a copy of commit 2f75ba2 and the new search from a copy
+of commit 45ae044. Each run shared the 8 cores with up to two other runs of ours and with
+other work, at a load average of about 6. The offsets are in millivolts, and the CPU times
+are those that each trip deck printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 22 12 14 14
+
+   * - Run
+     - Staircases: low, middle, high common mode
+     - New search: low, middle, high common mode
+     - Largest difference
+     - CPU, staircases
+     - CPU, new search
+   * - tt
+     - 0.0517, -0.0517, -0.0517
+     - 0.0025, -0.0025, 0.0025
+     - 0.0541
+     - 246.2 s
+     - 64.5 s
+   * - ss_cold
+     - 0.0517, 0.0517, 0.0517
+     - 0.0025, 0.0025, 0.0025
+     - 0.0492
+     - 213.9 s
+     - 64.4 s
+   * - ff_hot
+     - -0.0517, -0.0517, -0.0517
+     - 0.0025, -0.0025, 0.0025
+     - 0.0541
+     - 240.0 s
+     - 65.2 s
+   * - ss_cold, sample 1
+     - -1.6012, 0.0517, -0.1550
+     - -1.6593, -0.0295, -0.1625
+     - 0.0812
+     - 224.8 s
+     - 58.8 s
+   * - ss_cold, sample 2
+     - 0.5682, 0.0517, -0.2583
+     - 0.6204, 0.0985, -0.2905
+     - 0.0522
+     - 219.2 s
+     - 57.7 s
+
+The new search takes between 26 % and 30 % of the staircases' CPU time in these runs. The
+two trip decks of the ss_cold runs without mismatch, run again in turn twice each on the same
+machine, gave the new search 0.303 of the staircases' CPU time at the median (0.297 to
+0.310). The same pairing with the deck of commit 03efe61, described below, whose decisions
+at ss_cold fell at other inputs, gave 0.262 (0.247 to 0.277). We did not break that
+difference down.
+
+The figures differ from the staircases' by up to 0.081 mV, and by more than 0.05 mV in 6 of
+the 15 offsets. The staircases print the middle of a 0.103 mV step, which alone leaves them
+up to 0.052 mV from the trip point. Without mismatch the trip point lies within 19 uV of zero
+at every common mode and corner, where the staircases print 0.0517 mV of either sign, so any
+finer search differs from them there by about 0.05 mV. The trip point is also defined only to
+a few tens of microvolts by the solver. An earlier copy of the deck, commit 03efe61, which
+differed only by a step source that acted after the last decision, printed 0.0025 mV instead
+of -0.0295 mV for the middle common mode of sample 1, inside the staircases' step, and left
+the other offsets of the two samples as they are above.
+
+With the planted fault comparator_input_length (an input device at L 0.2), the new search
+printed -328.937, -298.634 and -292.774 mV at ss_cold, and the model gave an SNDR of 21.3 dB
+(``signoff sim signoff/sar9.toml model --corner ss_cold --samples 0`` on a copy of commit
+45ae044 with the fault's patch applied and ``make netlists`` run).
 
 Agreement with the transistors
 ------------------------------
