@@ -199,6 +199,21 @@ differed only by a step source that acted after the last decision, printed 0.002
 of -0.0295 mV for the middle common mode of sample 1, inside the staircases' step, and left
 the other offsets of the two samples as they are above.
 
+To tell the staircases' step from a change of the trip point, we ran the staircase deck
+again with a fourth staircase of 25 steps of 4.7 uV after the third (a copy of commit 2f75ba2
+with that pass added, ``signoff sim signoff/sar9.toml model`` at tt and ff_hot with
+``--samples 0`` and at ss_cold with ``--samples 2``). Where its decisions turned once, it gave
+0.0023, -0.0023 and -0.0023 mV at tt, and 0.6128, 0.0869 and -0.2888 mV in sample 2, within
+0.012 mV of the new search. In sample 1 at 0.28 V it turned between -4.7 and 0 uV, 0.027 mV
+above the new search. Elsewhere its decisions turned more than once and the deck stopped, as
+it is built to. At ff_hot they turned at -4.7 uV, back at zero and again at +4.7 uV, within
+0.01 mV of the new search. In sample 1 at 0.55 V they turned high at -0.155 mV, low again and
+high for good from -0.141 mV, 0.008 to 0.022 mV above the new search. In sample 1 at 2 mV they alternated between -1.620 and -1.573 mV, decided low below
+that band and high above it, so there the new search's -1.659 mV lies 0.039 mV below the band
+and 0.061 mV below its middle. That comparator's decision at the lowest common mode depends
+on its history by about 50 uV, which is 0.01 LSB, and the new search takes every fine decision
+after a low one 750 uV below, where the staircase took it after one 4.7 uV below.
+
 With the planted fault comparator_input_length (an input device at L 0.2), the new search
 printed -328.937, -298.634 and -292.774 mV at ss_cold, and the model gave an SNDR of 21.3 dB
 (``signoff sim signoff/sar9.toml model --corner ss_cold --samples 0`` on a copy of commit
