@@ -47,11 +47,16 @@ xcore vinp vinn vref clk sample conv st1 st2 st3 st4 st5 st6 st7 st8 st9
 * The top plates give the residue before the last decision.
 .control
 set num_threads=1
+* ngspice cuts trtol from its default of 7 to 1 for the whole circuit once any XSPICE
+* device is present, here only the sequencer's bridges. The default is set back, which
+* halves the run time (design notes, "Conversion run time").
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save done sample vin_p vin_n dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 + xcore.top_p xcore.top_n
-tran 100n 840u
+* The step may grow to 1 us in the holds. The linearize grid stays at 100 ns.
+tran 100n 840u 0 1u
 linearize done sample vin_p vin_n dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 + xcore.top_p xcore.top_n
 let top_p = xcore.top_p
