@@ -43,10 +43,18 @@ set num_threads=1
 save vdd xcore.top_p xcore.top_n xcore.comp_clk xcore.xcomparator.latch_p xcore.xcomparator.latch_n
 tran 100n 225u
 
+* A failed measure keeps its old value, so every measure starts from a value that no
+* voltage or time here can take and is checked at once.
+let unmeasured = 1e6
 let difference = v(xcore.top_n) - v(xcore.top_p)
 let common = (v(xcore.top_n) + v(xcore.top_p)) / 2
 let split = abs(v(xcore.xcomparator.latch_p) - v(xcore.xcomparator.latch_n))
+let supply = unmeasured
 meas tran supply find v(vdd) at=1u
+if supply ge unmeasured
+  echo "supply: the measure failed"
+  quit 1
+end
 let clock_threshold = supply / 2
 let split_threshold = supply / 10
 
@@ -60,19 +68,35 @@ while conversion lt 2
     let fall = 30e-6 + 10e-6 * decision + 100e-6 * conversion
     let before = fall - 10e-9
     let search = fall - 5e-9
-    let held = -1
-    let held_common = -1
-    let turn_on = -1
-    let decided = -1
-    let kick_max = -1
+    let held = unmeasured
     meas tran held find difference at=$&before
+    if held ge unmeasured
+      echo "conversion $&conversion decision $&decision: held difference not measured"
+      quit 1
+    end
+    let held_common = unmeasured
     meas tran held_common find common at=$&before
+    if held_common ge unmeasured
+      echo "conversion $&conversion decision $&decision: held common mode not measured"
+      quit 1
+    end
+    let turn_on = unmeasured
     meas tran turn_on when v(xcore.comp_clk)=$&clock_threshold rise=1 td=$&search
+    if turn_on ge unmeasured
+      echo "conversion $&conversion decision $&decision: comparator clock not measured"
+      quit 1
+    end
+    let decided = unmeasured
     meas tran decided when split=$&split_threshold rise=1 td=$&turn_on
+    if (decided ge unmeasured) or (decided le turn_on)
+      echo "conversion $&conversion decision $&decision: latch split not measured"
+      quit 1
+    end
     let kick = abs(difference - held)
+    let kick_max = unmeasured
     meas tran kick_max max kick from=$&turn_on to=$&decided
-    if (turn_on lt 0) or (decided le turn_on) or (kick_max lt 0)
-      echo "conversion $&conversion decision $&decision: a measure failed"
+    if kick_max ge unmeasured
+      echo "conversion $&conversion decision $&decision: kick not measured"
       quit 1
     end
     echo "conversion $&conversion decision $&decision: held $&held V, common mode $&held_common V, kick $&kick_max V"
@@ -87,7 +111,12 @@ end
 
 * The step of the n-side bottom plates from vref to the code 509 input, as the second
 * conversion starts, pulls top_n below ground. It is printed for the record, not judged.
+let lowest_top_n = unmeasured
 meas tran lowest_top_n min v(xcore.top_n) from=124u to=127u
+if lowest_top_n ge unmeasured
+  echo "lowest top_n: the measure failed"
+  quit 1
+end
 echo "lowest top_n as the second conversion starts sampling: $&lowest_top_n V"
 
 let kick_mv = worst * 1e3
