@@ -40,8 +40,12 @@ xcore vinp vinn vref clk sample conv st1 st2 st3 st4 st5 st6 st7 st8 st9
 * imbalance, which only shrinks a residue of tens of millivolts.
 .control
 set num_threads=1
+* ngspice cuts trtol from 7 to 1 for the whole circuit once an XSPICE device is present.
+* Setting it back with xtrtol=7 saves a third to a half of the run time, but it changed
+* clean mid-scale codes and a kick (design notes, "Conversion run time"), so trtol stays 1.
 save vdd xcore.top_p xcore.top_n xcore.comp_clk xcore.xcomparator.latch_p xcore.xcomparator.latch_n
-tran 100n 225u
+* The step may grow to 1 us in the holds.
+tran 100n 225u 0 1u
 
 * A failed measure keeps its old value, so every measure starts from a value that no
 * voltage or time here can take and is checked at once.

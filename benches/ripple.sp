@@ -50,10 +50,14 @@ xcore vinp vinn vref clk sample conv st1 st2 st3 st4 st5 st6 st7 st8 st9
 
 .control
 set num_threads=1
+* ngspice cuts trtol from 7 to 1 for the whole circuit once an XSPICE device is present.
+* Setting it back with xtrtol=7 saves a third to a half of the run time, but it changed
+* clean mid-scale codes and a kick (design notes, "Conversion run time"), so trtol stays 1.
 set wr_singlescale
 set wr_vecnames
 save done sample vin_p vin_n dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-tran 100n 840u
+* The step may grow to 1 us in the holds. The linearize grid stays at 100 ns.
+tran 100n 840u 0 1u
 linearize done sample vin_p vin_n dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 wrdata ripple.txt done sample vin_p vin_n dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 .endc
