@@ -63,6 +63,94 @@ Power rose with the sliced switches
    vref PMOS in the muxes of the groups of four units and fewer would save about a tenth of
    the added gate.
 
+Conversion run time
+   A dc_codes run at tt took 732 s of CPU for 42,638 accepted and 13,040 rejected time
+   points and 191,037 iterations, about 5,300 accepted points a conversion, and loading the
+   matrix took 512 s of it. These figures come from ngspice's ``rusage`` in a copy of the
+   deck. Each accepted point of the time vector before ``linearize`` is counted below in the
+   window after the last clock edge. The sequencer's outputs pass mid-rail 4.2 to 4.5 ns after
+   the clock starts to rise, and decisions of about 2 mV regenerate about 24 ns after it
+   starts to fall.
+
+   ===========================  ===================================================  ======
+   Window after the clock edge  What switches                                        Points
+   ===========================  ===================================================  ======
+   rise, 0 to 3 ns              clock buffer, comparator reset, latch enables        8,000
+   rise, 3 to 8 ns              sequencer outputs through the bridges, kit buffers,  7,561
+                                bottom-plate switches
+   rise, 8 ns to 5 us           DAC settling, then the hold                          8,949
+   fall, 0 to 3 ns              comparator clock, start of integration               6,300
+   fall, 3 to 40 ns             regeneration, bit latch, bits into the bridges       6,726
+   fall, 40 ns to 5 us          the hold                                             5,102
+   ===========================  ===================================================  ======
+
+   In the holds the step sat at the 100 ns cap that ``tran 100n`` sets (7,654 steps, 18 %).
+   Near the edges it is bounded by the truncation error, and tightly so, because ngspice
+   cuts trtol from 7 to 1 for the whole circuit once an XSPICE device is present ("Reducing
+   trtol to 1 for xspice 'A' devices" in the log). ``set xtrtol=7`` sets it back.
+
+   We screened the levers on the kick deck at tt and took the promising ones to the full
+   decks. A lever was to be kept only if, against our baseline runs at tt, ss_cold and
+   ff_hot, no residue before decision 9 moved by more than 0.05 mV, no code of dc_codes or
+   ripple moved, and no held difference, common mode or kick printed by the kick deck moved
+   by more than 0.05 mV. Each cell below gives the CPU time against the baseline and the
+   largest of those changes, or the codes that moved. All runs are at seed 1 on the decks of
+   commit f20e68a with the lever applied, in folders under /work/runs/conv named
+   b_BENCH_CORNER for the baselines and s_BENCH_CORNER_LEVERS for the trials (for example
+   s_kick_tt_xtrtol7_tmax1u_chgtol1e-13). Four workers shared the machine, and two runs of
+   the same kick deck at tt took 106 s and 78 s, so a few tens of percent of CPU time can be
+   load.
+
+   =================================  ========  ===================  ===================  ===================
+   Lever                              Bench     tt                   ss_cold              ff_hot
+   =================================  ========  ===================  ===================  ===================
+   baseline                           dc_codes  732 s                773 s                740 s
+   baseline                           ripple    895 s                990 s                982 s
+   baseline                           kick      171 s                177 s                202 s
+   xtrtol 7, tmax 1 us                dc_codes  -50 %, 0.016 mV      -51 %, 0.009 mV      -49 %, 0.023 mV
+   xtrtol 7, tmax 1 us                ripple    -31 %, 256 read 258  -31 %, 255 read      -34 %, 256 read 288
+                                                                     223, 256 read 288
+   xtrtol 7, tmax 1 us                kick      -38 %, 0.014 mV      -26 %, 0.013 mV      -52 %, 0.098 mV
+   xtrtol 7                           ripple    -27 %, none          -43 %, 255 read 3
+   xtrtol 7                           kick      -34 %, 0.036 mV                           -42 %, 0.061 mV
+   xtrtol 3                           kick      -12 %, 0.006 mV
+   tmax 1 us                          dc_codes  +18 %, 0.012 mV      +14 %, 0.013 mV      -8 %, 0.012 mV
+   tmax 1 us                          ripple    -6 %, none           -11 %, none          +14 %, none
+   tmax 1 us                          kick      -8 %, 0.024 mV       +5 %, 0.019 mV       -17 %, 0.020 mV
+   gear, maxord 2                     kick      +39 %, 0.018 mV
+   xtrtol 7, tmax 1 us, chgtol 1e-13  kick      -65 %, decision 8
+                                                of code 509 flipped
+   xtrtol 7, tmax 1 us, bridges 2 ns  kick      -41 %, 0.016 mV
+   =================================  ========  ===================  ===================  ===================
+
+   The default trtol cuts the work of every deck by a third or more, but it is not safe in
+   these decks. With it, clean mid-scale conversions of the ripple deck came out between 2
+   and 252 codes wrong, in the first half where the supply is still clean, while the same
+   inputs converted correctly under ripple. A copy of the ss_cold run that saved the top plates and the
+   comparator (``s_ripple_ss_cold_xtrtol7_probe``) shows decisions 1 to 8 of the code 255
+   input taken correctly. 25 ns after the clock fell for decision 8, as the comparator
+   resolved, the top-plate difference jumped from 12 mV to 1.08 V, so the register had
+   dropped bits 7 to 2 at once, and the code read 3. We did not find the node that let go.
+   The default trtol also moved the latch split of the kick deck by up to 2 ns, and with it
+   the kick of decision 9 of code 509 at ff_hot, whose window ends at that split. The
+   residues of dc_codes moved by no more than 0.023 mV, so its eight inputs alone would not
+   have shown the hazard. A looser chgtol flipped a decision, gear took more steps than the
+   trapezoidal rule, and 2 ns bridge edges saved no steps. xtrtol 3 saved 12 % at tt on the
+   kick deck but was not taken to the full decks.
+
+   We kept only the 1 us step limit, as ``tran 100n ... 0 1u`` in dc_codes, ripple,
+   ripple_phases and kick. The 100 ns step still sets the ``linearize`` grid. The limit saves
+   most of the steps in the holds, 3 to 8 % of the iterations (dc_codes at tt 178,425
+   against 191,037), and that is within the scatter of single CPU times on the shared
+   machine. Run in turn with the baseline on the kick deck at tt (``farm-bench``, two pairs,
+   folder ``fb``), it took 161 s of CPU against 175 s, a ratio of 0.92 (0.91 to 0.93 over the
+   pairs). The top plates in decisions 7 to 9 of the code 2 conversion at tt lie on the
+   baseline's, with the held difference within 0.01 mV and the comparator's kick-back on the
+   top plates at the same time to within 0.1 ns. ripple_phases was not run. KLU was not tried
+   again. The clock's and the inputs' corners were left as they are, since they are the
+   stimulus, and abstol and vntol were not tried. The decks already save only the vectors
+   that their posts and measures read.
+
 Sampler
 -------
 
