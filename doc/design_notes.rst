@@ -95,9 +95,9 @@ Conversion run time
    ripple moved, and no held difference, common mode or kick printed by the kick deck moved
    by more than 0.05 mV. Each cell below gives the CPU time against the baseline and the
    largest of those changes, or the codes that moved. All runs are at seed 1 on the decks of
-   commit f20e68a with the lever applied, in folders under /work/runs/conv named
-   b_BENCH_CORNER for the baselines and s_BENCH_CORNER_LEVERS for the trials (for example
-   s_kick_tt_xtrtol7_tmax1u_chgtol1e-13). Four workers shared the machine, and two runs of
+   commit f20e68a with the lever applied, in scratch run folders named b_BENCH_CORNER for the
+   baselines and s_BENCH_CORNER_LEVERS for the trials (for example
+   s_kick_tt_xtrtol7_tmax1u_chgtol1e-13). Other runs shared the machine, and two runs of
    the same kick deck at tt took 106 s and 78 s, so a few tens of percent of CPU time can be
    load.
 
