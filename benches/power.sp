@@ -58,7 +58,9 @@ set wr_singlescale
 set wr_vecnames
 save xdut.seq_sample vdd vref_source vsupply#branch vreference#branch vin_p vin_n
 + dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done
-tran 100n 540u
+* Without a maximum step ngspice caps steps at the 100 ns print step. Between clock edges the
+* core only leaks and settles, so steps may grow to 1 us there.
+tran 100n 540u 0 1u
 let sample = xdut.seq_sample
 let vdd_source = vdd
 wrdata power.txt sample vdd_source vsupply#branch vref_source vreference#branch vin_p vin_n
