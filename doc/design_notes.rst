@@ -235,6 +235,105 @@ Power of the routed sequencer
    netlist has 72 cells and the power bench reads 382.04 nW (``signoff sim signoff/sar9.toml
    power --corner tt``). The power bench now runs the routed netlist (``make routed``).
 
+Power bench run time
+   The power bench is the longest single run in CI. A copy of its deck that also saved the
+   sequencer's outputs (working tree of f20e68a, tt, seed 1, run folder /work/runs/power/ref)
+   took 1267 s of CPU while other ngspice runs shared the 8 cores. ngspice accepted
+   26,111 time points and rejected 3,072 in 106,847 Newton iterations, and spent 61 % of its
+   time loading the devices, 22 % factoring and 7 % solving. The points gather at the clock,
+   whose PWL had a corner every 200 ps through each 2 ns edge and for 3 ns after it. Every
+   corner is a breakpoint, after which ngspice restarts at a tenth of the step with first-order
+   integration. The two edges of each cycle took 33 % of the points and the 3 ns after them
+   30 %. The sequencer's flops and buffers switch 1.6 to 1.9 ns into the rising edge, and the
+   comparator's regeneration and the register's write are over 0.5 ns after the falling edge
+   ends. The next 100 ns after the edges took 15 %, and the quiet stretches between edges,
+   through the hold, 22 %, about 5,000 of them at the 100 ns cap that the print step sets.
+
+   Each setting was first tried on a 60 us copy of the deck (reset, the first sample and the
+   first decisions), and those that saved time were run in full. A setting is kept only if
+   total_nw moves by at most 0.5 nW, the four codes stay, and each of the sequencer's outputs
+   that the core takes (sample, conv, st1 to st9, t1 to t8) switches at the same clock edge as
+   in the copy of today's deck over the whole run. The baseline is ``signoff sim
+   signoff/sar9.toml power --corner tt`` on the unchanged deck (run folder base), which read
+   382.04 nW and codes 30, 416, 160 and 481. The copy of today's deck wrote its table with
+   ngspice's default eight digits, which round the time column, and read 382.01 nW from the
+   same time points as the baseline, so the later copies write ten digits, as the bench's own
+   runs do. The run folders are under /work/runs/power.
+
+   =====================================  ===================  =====  =======  ==========  ========  ===========  ====
+   Whole run                              Run folder           CPU s  Change   Iterations  total_nw  Codes        Kept
+   =====================================  ===================  =====  =======  ==========  ========  ===========  ====
+   Copy of today's deck                   ref                  1267            106,847     382.01    baseline's
+   Maximum step 1 us                      f_tmax1u             1155   -8.8 %   96,162      382.02    same         yes
+   No corners after the falling edge      f_k4                 1202   -5.1 %   97,957      382.11    same         yes
+   Corners only through the edges         f_k3                 1035   -18.3 %  88,760      381.23    same         no
+   Maximum step 1 us, chgtol 1e-13        f_tmax1u_chgtol      805    -36.4 %  67,305      383.22    first is 31  no
+   Both kept settings                     f_k4_tmax1u          1200   -5.3 %   87,191      382.13    same         yes
+   Both kept settings, trtol 10           f_k4_tmax1u_trtol10  928    -26.7 %  80,763      381.95    same         yes
+   =====================================  ===================  =====  =======  ==========  ========  ===========  ====
+
+   ============================================  ===========  =====  =======
+   60 us copy                                    Run folder   CPU s  Change
+   ============================================  ===========  =====  =======
+   Copy of today's deck                          s_ref        124.5
+   Maximum step 1 us                             s_tmax1u     112.3  -10 %
+   Gear integration, order 2                     s_gear       145.4  +17 %
+   trtol 10                                      s_trtol10    114.0  -8 %
+   chgtol 1e-13                                  s_chgtol     91.7   -26 %
+   abstol 1e-11 and vntol 1e-5                   s_abstol     132.8  +7 %
+   Corners only through the rising edge          s_k1         105.0  -16 %
+   No corners through or after the falling edge  s_k2         108.7  -13 %
+   Corners only through the edges                s_k3         91.7   -26 %
+   Copy of today's deck, run again               s_ref2       121.3
+   Today's deck saving only what the post reads  s_lean       136.7  +13 %
+   ============================================  ===========  =====  =======
+
+   CPU time moves with the machine's load, so the iteration count is the steadier figure. The
+   run with both kept settings took 18 % fewer iterations than the copy of today's deck but
+   only 5 % less CPU, as it ran beside more of the other runs, at 13.8 ms an iteration against
+   11.9 ms.
+
+   In every full run the sequencer's outputs switched at the same clock edges as in the copy of
+   today's deck, 193 transitions in all, within 0.4 ps, except with the looser chgtol, which
+   moved them by up to 33 ps. Without the corners after the rising edge, total_nw fell by
+   0.81 nW. Nearly all of it came where sample_d falls, 48 ns after the clock edge that ends
+   sampling, and the bottom plates leave the input for vref or ground. No breakpoint marks that
+   event, the run entered it with different steps, and the reference gave 2 % less charge
+   there. The corners after the rising edge therefore stay. The looser chgtol turned the first
+   code from 30 to 31, as a coarse step can at a residue of 2 mV (see "Last bit lost at
+   mid-scale"). Gear integration and the looser abstol and vntol took longer. A trtol of 10 on
+   top of both kept settings moved total_nw by 0.18 nW from them and by 0.09 nW from the
+   baseline, kept the codes, moved the sequencer's edges by at most 3.9 ps and took 7 % fewer
+   iterations, so it was kept as well. Saving 24 more vectors, as the copies did, left the time
+   points and iterations as they were. The 60 us copy that saved only what the post reads took
+   13 % more CPU than the one that saved all, so the saved vectors are no lever, and a single
+   run's CPU time carries about 10 % of noise from the load.
+
+   We read the waveforms of the runs with the kept settings against the baseline at the rising
+   edges at 305 and 525 us, the falling edge at 310 us and the end of sampling at 135 us. The
+   sequencer's outputs, comp_clk and the supply current at the edges lie on the baseline's, and
+   the supply current of the comparator and the register has settled before the falling edge's
+   corners would have ended. With 1 us steps the reference current's recovery after a switch, an
+   exponential of 1 us through the 10 ohm source resistor, is drawn in steps of about 0.5 us and
+   stays within a few percent of the baseline's curve, also with trtol 10. Between edges the
+   baseline's supply current rings by about 20 uA from point to point, as trapezoidal
+   integration does (see "Clock current ringing"). The rings average out over the window, and
+   the longer steps mostly remove them.
+
+   The bench keeps a maximum step of 1 us and a trtol of 10, and the clock drops its corners
+   after the falling edge. With the maximum step and the new clock, ``signoff sim
+   signoff/sar9.toml power --corner tt`` read 382.13 nW and the same four codes in 1168 s of CPU
+   and 19.5 minutes, and with trtol 10 as well 381.95 nW and the same codes in 869 s and 14.5
+   minutes, against 382.04 nW, 1351 s and 22.6 minutes for the unchanged deck, each with its
+   post (run folders final, final_trtol and base). The three accepted 18,592, 17,300 and 26,111
+   time points. The sequencer's block bench at tt with the new clock printed errors = 0,
+   done_count = 3, sequencer_nw = 74.528 and clock_nw = 0.55319, against 0, 3, 74.582 and
+   0.55385 with the old clock, in 118 s of CPU instead of 151 s (run folders gates_final and
+   gates_base). The register energy bench, which takes the same clock, read 1175.3, 1334.3,
+   2509.7 and 2547.4 fJ for the SSI register and 1437.7, 828.84, 2266.6 and 2302.3 fJ for the
+   kit latches with the new clock (run folder energy_new), the same as the datasheet's figures
+   to the digits that it prints. It was not run with the old clock alongside.
+
 DAC array
 ---------
 
