@@ -1,6 +1,9 @@
 * SAR9 power: four conversions of the whole converter with the routed gate-level sequencer
 * At the default reltol of 1e-3 the solver error rivals the last residue of 2 mV.
 .option reltol=1e-4
+* A trtol of 10 in place of 7 saves run time and moved no result (design notes, "Power bench
+* run time").
+.option trtol=10
 .include $ROOT/spice/sar9.spice
 .include $ROOT/spice/sar9_core.spice
 .include $ROOT/spice/sar_register.spice
@@ -58,7 +61,9 @@ set wr_singlescale
 set wr_vecnames
 save xdut.seq_sample vdd vref_source vsupply#branch vreference#branch vin_p vin_n
 + dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done
-tran 100n 540u
+* Without a maximum step ngspice caps steps at the 100 ns print step. Between clock edges the
+* core only leaks and settles, so steps may grow to 1 us there.
+tran 100n 540u 0 1u
 let sample = xdut.seq_sample
 let vdd_source = vdd
 wrdata power.txt sample vdd_source vsupply#branch vref_source vreference#branch vin_p vin_n
