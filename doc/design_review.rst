@@ -235,7 +235,7 @@ The others stay with the blocks that they concern.
      - serious
      - The agreement now comes from the dc_codes run itself, which runs the model's block
        decks and the model after the transistors at each corner without mismatch. The trip
-       search bisects, the longest benches come first in ``signoff/sar9.toml``, and the time
+       search takes 20 decisions in one transient at each common mode, the longest benches come first in ``signoff/sar9.toml``, and the time
        points of the conversion benches were profiled for levers that move no residue (see the
        design notes).
      - Row model_agreement (dc_codes.max_diff_lsb), the README's bench-time table from the
