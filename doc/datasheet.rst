@@ -227,10 +227,10 @@ under Runs below.
      - CI
    * - Power from supply and reference at 10 kS/s
      - 400 nW
-     - 382.04
+     - 381.95
      -
      -
-     - 17.96 nW
+     - 18.05 nW
      - extracted, routed gate-level sequencer
      - CI
    * - Differential droop over the 90 us hold near full scale
@@ -275,8 +275,8 @@ under Runs below.
      - CI
    * - Comparator kick on the top plates (mV, own row)
      - 0.5
-     - 0.119
-     - 0.110
+     - 0.120
+     - 0.109
      - 0.173
      - 0.33
      - extracted
@@ -292,15 +292,23 @@ under Runs below.
    * - SNDR at -0.5 dBFS, 3916.015625 Hz, lowest of five seeds (dB)
      - 52 (54 stretch)
      -
-     - 55.21
+     - 55.18
      -
-     - 3.21 dB
+     - 3.18 dB
+     - model
+     - CI
+   * - SNDR, the same record without mismatch (dB, own row)
+     - 52
+     -
+     - 55.30
+     -
+     - 3.30 dB
      - model
      - CI
    * - DNL, largest of five seeds (LSB, stretch)
      - 0.5
      -
-     - 0.694
+     - 0.704
      -
      - missed
      - model
@@ -311,7 +319,7 @@ under Runs below.
      - 0
      - 0
      - 1 LSB
-     - model and extracted
+     - model, and extracted in the same dc_codes run
      - CI
    * - Sequencer bench failures, reset test unknown outputs
      - 0
@@ -332,11 +340,11 @@ under Runs below.
 
 The model's figures come from the real-number model with the comparator's offset and noise,
 the group capacitances and the leakage taken from block simulations at ss_cold for each of
-the five mismatch seeds (``doc/model.rst``). The five SNDR figures lie between 55.21 and
+the five mismatch seeds (``doc/model.rst``). The five SNDR figures lie between 55.18 and
 55.43 dB, against 55.4 dB for an ideal 9-bit converter. The DNL exceeds the stretch limit in
-one seed, 0.694 LSB at the MSB transition, because that sample's comparator offset moves by
+one seed, 0.704 LSB at the MSB transition, because that sample's comparator offset moves by
 2.7 mV between the common modes of the first and the last decisions. The other four read
-0.07 to 0.36 LSB, and the same bench without mismatch reads 0.09 LSB. The flow's slack is taken at the kit's
+0.05 to 0.35 LSB, and the same bench without mismatch reads 0.09 LSB. The flow's slack is taken at the kit's
 ss, 1.60 V, -40 C and ff, 1.95 V, -40 C views with a 5 % derate, since the kit has no views at
 the converter's own corners.
 
@@ -477,12 +485,12 @@ The Walden figure of merit is
 
     FOM = P / (2^ENOB fs), with ENOB = (SNDR - 1.76 dB) / 6.02 dB,
 
-where P is the power at 10 kS/s from the power row, 382.04 nW at tt, which is 38.2 pJ a
+where P is the power at 10 kS/s from the power row, 381.95 nW at tt, which is 38.2 pJ a
 conversion, and fs is 10 kS/s. The SNDR is the model's at ss_cold, so the figure combines the
 typical corner's power with the slow corner's SNDR.
 
-With the lowest SNDR of the five seeds, 55.21 dB, ENOB is 8.88 bits and the figure of merit is
-81.2 fJ a conversion step. The best seed, 55.43 dB, gives 79.1 fJ.
+With the lowest SNDR of the five seeds, 55.18 dB, ENOB is 8.87 bits and the figure of merit is
+81.4 fJ a conversion step. The best seed, 55.43 dB, gives 79.1 fJ.
 
 Changes from the high-threshold form
 ------------------------------------
@@ -536,23 +544,26 @@ Runs
    * - CI
      - ``.ci/run`` on a clean clone, which runs ``signoff run signoff/sar9.toml`` and
        ``signoff run signoff/dac_array.toml`` at tt, ss_cold and ff_hot, five mismatch seeds
-       at tt for the code rows and five at ss_cold for the model rows
-     - commit f4fecf8
+       at tt for the code rows, and five and one without mismatch at ss_cold for the model rows
+     - commit 57a43ed
    * - input_common_mode
      - ``signoff sim signoff/sar9.toml input_common_mode --corner tt --out
        build/signoff/sheet_input_common_mode``
-     - design files of commit a882d34
+     - design files of commit a882d34, unchanged in commit 62394aa, which added the
+       script
    * - register_energy
      - ``signoff sim signoff/sar9.toml register_energy --corner tt --out
        build/signoff/sheet_register_energy``
-     - design files of commit a882d34
+     - design files of commit a882d34, unchanged in commit 62394aa, which added the
+       script
    * - droop picture
      - ``signoff sim signoff/sar9.toml droop --corner ff_hot --out build/signoff/sheet_droop``,
        then ``make plot-droop``
      - design files of commit a882d34
    * - area
      - ``make all``, then ``tclsh tcl/device_area.tcl``
-     - design files of commit a882d34
+     - design files of commit a882d34, unchanged in commit 62394aa, which added the
+       script
 
 The plots need gnuplot (Debian package gnuplot-nox). ``make plots`` draws all three, and the
 droop plot runs its own droop simulation when its run folder is missing.

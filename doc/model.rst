@@ -222,12 +222,28 @@ printed -328.937, -298.634 and -292.774 mV at ss_cold, and the model gave an SND
 Agreement with the transistors
 ------------------------------
 
-The model_agreement runs at tt, ss_cold and ff_hot (``signoff sim signoff/sar9.toml
-model_agreement`` at each corner, design of commit 62394aa) gave the transistors' code for
-every one of the eight inputs. Codes alone leave half an LSB of room at a code centre, so we
-also set the model's difference of the top plates before decision 9 beside the transistors'
-residue in the dc_codes table of the tt run. They agree within 0.05 mV for the six inputs
-inside the range. At the code 2 and code 509 centres the transistors hold 2.06 and 2.04 mV,
-and the model 2.28 and 2.29 mV, so the transistors lose about 0.24 mV (0.05 LSB) near the
-ends of the range, which the model does not carry. The same loss is larger at ff_hot and is
-listed as sampling_injection in ``signoff/pending``.
+In the clean-clone CI run of commit 57a43ed the dc_codes bench gave the transistors' code for
+every one of the eight inputs at tt, ss_cold and ff_hot. Codes alone leave half an LSB of room
+at a code centre, so the bench also compares the top-plate differences before decision 9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Largest difference before decision 9
+     - tt
+     - ss_cold
+     - ff_hot
+   * - six inputs inside the range
+     - 0.050 mV
+     - 0.026 mV
+     - 0.106 mV
+   * - code 2 and code 509 inputs
+     - 0.260 mV
+     - 0.187 mV
+     - 0.770 mV
+
+At the code 2 and code 509 centres the transistors hold less than the model, 2.03 against
+2.29 mV at tt and 1.51 against 2.28 mV at ff_hot for code 509, so the transistors lose held
+charge near the ends of the range, which the model does not carry. This loss is listed as
+sampling_injection in ``signoff/pending``.

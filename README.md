@@ -33,7 +33,7 @@ the ground NMOS, which matches the two paths at tt.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit f4fecf8, which
+The figures below come from one run of `.ci/run` on a clean clone of commit 57a43ed, which
 ran `signoff run` on both configurations and ended SIGNOFF PASS on each. The commits after it
 change documents only. In every transistor row the DAC unit array is the
 drawn one, extracted with capacitance only, and the other blocks are their schematics (leaf
@@ -45,18 +45,19 @@ array). The margin is the limit less the worst figure, in the row's unit.
 | function_tt: largest code error, eight DC inputs | 1 LSB | 0 | | | 1 LSB | dc_codes, extracted DAC |
 | codes: the same at every corner | 1 LSB | 0 | 0 | 0 | 1 LSB | dc_codes, extracted DAC |
 | codes_mismatch: five fixed seeds, untrimmed | 2 LSB | 1 (0 in four samples) | | | 1 LSB | dc_codes, extracted DAC |
-| power: supply and reference at 10 kS/s | 400 nW | 382.04 | | | 17.96 nW | power, extracted DAC, routed gate-level sequencer |
+| power: supply and reference at 10 kS/s | 400 nW | 381.95 | | | 18.05 nW | power, extracted DAC, routed gate-level sequencer |
 | droop: 90 us hold near full scale | 2 mV | | | 0.0135 | 1.99 mV | droop, extracted DAC |
 | ripple_code: largest code shift | 1 LSB | 0 | 0 | 0 | 1 LSB | ripple, extracted DAC |
 | ripple_mean: shift of the mean of four codes | 0.5 LSB | 0 | 0 | 0 | 0.5 LSB | ripple, extracted DAC |
 | ripple_successive: clean codes 254 to 257 in order | at least 1 | 1 | 1 | 1 | 0 (a yes or no figure) | ripple, extracted DAC |
 | comparator_noise: input-referred, .noise estimate | 1.0 mV rms | 0.184 | 0.149 | 0.217 | 0.78 mV rms | comparator_noise, schematic |
-| kick: differential top-plate kick | 0.5 mV | 0.119 | 0.110 | 0.173 | 0.33 mV | kick, extracted DAC |
+| kick: differential top-plate kick | 0.5 mV | 0.120 | 0.109 | 0.173 | 0.33 mV | kick, extracted DAC |
 | group_weights (dac_array): differential group weight error | 0.1 LSB | 0.0151 | 0.0128 | 0.0180 | 0.082 LSB | dac_array_weights, extracted array alone |
-| sndr: -0.5 dBFS sine, 1024 points, five seeds | 52 dB | | 55.21 (lowest) | | 3.21 dB | model, block parameters from the extracted DAC |
-| sndr_stretch | 54 dB | | 55.21 | | 1.21 dB | model |
-| dnl_stretch: largest DNL, five seeds | 0.5 LSB | | 0.694 (one seed over) | | missed | model |
-| model_agreement: model against transistor codes | 1 LSB | 0 | 0 | 0 | 1 LSB | model and dc_codes, extracted DAC |
+| sndr: -0.5 dBFS sine, 1024 points, five seeds | 52 dB | | 55.18 (lowest) | | 3.18 dB | model, block parameters from the extracted DAC |
+| sndr_stretch | 54 dB | | 55.18 | | 1.18 dB | model |
+| sndr_no_mismatch: the same record without mismatch | 52 dB | | 55.30 | | 3.30 dB | model |
+| dnl_stretch: largest DNL, five seeds | 0.5 LSB | | 0.704 (one seed over) | | missed | model |
+| model_agreement: model against transistor codes | 1 LSB | 0 | 0 | 0 | 1 LSB | dc_codes, the model on the same inputs, extracted DAC |
 | sequencer_bench: mismatched checks | 0 | 0 | | | | RTL in the ideal model |
 | sequencer_reset: unknown outputs after reset | 0 | 0 | | | | RTL and gate netlist |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 8.170, 0.139 | | | 8.170 ns, 0.139 ns | OpenROAD flow, kit's slow and fast views |
@@ -68,12 +69,24 @@ The model rows run the real-number model (`rtl/sar9_model.sv`, described in
 `doc/model.rst`) with parameters from block simulations at the same corner and seed. The
 DNL stretch row is missed in one seed of five, at the MSB transition, where that sample's
 comparator offset differs by 2.7 mV between the common modes of the first and the last
-decisions. The sequencer rows come from an Icarus bench that checks every output on every
+decisions. The row sndr_no_mismatch is our own. It takes the sndr row's record once with the
+block parameters of ss_cold without mismatch, and the planted comparator fault is aimed at
+it, since one model run catches the fault where the sndr row takes five.
+
+The dc_codes bench runs the transistors and then, at each corner without mismatch, the
+model's block decks and the model on the same eight inputs, which gives the model_agreement
+row from the same run. At the mismatch samples it runs the transistors alone, because the
+block decks draw their own mismatch and not the converter's. Beside the codes it prints the
+largest difference between the model's and the transistors' top-plate difference before
+decision 9. It read 0.26, 0.19 and 0.77 mV at tt, ss_cold and ff_hot, each at the code 2
+or code 509 input, where the transistors lose held charge while sampling (listed as
+sampling_injection in `signoff/pending`). At the six inputs inside the range it was at most
+0.11 mV. The sequencer rows come from an Icarus bench that checks every output on every
 cycle around the model, a reset test on the RTL and on the gate netlist, and the kit's stock
 OpenROAD flow, timed at the kit's ss, 1.60 V, -40 C and ff, 1.95 V, -40 C views with a 5 %
 derate. The datasheet is `doc/datasheet.rst`.
 The smallest residue before decision 9, which dc_codes prints beside the code error, ranged
-from 1.69 to 2.13 mV over the five samples.
+from 1.68 to 2.12 mV over the five samples.
 
 The kick row is our own. It holds the differential top-plate kick during the comparator's
 integration in decisions 8 and 9 of the code 2 and code 509 conversions to the error
@@ -110,8 +123,8 @@ source are in `doc/error_budget.rst`.
 
 ## Running
 
-The main job converts the eight DC inputs at the typical corner, with no mismatch, and prints
-each code against its ideal code:
+The main job converts the eight DC inputs at the typical corner, with no mismatch, prints
+each code against its ideal code, and then converts the same inputs on the model:
 
     make dc
 
@@ -135,46 +148,56 @@ builds everything, runs the tests and both sign-off runs, and prints `signoff/pe
 | `make layout-png` | renders `doc/dac_array_layout.png` from the drawn array |
 | `make ripple-phases` | the ripple bench with edges on decisions 1 and 8, one run a corner |
 | `make crossings` | the block benches at the crossings of the corners |
-| `make crossing-dc-codes` | dc_codes at ff, 70 C and 1.62 V |
+| `make crossing-dc-codes` | dc_codes at ff, 70 C and 1.62 V, with the model on the same inputs |
 | `make routed` | the sequencer through the OpenROAD flow and its routed netlist in SPICE (part of `make all`) |
 | `make sequencer-bench`, `make sequencer-reset`, `make flow` | the sequencer's bench, reset test and flow, each printing its figures |
 | `make plots` | the datasheet's droop, spectrum and linearity plots, with gnuplot (outside `all`) |
 
 ## Bench times
 
-The whole `.ci/run` of commit f4fecf8 took 75 minutes on 8 cores with nothing else of ours
-running. `signoff run signoff/sar9.toml` spent 50 minutes on the rows and 23.5 minutes on the three
-planted faults, and the DAC array's configuration took about a minute. CI therefore misses
-its 30-minute aim by far. The rows take about 340 CPU minutes in this run. signoff starts the
-eight dc_codes runs together, then the power, ripple and model runs, and the three
-model_agreement runs only when those free their cores, so the agreement runs, each a dc_codes
-run followed by the block decks, end the row phase. The model's planted fault then reruns the
-five model samples. The table gives the wall time of each run, from its run folder. The same
-runs took about a third less in the earlier CI run of commit 4c5677b (dc_codes 9.5 to 11
-minutes, 52 minutes in all), so the machine's speed varies between runs.
+The whole `.ci/run` of commit 57a43ed took 29.4 minutes on 8 cores with nothing else running,
+against the 30-minute aim. The build and the tests took a minute, `signoff run
+signoff/dac_array.toml` under a minute, and `signoff run signoff/sar9.toml` 27 minutes, of which
+26.3 went to the rows and 1.5 to the three planted faults. The processes that CI waited for used
+179 CPU minutes, and the bench runs alone 180 minutes of wall time, which on 8 idle cores is
+close to their CPU time. CI prints the wall time of every run from its run folder
+(`tcl/run_times.tcl`), and the table below is taken from it.
 
 | Bench | Runs | Wall time of one run | Where the time goes |
 |---|---|---|---|
-| dc_codes | 8 (3 corners, 5 seeds) | 14 to 17 min | 840 us of about 940 transistors, 512 MIM units and the extracted array's wiring, with the sequencer in Icarus; reltol 1e-4 |
-| ripple | 3 | 21 to 22 min | as dc_codes, plus 2 ns supply edges every 485 ns in the rippled half |
-| power | 1 | 25 min | the routed gate-level sequencer at transistor level, with a clock corner every 200 ps through each edge |
-| model_agreement | 3 | 23 to 25 min | the dc_codes deck, then the block decks and the model |
-| model | 5 (ss_cold seeds) | 7 min | the comparator's trip search, nine transients of 25.5 us at reltol 1e-5; the model itself takes about a minute |
-| kick | 3 | 3 to 4 min | 225 us, as dc_codes |
-| flow | 1 | 1.5 min | the stock OpenROAD flow on one thread, and OpenSTA at each corner |
-| droop | 1 | under 1 min | 110 us with no conversion |
+| dc_codes | 8 (3 corners, 5 seeds) | 12.5 to 13.4 min at the seeds, 13.6 to 14.6 min at the corners | 840 us of about 940 transistors, 512 MIM units and the extracted array's wiring, with the sequencer in Icarus, at reltol 1e-4. At each corner the model's block decks and the model then take about 1.5 min |
+| ripple | 3 | 12.8 to 13.0 min | as dc_codes, plus 2 ns supply edges every 485 ns in the rippled half |
+| power | 1 | 13.7 min | the routed gate-level sequencer at transistor level, with a clock corner every 200 ps through each edge |
+| kick | 3 | 2.1 to 2.6 min | 225 us, as dc_codes |
+| model | 6 (ss_cold, 5 seeds and no mismatch) | 1.4 to 1.5 min | the trip search, three transients of 20 us at reltol 1e-5, and the model in Icarus |
+| flow | 1 | 0.9 min | the stock OpenROAD flow on one thread, and OpenSTA at each corner |
+| droop | 1 | 0.4 min | 110 us with no conversion |
 | comparator_noise, sequencer_bench, sequencer_reset | 3, 1, 1 | seconds | |
+| planted faults | 3 | 1.5 min for comparator_input_length, 0.3 min for reset_switch_lvt, seconds for ring_state0_from_last | one model run at ss_cold, one droop run at ff_hot, and the sequencer bench |
 
-The idle run of commit f4a7a46, before the model and the sequencer's benches, took 24
-minutes, with dc_codes at 10 to 11 minutes a run. The plan asks for at most 8 minutes for an
-8-conversion run. ngspice takes about 5,000 time points a conversion, clustered at the twenty
-clock edges and the nine regenerations of the comparator, and each one solves the whole core.
-Two levers were tried on the kick deck. KLU in place of ngspice's default sparse solver took
-161 s instead of 179 s and gave the same kick within 0.05 %, but its operating point then
-needed gmin stepping, and a failed operating point silently becomes a transient one, so it
-was not taken. A copy with plain capacitors in place of the kit's MIM units took 209 s under
-a heavier load, so we found no saving there. Each bench's `minutes` in `signoff/sar9.toml`
-is at least 1.8 times its time in the slower CI run.
+signoff starts runs in the order of the rows, and the rows of the locked limits come before
+our own whatever the order of `signoff/sar9.toml`, so the eight dc_codes runs of the first
+three rows fill the cores for the first 13 to 15 minutes. The power and ripple runs start only
+then, and ripple ends the row phase 26 minutes in. Started first, the power and ripple runs
+would share the cores with the dc_codes runs, and the row phase could come down to about 23
+minutes, the run time over the cores. The aim is therefore met with half a minute to spare, and every
+run that later work adds must be paid for elsewhere.
+
+Against the CI run of commit f4fecf8 (75 minutes), the time went down in four steps. The
+model_agreement bench, which ran the dc_codes deck a second time at each corner, is gone, and
+the agreement comes from the dc_codes run. The trip search takes 20 decisions in one
+transient at each common mode in place of nine staircase transients, which cut each model run
+from 7 to 1.5 minutes (`doc/model.rst`). The comparator fault now fails a row that one model
+run gives, where it reran the five model samples one after another. The decks let the time
+step grow to 1 us in the holds, and the power deck also has no clock corners after the falling
+edge and a trtol of 10. The profile of the conversion and of the power run, and every solver
+lever tried with its time and its change of the figures, are in `doc/design_notes.rst` under
+"Conversion run time" and "Power bench run time". The lever that would have halved the
+conversion benches, ngspice's default trtol in place of the 1 that it sets once an XSPICE
+device is present, corrupted clean mid-scale codes of the ripple bench and was not taken. The
+runs of this CI were also faster than those of the f4fecf8 run, whose dc_codes runs took 14 to
+17 minutes with the same deck less the 1 us step, so part of the gain is the machine's.
+Each bench's `minutes` in `signoff/sar9.toml` is at least 1.8 times its time in this run.
 
 ## Files
 
@@ -189,7 +212,7 @@ is at least 1.8 times its time in the slower CI run.
 | `synth/` | Yosys script and the converter of a gate netlist to kit-cell SPICE |
 | `flow/` | the sequencer's OpenROAD configuration, constraints and flow script |
 | `benches/` | ngspice decks of the specification's rows, the shared bench clock, the crossings configuration, and block benches in `benches/blocks/`, the model's block decks and testbench in `benches/model/`, and the sequencer's benches in `benches/logic/` |
-| `tcl/` | measurements that turn the decks' tables into figures, the spectrum and linearity measurements, and the model and sequencer bench commands |
+| `tcl/` | measurements that turn the decks' tables into figures, the spectrum and linearity measurements, the model, dc_codes and sequencer bench commands, and the run-time report that CI prints |
 | `tests/` | tests of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `doc/` | datasheet, model, design review, design notes, error budget, crossings, and the plots with their gnuplot scripts |
