@@ -325,7 +325,7 @@ Power of the routed sequencer
 
 Power bench run time
    The power bench is the longest single run in CI. A copy of its deck that also saved the
-   sequencer's outputs (working tree of f20e68a, tt, seed 1, run folder /work/runs/power/ref)
+   sequencer's outputs (working tree of f20e68a, tt, seed 1, scratch run folder ref)
    took 1267 s of CPU while other ngspice runs shared the 8 cores. ngspice accepted
    26,111 time points and rejected 3,072 in 106,847 Newton iterations, and spent 61 % of its
    time loading the devices, 22 % factoring and 7 % solving. The points gather at the clock,
@@ -346,7 +346,7 @@ Power bench run time
    382.04 nW and codes 30, 416, 160 and 481. The copy of today's deck wrote its table with
    ngspice's default eight digits, which round the time column, and read 382.01 nW from the
    same time points as the baseline, so the later copies write ten digits, as the bench's own
-   runs do. The run folders are under /work/runs/power.
+   runs do. The run folders named below are scratch folders.
 
    =====================================  ===================  =====  =======  ==========  ========  ===========  ====
    Whole run                              Run folder           CPU s  Change   Iterations  total_nw  Codes        Kept
