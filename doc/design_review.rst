@@ -238,5 +238,5 @@ The others stay with the blocks that they concern.
        search takes 20 decisions in one transient at each common mode, the longest benches come first in ``signoff/sar9.toml``, and the time
        points of the conversion benches were profiled for levers that move no residue (see the
        design notes).
-     - Row model_agreement (dc_codes.max_diff_lsb), and the README's bench-time table from
-       the clean-clone CI run, which took 29.4 minutes.
+     - Row model_agreement (dc_codes.max_diff_lsb), the README's bench-time table from two
+       clean-clone CI runs, which took 29.4 and 33.7 minutes, and the pending row ci_time.

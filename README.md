@@ -156,12 +156,18 @@ builds everything, runs the tests and both sign-off runs, and prints `signoff/pe
 ## Bench times
 
 The whole `.ci/run` of commit 57a43ed took 29.4 minutes on 8 cores with nothing else running,
-against the 30-minute aim. The build and the tests took a minute, `signoff run
-signoff/dac_array.toml` under a minute, and `signoff run signoff/sar9.toml` 27 minutes, of which
+against the 30-minute aim. A second clean-clone run, of commit 78df0b1, whose changes after
+57a43ed are documents and a comment, printed the same figures but took 33.7 minutes, so CI
+misses its aim on a slower day of this machine, as the pending row ci_time records. In the
+first run the build and the tests took a minute, `signoff run signoff/dac_array.toml` under a
+minute, and `signoff run signoff/sar9.toml` 27 minutes, of which
 26.3 went to the rows and 1.5 to the three planted faults. The processes that CI waited for used
 179 CPU minutes, and the bench runs alone 180 minutes of wall time, which on 8 idle cores is
 close to their CPU time. CI prints the wall time of every run from its run folder
-(`tcl/run_times.tcl`), and the table below is taken from it.
+(`tcl/run_times.tcl`), and the table below is taken from the first run. In the second, the
+dc_codes runs took 10.8 to 14.6 minutes, but ripple took 18.1 to 19.4, power 18.4 and kick 4.1
+to 4.5, and the processes used 202 CPU minutes against 179. Nothing else of ours ran beside
+either run, so the host's speed varied between them.
 
 | Bench | Runs | Wall time of one run | Where the time goes |
 |---|---|---|---|
@@ -180,8 +186,8 @@ our own whatever the order of `signoff/sar9.toml`, so the eight dc_codes runs of
 three rows fill the cores for the first 13 to 15 minutes. The power and ripple runs start only
 then, and ripple ends the row phase 26 minutes in. Started first, the power and ripple runs
 would share the cores with the dc_codes runs, and the row phase could come down to about 23
-minutes, the run time over the cores. The aim is therefore met with half a minute to spare, and every
-run that later work adds must be paid for elsewhere.
+minutes, the run time over the cores. The aim is therefore met in some runs and not in others,
+and every run that later work adds must be paid for elsewhere.
 
 Against the CI run of commit f4fecf8 (75 minutes), the time went down in four steps. The
 model_agreement bench, which ran the dc_codes deck a second time at each corner, is gone, and
@@ -197,7 +203,7 @@ conversion benches, ngspice's default trtol in place of the 1 that it sets once 
 device is present, corrupted clean mid-scale codes of the ripple bench and was not taken. The
 runs of this CI were also faster than those of the f4fecf8 run, whose dc_codes runs took 14 to
 17 minutes with the same deck less the 1 us step, so part of the gain is the machine's.
-Each bench's `minutes` in `signoff/sar9.toml` is at least 1.8 times its time in this run.
+Each bench's `minutes` in `signoff/sar9.toml` is at least 1.8 times its time in either run.
 
 ## Files
 
