@@ -35,7 +35,7 @@ the ground NMOS, which matches the two paths at tt.
 
 The figures below come from one run of `.ci/run` on a clean clone of commit 57a43ed, which
 ran `signoff run` on both configurations and ended SIGNOFF PASS on each. The commits after it
-change documents only. In every transistor row the DAC unit array is the
+change documents, the pending list and a comment only. In every transistor row the DAC unit array is the
 drawn one, extracted with capacitance only, and the other blocks are their schematics (leaf
 cells netlisted by xschem, upper levels in SPICE with estimated wire loads outside the
 array). The margin is the limit less the worst figure, in the row's unit.
@@ -164,22 +164,22 @@ minute, and `signoff run signoff/sar9.toml` 27 minutes, of which
 26.3 went to the rows and 1.5 to the three planted faults. The processes that CI waited for used
 179 CPU minutes, and the bench runs alone 180 minutes of wall time, which on 8 idle cores is
 close to their CPU time. CI prints the wall time of every run from its run folder
-(`tcl/run_times.tcl`), and the table below is taken from the first run. In the second, the
-dc_codes runs took 10.8 to 14.6 minutes, but ripple took 18.1 to 19.4, power 18.4 and kick 4.1
-to 4.5, and the processes used 202 CPU minutes against 179. Nothing else of ours ran beside
-either run, so the host's speed varied between them.
+(`tcl/run_times.tcl`), and the table below is taken from it. In the second run the processes
+used 202 CPU minutes against 179. Nothing else of ours ran beside either run, so the host's
+speed varied between them.
 
-| Bench | Runs | Wall time of one run | Where the time goes |
-|---|---|---|---|
-| dc_codes | 8 (3 corners, 5 seeds) | 12.5 to 13.4 min at the seeds, 13.6 to 14.6 min at the corners | 840 us of about 940 transistors, 512 MIM units and the extracted array's wiring, with the sequencer in Icarus, at reltol 1e-4. At each corner the model's block decks and the model then take about 1.5 min |
-| ripple | 3 | 12.8 to 13.0 min | as dc_codes, plus 2 ns supply edges every 485 ns in the rippled half |
-| power | 1 | 13.7 min | the routed gate-level sequencer at transistor level, with a clock corner every 200 ps through each edge |
-| kick | 3 | 2.1 to 2.6 min | 225 us, as dc_codes |
-| model | 6 (ss_cold, 5 seeds and no mismatch) | 1.4 to 1.5 min | the trip search, three transients of 20 us at reltol 1e-5, and the model in Icarus |
-| flow | 1 | 0.9 min | the stock OpenROAD flow on one thread, and OpenSTA at each corner |
-| droop | 1 | 0.4 min | 110 us with no conversion |
-| comparator_noise, sequencer_bench, sequencer_reset | 3, 1, 1 | seconds | |
-| planted faults | 3 | 1.5 min for comparator_input_length, 0.3 min for reset_switch_lvt, seconds for ring_state0_from_last | one model run at ss_cold, one droop run at ff_hot, and the sequencer bench |
+| Bench | Runs | One run, 57a43ed | One run, 78df0b1 | Where the time goes |
+|---|---|---|---|---|
+| dc_codes | 8 (3 corners, 5 seeds) | 12.5 to 14.6 min | 10.8 to 14.6 min | 840 us of about 940 transistors, 512 MIM units and the extracted array's wiring, with the sequencer in Icarus, at reltol 1e-4. At each corner the model's block decks and the model then take about 1.5 min |
+| ripple | 3 | 12.8 to 13.0 min | 18.1 to 19.4 min | as dc_codes, plus 2 ns supply edges every 485 ns in the rippled half |
+| power | 1 | 13.7 min | 18.4 min | the routed gate-level sequencer at transistor level, with a clock corner every 200 ps through each edge |
+| kick | 3 | 2.1 to 2.6 min | 4.1 to 4.5 min | 225 us, as dc_codes |
+| model | 6 (ss_cold, 5 seeds and no mismatch) | 1.4 to 1.5 min | 2.0 to 2.1 min | the trip search, three transients of 20 us at reltol 1e-5, and the model in Icarus |
+| flow | 1 | 0.9 min | 1.3 min | the stock OpenROAD flow on one thread, and OpenSTA at each corner |
+| droop | 1 | 0.4 min | 0.8 min | 110 us with no conversion |
+| comparator_noise, sequencer_bench, sequencer_reset | 3, 1, 1 | seconds | seconds | |
+| planted faults | 3 | 1.5 min in all | 1.7 min in all | one model run at ss_cold (comparator_input_length), one droop run at ff_hot (reset_switch_lvt) and the sequencer bench (ring_state0_from_last), side by side |
+| all runs | | 180 run minutes | 204 run minutes | |
 
 signoff starts runs in the order of the rows, and the rows of the locked limits come before
 our own whatever the order of `signoff/sar9.toml`, so the eight dc_codes runs of the first
