@@ -244,10 +244,8 @@ proc model::bench {} {
 # The transistors are silent in a transient, so the model's noise is off.
 proc model::codes {} {
     simulate dc_codes benches/dc_codes.sp
-    set conversions [dc_codes]
-    if {[llength $conversions] != 8} {
-        error "[llength $conversions] transistor conversions completed, expected 8"
-    }
+    set table [sar9::read_table [file join [folder] dc_codes.txt]]
+    set conversions [report_dc_codes $table]
 
     # The block decks draw their own mismatch and not the converter's, so at a mismatch sample
     # the model would be compared with another sample of each block.
@@ -257,7 +255,6 @@ proc model::codes {} {
         return
     }
 
-    set table [sar9::read_table [file join [folder] dc_codes.txt]]
     set times [sar9::column $table time]
     set inputs [file join [folder] inputs.txt]
     set channel [open $inputs w]

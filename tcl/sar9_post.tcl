@@ -51,10 +51,14 @@ proc code_errors {conversions vref} {
     return $errors
 }
 
-# Prints the codes, the residues and the two figures, and returns the conversions with each
-# one's signed top-plate difference before decision 9 added as "difference".
 proc dc_codes {} {
-    set table [run_table dc_codes.txt]
+    return [report_dc_codes [run_table dc_codes.txt]]
+}
+
+# Prints the codes, the residues and the two figures of a dc_codes table, and returns the
+# conversions with each one's signed top-plate difference before decision 9 added as
+# "difference".
+proc report_dc_codes {table} {
     set conversions [checked_conversions $table 8]
     set errors [code_errors $conversions [sar9::setting SIGNOFF_VREF]]
 
@@ -63,9 +67,9 @@ proc dc_codes {} {
     set index 0
     foreach difference $differences {
         incr index
-        lappend residues [expr {abs($difference)}]
-        puts [format "conversion %d: residue %.4f mV before decision 9" $index \
-            [expr {abs($difference) * 1e3}]]
+        set residue [expr {abs($difference)}]
+        lappend residues $residue
+        puts [format "conversion %d: residue %.4f mV before decision 9" $index [expr {$residue * 1e3}]]
     }
     puts "max_error_lsb = [sar9::max_abs $errors]"
     puts "min_residue_mv = [format %.4f [expr {[sar9::smallest $residues] * 1e3}]]"
