@@ -32,6 +32,19 @@ proc model::deck {name source} {
     append text ".include [sar9::setting SIGNOFF_NETLIST]\n"
     append text [string map [list {$ROOT} $root] [join [lrange $lines 1 end] "\n"]]
 
+    # ngspice lowercases the whole deck, d_cosim's sim_args included, so an image named by its
+    # absolute path is not found under a folder with capital letters. Each image is copied into
+    # the run folder, where ngspice starts, under a lowercase name.
+    set images {}
+    foreach {match image} [regexp -all -inline {sim_args=\["([^"]+)"\]} $text] {
+        if {![dict exists $images "\"$image\""]} {
+            set copy cosim[dict size $images]
+            file copy -force $image [file join [folder] $copy]
+            dict set images "\"$image\"" "\"./$copy\""
+        }
+    }
+    set text [string map $images $text]
+
     set path [file join [folder] $name.sp]
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -300,11 +313,14 @@ proc model::codes {} {
     puts "max_residue_diff_mv = [format %.4f [expr {[sar9::max_abs $residue_differences] * 1e3}]]"
 }
 
-if {[llength $argv] != 1 || [lindex $argv 0] ni {bench codes}} {
-    puts stderr "usage: tclsh tcl/model_bench.tcl bench|codes"
-    exit 2
-}
-if {[catch {model::[lindex $argv 0]} message]} {
-    puts stderr "error: $message"
-    exit 1
+# Run as a command bench, or sourced by the tests
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1 || [lindex $argv 0] ni {bench codes}} {
+        puts stderr "usage: tclsh tcl/model_bench.tcl bench|codes"
+        exit 2
+    }
+    if {[catch {model::[lindex $argv 0]} message]} {
+        puts stderr "error: $message"
+        exit 1
+    }
 }
