@@ -235,8 +235,42 @@ The others stay with the blocks that they concern.
      - serious
      - The agreement now comes from the dc_codes run itself, which runs the model's block
        decks and the model after the transistors at each corner without mismatch. The trip
-       search takes 20 decisions in one transient at each common mode, the longest benches come first in ``signoff/sar9.toml``, and the time
-       points of the conversion benches were profiled for levers that move no residue (see the
-       design notes).
+       search takes 20 decisions in one transient at each common mode, the planted faults run
+       on benches of a few minutes, and the time points of the conversion benches were
+       profiled for levers that move no residue (see the design notes).
      - Row model_agreement (dc_codes.max_diff_lsb), the README's bench-time table from two
        clean-clone CI runs, which took 29.4 and 33.7 minutes, and the pending row ci_time.
+
+Review of the CI-time work
+--------------------------
+
+The merged dc_codes bench, the new trip search and the solver settings were read, and a clean
+clone ran ``.ci/run`` with the lock beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A clone in a folder named NewUser/SAR9 ran ``make dc``, and the dc_codes bench
+       stopped with "0 conversions completed, expected 8". Its deck writer put the sequencer
+       image's absolute path into d_cosim's sim_args, ngspice lowercased it, and vvp could not
+       open the image, so the ring never started.
+     - serious
+     - The deck writer copies each image named in sim_args into the run folder as
+       ``cosim0`` and names it there by a relative path, as signoff does for the plain decks.
+     - The test ``image-capital-path`` in ``tests/deck_writer.test`` writes the dc_codes deck
+       from a copy of the project under NewUser/SAR9 and fails on the old writer. ``make dc``
+       was run from a clone under such a folder (see the README).
+   * - The pending row ci_time said that starting the ripple and power runs first would bring
+       the row phase to about 23 minutes. The twelve runs of 13 to 16 minutes (eight dc_codes,
+       three ripple, one power) need two waves on 8 cores in any order, and a clean clone
+       with the lock took 33.4 minutes.
+     - minor
+     - The row now gives the floor of about 30 minutes and its cause, and no longer says that
+       the order of ``signoff/sar9.toml`` sets the start order or could save time. Only fewer
+       or cheaper long runs can bring CI under its aim.
+     - The pending row ci_time and the README's bench-time table.

@@ -184,10 +184,10 @@ speed varied between them.
 signoff starts runs in the order of the rows, and the rows of the locked limits come before
 our own whatever the order of `signoff/sar9.toml`, so the eight dc_codes runs of the first
 three rows fill the cores for the first 13 to 15 minutes. The power and ripple runs start only
-then, and ripple ends the row phase 26 minutes in. Started first, the power and ripple runs
-would share the cores with the dc_codes runs, and the row phase could come down to about 23
-minutes, the run time over the cores. The aim is therefore met in some runs and not in others,
-and every run that later work adds must be paid for elsewhere.
+then, and ripple ends the row phase 26 minutes in. Twelve runs of 13 to 19 minutes need two
+waves on 8 cores in any order, so about 30 minutes is the floor of this set. The aim is
+therefore met in some runs and not in others, only fewer or cheaper long runs can bring CI
+under it, and every run that later work adds must be paid for elsewhere.
 
 Against the CI run of commit f4fecf8 (75 minutes), the time went down in four steps. The
 model_agreement bench, which ran the dc_codes deck a second time at each corner, is gone, and
