@@ -16,6 +16,7 @@ include layout.mk
 include crossings.mk
 include logic.mk
 include plots.mk
+include breakdown.mk
 
 # Leaf netlists
 netlists: $(NETLISTS)

@@ -128,7 +128,7 @@ proc droop {} {
 
 # Four whole conversions, from one rising edge of sample to the fourth after it. The power
 # counts only if the converter converted, so each conversion sampled in the window must give
-# its ideal code within 1 LSB.
+# its ideal code within 1 LSB. Returns the window and the power, for the breakdown.
 proc power {} {
     set table [run_table power.txt]
     set rises [sample_edges $table rise]
@@ -166,6 +166,7 @@ proc power {} {
     set watts [sar9::average_power $table {vdd_source vsupply#branch vref_source vreference#branch} \
         $from $to]
     puts "total_nw = [format %.2f [expr {$watts * 1e9}]]"
+    return [dict create from $from to $to watts $watts]
 }
 
 # Run as a post script, or sourced by the dc_codes command bench
