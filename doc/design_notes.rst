@@ -63,6 +63,95 @@ Power rose with the sliced switches
    vref PMOS in the muxes of the groups of four units and fewer would save about a tenth of
    the added gate.
 
+Where the power goes
+   ``make power-breakdown`` runs the power deck on copies of the upper levels in which every
+   block draws from vdd, and every mux and slice from vref, through its own 0 V source, and its
+   post fails unless the parts add up to the rails' power within 5 %. Its run at tt on the
+   design of commit 5754dda (bench of commit 19f902e, run folder ``power_breakdown``) read
+   381.23 nW from the rails, against 381.95 nW in the README's power row for the same design.
+   The added sources change the solver's time steps, which is the likely cause of the
+   difference. The parts add up to the same 381.23 nW.
+
+   =================================  ========  ===========
+   Group                              Plan      Measured
+   =================================  ========  ===========
+   reference (DAC switching)          37 nW     133.18 nW
+   routed sequencer                   150 nW    89.98 nW
+   comparator                         50 nW     66.20 nW
+   the core's kit buffers                       44.90 nW
+   muxes and slices                   40 nW     28.34 nW
+   switch-control SSIs                          0.61 nW
+   register                                     8.41 nW
+   sampler and T-switches             20 nW     8.79 and 0.82 nW
+   =================================  ========  ===========
+
+   The reference's charge was split by event and by group in a scratch copy of the same
+   deck that also passed each block's ground through its own source and saved the enables
+   of groups 1, 2 and 4, the bottom plates, the buses and the top plates (scratch run
+   ``analysis_tt``, tt, design of commit 5754dda). It read the same 133.18 nW, 11.10 pC a
+   conversion. Each event runs from 5 ns before its clock edge to 5 ns before the next. The
+   event boundaries are taken at the solver's own time points, because in the holds the
+   currents alternate by about 25 uA from one 1 us step to the next, and only the
+   trapezoidal sum over whole steps gives the charge.
+
+   ============================  =========================  ==========  ==========
+   Event, each conversion        Ideal, extracted array     Measured    Power
+   ============================  =========================  ==========  ==========
+   sample_d falls, bus to vref   0.12 pC                    7.07 pC     84.85 nW
+   eight steps, vref to ground   4.49 pC                    5.18 pC     62.11 nW
+   nine decisions                0                          -1.28 pC    -15.40 nW
+   sample_d rises, back to bus   0.01 pC                    0.13 pC     1.60 nW
+   rest of the sampling phase    0                          0.00 pC     0.00 nW
+   ============================  =========================  ==========  ==========
+
+   The ideal column solves the charge on the 512 units of 20.28 fF and the extracted
+   capacitances, with the estimated wire loads, for the bottom-plate states read at the end of
+   each event. The units alone need 2.82 pC a conversion (33.9 nW) for these four codes, near
+   the plan's 37 nW. The extracted wiring raises that to 4.51 pC (54.1 nW), 1.39 pC of it
+   through the 1.48 pF of coupling between bottom plates of the same side (225 fF between bn1
+   and bn2), and the wire loads add 0.11 pC (55.5 nW). The comparator's turn-on lifts the top
+   plates at each decision, and the groups on vref give back about 0.15 pC each time. The steps
+   draw about 0.7 pC of it back, so steps and decisions together draw 3.89 pC against the ideal
+   4.49 pC.
+
+   Nearly all of the excess is drawn as sampling ends. When sample_d falls, the top plates have
+   floated for 47 ns and the bottom plates only have to follow vref, which costs 0.12 pC. In
+   the mux, GROUND_ON is REF_OFF passed by a transmission gate on sample_d, and REF_OFF is
+   still high then. In the 128-unit group REF_ON rose 0.65 to 0.74 ns after sample_d crossed
+   mid-rail, REF_OFF fell past mid-rail 1.5 ns after it, and GROUND_ON rose to 1.22 to 1.34 V
+   at 1.2 ns and fell below 0.3 V only at 2.3 ns. For that time the vref switches and the
+   ground NMOS of all 16 switch sets conduct together, with up to 2.0 mA from vref into the
+   group and 2.7 mA out of it to ground. The group drew 2.31 and 2.37 pC from vref at this edge
+   on the two sides and passed 2.31 and 2.34 pC to ground. The slices load REF_OFF's minimum-
+   size inverter, so the glitch lasts only 0.7 ns in the 16-unit group (one slice, 0.10 pC a
+   side), and the charge falls with the number of slices. The eight sliced groups together drew
+   6.63 pC and passed 6.54 pC to ground, 79 nW of the reference's 133 nW. The T-switches are
+   still on then, but the input sources took only 0.006 pC in this event, so no reference
+   charge reaches the bus.
+
+   ======  ======  ==============  ========  =========  ===============  =========
+   Group   Units   sample_d falls  Steps     Decisions  Back to the bus  All
+   ======  ======  ==============  ========  =========  ===============  =========
+   1       128     4.678 pC        1.089 pC  -0.593 pC  0.089 pC         5.263 pC
+   2       64      1.283 pC        1.574 pC  -0.313 pC  0.022 pC         2.567 pC
+   3       32      0.468 pC        1.083 pC  -0.173 pC  0.010 pC         1.389 pC
+   4       16      0.201 pC        0.693 pC  -0.094 pC  0.003 pC         0.803 pC
+   5       8       0.104 pC        0.329 pC  -0.052 pC  0.002 pC         0.383 pC
+   6 to 8  4 to 1  0.253 pC        0.340 pC  -0.051 pC  0.004 pC         0.546 pC
+   fixed   1       0.083 pC        0.069 pC  -0.008 pC  0.003 pC         0.147 pC
+   all             7.071 pC        5.177 pC  -1.283 pC  0.133 pC         11.099 pC
+   ======  ======  ==============  ========  =========  ===============  =========
+
+   The figures are both sides together, a conversion, from ``analysis_tt``. The steps do not
+   race. When sel rose for group 1, REF_ON fell within 0.2 ns, REF_OFF passed 0.9 V at 2.55 ns
+   and GROUND_ON at 3.0 ns, by when the vref PMOS is nearly off, and the group's own vref
+   current gave back 0.06 pC. As sample_d rises, REF_ON falls at 0.3 ns but REF_OFF passes mid-
+   rail only at 2.5 ns, while the bus switches turn on, and 0.13 pC of reference reaches the
+   input sources (1.6 nW). The note "Overlap charge in the sliced groups" found the same race
+   from ground to vref after a reset. The race from the bus to vref happens in every conversion
+   and in every group. Without it the reference would draw about 55 nW, what the extracted
+   array needs.
+
 Conversion run time
    A dc_codes run at tt took 732 s of CPU for 42,638 accepted and 13,040 rejected time
    points and 191,037 iterations, about 5,300 accepted points a conversion, and loading the

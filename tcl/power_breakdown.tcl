@@ -1,6 +1,4 @@
-# Types out the power breakdown bench into build/breakdown: copies of the upper levels in
-# which every leaf instance on vdd or vref draws through its own 0 V source, the power deck
-# rewritten to include them and to save those sources, and the list of sources.
+# Types out the power breakdown bench and its netlist copies into build/breakdown
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set power_deck [file join $root benches power.sp]
@@ -95,8 +93,7 @@ foreach level $levels {
 set sources {}
 file mkdir $folder
 foreach level $levels {
-    set copy [list "* Typed out by tcl/power_breakdown.tcl from spice/$level.spice, with a 0 V source\
-        on the vdd and vref of each leaf instance"]
+    set copy [list "* Typed out by tcl/power_breakdown.tcl from spice/$level.spice"]
     set current ""
     foreach logical [logical_lines [read_lines [file join $root spice $level.spice]]] {
         lassign $logical text physical

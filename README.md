@@ -152,6 +152,7 @@ builds everything, runs the tests and both sign-off runs, and prints `signoff/pe
 | `make routed` | the sequencer through the OpenROAD flow and its routed netlist in SPICE (part of `make all`) |
 | `make sequencer-bench`, `make sequencer-reset`, `make flow` | the sequencer's bench, reset test and flow, each printing its figures |
 | `make plots` | the datasheet's droop, spectrum and linearity plots, with gnuplot (outside `all`) |
+| `make power-breakdown` | the power deck with each block's supply through its own 0 V source, each block's share of the power at tt (outside CI) |
 
 ## Bench times
 
