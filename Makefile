@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD := build
 
-LEAF_CELLS := ssi ssi_latch ssi_mux4 bottom_switch tswitch sampler comparator
+LEAF_CELLS := ssi ssi_latch ssi_mux4 tswitch sampler comparator
 NETLISTS := $(LEAF_CELLS:%=$(BUILD)/cells/%.spice) $(BUILD)/cells/dac_array.spice
 
 .PHONY: all netlists test dc ripple-phases clean

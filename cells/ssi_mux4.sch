@@ -8,8 +8,8 @@ E {}
 T {SSI mux, bottom-plate driver: A = 1 bus, A = 0 and B = 0 vref, A = 0 and B = 1 ground} -420 -960 0 0 0.4 0.4 {}
 T {B is an SSI output, so A and B drive gates only, and each SSI here takes its soft supply
 from an inverter in this cell (BB, REF_OFF). GROUND_ON can rise only after REF_OFF is high,
-so vref lets go of Y before ground takes it. The enables leave the cell
-for the bottom_switch slices of the larger groups.} -420 -910 0 0 0.25 0.25 {}
+so vref lets go of Y before ground takes it. The cell drives its whole group,
+up to 128 units (2.6 pF), with about 2 ns.} -420 -910 0 0 0.25 0.25 {}
 T {A inverter} -20 -820 0 0 0.3 0.3 {}
 T {B inverter} 280 -820 0 0 0.3 0.3 {}
 T {vref enable SSI, REF_ON = !A & BB} 580 -820 0 0 0.3 0.3 {}
@@ -35,17 +35,15 @@ T {lvt, W 1: the bus passes 0 to 1.2 V,
 T {lvt at its min L 0.35, W 2: covers
 the gap near 0.8 V where the NMOS is off} 1760 -460 0 0 0.2 0.2 {}
 T {W 1, helps while Y is low} 2060 -660 0 0 0.2 0.2 {}
-T {W 10, 0.89 k at 1.2 V (tt), matched to
-the ground switch, as in bottom_switch} 2060 -460 0 0 0.2 0.2 {}
+T {W 10, 0.89 k at 1.2 V (tt), matched to the
+ground switch so that the comparator's kick
+stays common mode} 2060 -460 0 0 0.2 0.2 {}
 T {W 1, 0.81 k (tt), 0.9 k at ss_cold} 2360 -560 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -380 -760 0 0 {name=p1 lab=A}
 C {devices/ipin.sym} -380 -720 0 0 {name=p2 lab=B}
 C {devices/iopin.sym} -380 -680 0 0 {name=p3 lab=BUS}
 C {devices/iopin.sym} -380 -640 0 0 {name=p4 lab=VREF}
 C {devices/iopin.sym} -380 -600 0 0 {name=p5 lab=Y}
-C {devices/opin.sym} -380 -420 0 0 {name=p8 lab=REF_ON}
-C {devices/opin.sym} -380 -380 0 0 {name=p9 lab=REF_OFF}
-C {devices/opin.sym} -380 -340 0 0 {name=p10 lab=GROUND_ON}
 C {devices/iopin.sym} -380 -540 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -380 -500 0 0 {name=p7 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -700 0 0 {name=MP1

@@ -24,86 +24,30 @@ xsel_p6 q6 t6 sel_p6 vdd vss ssi
 xsel_p7 q7 t7 sel_p7 vdd vss ssi
 xsel_p8 q8 t8 sel_p8 vdd vss ssi
 
-* The comparator's turn-on kicks both top plates. Every group's bottom-plate switches hold it with
-* the same time constant, and the vref and ground paths are matched, so the kick stays common mode
-* whatever the switch state. The mux's own switches drive 8 units, and larger groups add
-* bottom_switch slices on the mux's enables.
+* The comparator's kick lifts both top plates by about 10 mV over its integration of tens of
+* ns, while the 128-unit group's bottom plate settles with about 2 ns. The bottom plates hold
+* still and, with the vref and ground paths matched, the kick stays common mode whatever the
+* switch state, so each mux drives its whole group.
 
 * p-side muxes, group k has 2^(8-k) units
-xmux_p1 sample_d sel_p1 bus_p vref bp1 ref_on_p1 ref_off_p1 ground_on_p1 vdd vss ssi_mux4
-xmux_p2 sample_d sel_p2 bus_p vref bp2 ref_on_p2 ref_off_p2 ground_on_p2 vdd vss ssi_mux4
-xmux_p3 sample_d sel_p3 bus_p vref bp3 ref_on_p3 ref_off_p3 ground_on_p3 vdd vss ssi_mux4
-xmux_p4 sample_d sel_p4 bus_p vref bp4 ref_on_p4 ref_off_p4 ground_on_p4 vdd vss ssi_mux4
-xmux_p5 sample_d sel_p5 bus_p vref bp5 ref_on_p5 ref_off_p5 ground_on_p5 vdd vss ssi_mux4
-xmux_p6 sample_d sel_p6 bus_p vref bp6 ref_on_p6 ref_off_p6 ground_on_p6 vdd vss ssi_mux4
-xmux_p7 sample_d sel_p7 bus_p vref bp7 ref_on_p7 ref_off_p7 ground_on_p7 vdd vss ssi_mux4
-xmux_p8 sample_d sel_p8 bus_p vref bp8 ref_on_p8 ref_off_p8 ground_on_p8 vdd vss ssi_mux4
-xmux_pf sample_d vss bus_p vref bpf ref_on_pf ref_off_pf ground_on_pf vdd vss ssi_mux4
+xmux_p1 sample_d sel_p1 bus_p vref bp1 vdd vss ssi_mux4
+xmux_p2 sample_d sel_p2 bus_p vref bp2 vdd vss ssi_mux4
+xmux_p3 sample_d sel_p3 bus_p vref bp3 vdd vss ssi_mux4
+xmux_p4 sample_d sel_p4 bus_p vref bp4 vdd vss ssi_mux4
+xmux_p5 sample_d sel_p5 bus_p vref bp5 vdd vss ssi_mux4
+xmux_p6 sample_d sel_p6 bus_p vref bp6 vdd vss ssi_mux4
+xmux_p7 sample_d sel_p7 bus_p vref bp7 vdd vss ssi_mux4
+xmux_p8 sample_d sel_p8 bus_p vref bp8 vdd vss ssi_mux4
+xmux_pf sample_d vss bus_p vref bpf vdd vss ssi_mux4
 
 * n-side muxes
-xmux_n1 sample_d sel_n1 bus_n vref bn1 ref_on_n1 ref_off_n1 ground_on_n1 vdd vss ssi_mux4
-xmux_n2 sample_d sel_n2 bus_n vref bn2 ref_on_n2 ref_off_n2 ground_on_n2 vdd vss ssi_mux4
-xmux_n3 sample_d sel_n3 bus_n vref bn3 ref_on_n3 ref_off_n3 ground_on_n3 vdd vss ssi_mux4
-xmux_n4 sample_d sel_n4 bus_n vref bn4 ref_on_n4 ref_off_n4 ground_on_n4 vdd vss ssi_mux4
-xmux_n5 sample_d sel_n5 bus_n vref bn5 ref_on_n5 ref_off_n5 ground_on_n5 vdd vss ssi_mux4
-xmux_n6 sample_d sel_n6 bus_n vref bn6 ref_on_n6 ref_off_n6 ground_on_n6 vdd vss ssi_mux4
-xmux_n7 sample_d sel_n7 bus_n vref bn7 ref_on_n7 ref_off_n7 ground_on_n7 vdd vss ssi_mux4
-xmux_n8 sample_d sel_n8 bus_n vref bn8 ref_on_n8 ref_off_n8 ground_on_n8 vdd vss ssi_mux4
-xmux_nf sample_d vss bus_n vref bnf ref_on_nf ref_off_nf ground_on_nf vdd vss ssi_mux4
-
-* p-side slices, one for every 8 units beyond the mux's own
-xslice_p1_1 ref_on_p1 ref_off_p1 ground_on_p1 vref bp1 vdd vss bottom_switch
-xslice_p1_2 ref_on_p1 ref_off_p1 ground_on_p1 vref bp1 vdd vss bottom_switch
-xslice_p1_3 ref_on_p1 ref_off_p1 ground_on_p1 vref bp1 vdd vss bottom_switch
-xslice_p1_4 ref_on_p1 ref_off_p1 ground_on_p1 vref bp1 vdd vss bottom_switch
-xslice_p1_5 ref_on_p1 ref_off_p1 ground_on_p1 vref bp1 vdd vss bottom_switch
-xslice_p1_6 ref_on_p1 ref_off_p1 ground_on_p1 vref bp1 vdd vss bottom_switch
-xslice_p1_7 ref_on_p1 ref_off_p1 ground_on_p1 vref bp1 vdd vss bottom_switch
-xslice_p1_8 ref_on_p1 ref_off_p1 ground_on_p1 vref bp1 vdd vss bottom_switch
-xslice_p1_9 ref_on_p1 ref_off_p1 ground_on_p1 vref bp1 vdd vss bottom_switch
-xslice_p1_10 ref_on_p1 ref_off_p1 ground_on_p1 vref bp1 vdd vss bottom_switch
-xslice_p1_11 ref_on_p1 ref_off_p1 ground_on_p1 vref bp1 vdd vss bottom_switch
-xslice_p1_12 ref_on_p1 ref_off_p1 ground_on_p1 vref bp1 vdd vss bottom_switch
-xslice_p1_13 ref_on_p1 ref_off_p1 ground_on_p1 vref bp1 vdd vss bottom_switch
-xslice_p1_14 ref_on_p1 ref_off_p1 ground_on_p1 vref bp1 vdd vss bottom_switch
-xslice_p1_15 ref_on_p1 ref_off_p1 ground_on_p1 vref bp1 vdd vss bottom_switch
-xslice_p2_1 ref_on_p2 ref_off_p2 ground_on_p2 vref bp2 vdd vss bottom_switch
-xslice_p2_2 ref_on_p2 ref_off_p2 ground_on_p2 vref bp2 vdd vss bottom_switch
-xslice_p2_3 ref_on_p2 ref_off_p2 ground_on_p2 vref bp2 vdd vss bottom_switch
-xslice_p2_4 ref_on_p2 ref_off_p2 ground_on_p2 vref bp2 vdd vss bottom_switch
-xslice_p2_5 ref_on_p2 ref_off_p2 ground_on_p2 vref bp2 vdd vss bottom_switch
-xslice_p2_6 ref_on_p2 ref_off_p2 ground_on_p2 vref bp2 vdd vss bottom_switch
-xslice_p2_7 ref_on_p2 ref_off_p2 ground_on_p2 vref bp2 vdd vss bottom_switch
-xslice_p3_1 ref_on_p3 ref_off_p3 ground_on_p3 vref bp3 vdd vss bottom_switch
-xslice_p3_2 ref_on_p3 ref_off_p3 ground_on_p3 vref bp3 vdd vss bottom_switch
-xslice_p3_3 ref_on_p3 ref_off_p3 ground_on_p3 vref bp3 vdd vss bottom_switch
-xslice_p4_1 ref_on_p4 ref_off_p4 ground_on_p4 vref bp4 vdd vss bottom_switch
-
-* n-side slices, one for every 8 units beyond the mux's own
-xslice_n1_1 ref_on_n1 ref_off_n1 ground_on_n1 vref bn1 vdd vss bottom_switch
-xslice_n1_2 ref_on_n1 ref_off_n1 ground_on_n1 vref bn1 vdd vss bottom_switch
-xslice_n1_3 ref_on_n1 ref_off_n1 ground_on_n1 vref bn1 vdd vss bottom_switch
-xslice_n1_4 ref_on_n1 ref_off_n1 ground_on_n1 vref bn1 vdd vss bottom_switch
-xslice_n1_5 ref_on_n1 ref_off_n1 ground_on_n1 vref bn1 vdd vss bottom_switch
-xslice_n1_6 ref_on_n1 ref_off_n1 ground_on_n1 vref bn1 vdd vss bottom_switch
-xslice_n1_7 ref_on_n1 ref_off_n1 ground_on_n1 vref bn1 vdd vss bottom_switch
-xslice_n1_8 ref_on_n1 ref_off_n1 ground_on_n1 vref bn1 vdd vss bottom_switch
-xslice_n1_9 ref_on_n1 ref_off_n1 ground_on_n1 vref bn1 vdd vss bottom_switch
-xslice_n1_10 ref_on_n1 ref_off_n1 ground_on_n1 vref bn1 vdd vss bottom_switch
-xslice_n1_11 ref_on_n1 ref_off_n1 ground_on_n1 vref bn1 vdd vss bottom_switch
-xslice_n1_12 ref_on_n1 ref_off_n1 ground_on_n1 vref bn1 vdd vss bottom_switch
-xslice_n1_13 ref_on_n1 ref_off_n1 ground_on_n1 vref bn1 vdd vss bottom_switch
-xslice_n1_14 ref_on_n1 ref_off_n1 ground_on_n1 vref bn1 vdd vss bottom_switch
-xslice_n1_15 ref_on_n1 ref_off_n1 ground_on_n1 vref bn1 vdd vss bottom_switch
-xslice_n2_1 ref_on_n2 ref_off_n2 ground_on_n2 vref bn2 vdd vss bottom_switch
-xslice_n2_2 ref_on_n2 ref_off_n2 ground_on_n2 vref bn2 vdd vss bottom_switch
-xslice_n2_3 ref_on_n2 ref_off_n2 ground_on_n2 vref bn2 vdd vss bottom_switch
-xslice_n2_4 ref_on_n2 ref_off_n2 ground_on_n2 vref bn2 vdd vss bottom_switch
-xslice_n2_5 ref_on_n2 ref_off_n2 ground_on_n2 vref bn2 vdd vss bottom_switch
-xslice_n2_6 ref_on_n2 ref_off_n2 ground_on_n2 vref bn2 vdd vss bottom_switch
-xslice_n2_7 ref_on_n2 ref_off_n2 ground_on_n2 vref bn2 vdd vss bottom_switch
-xslice_n3_1 ref_on_n3 ref_off_n3 ground_on_n3 vref bn3 vdd vss bottom_switch
-xslice_n3_2 ref_on_n3 ref_off_n3 ground_on_n3 vref bn3 vdd vss bottom_switch
-xslice_n3_3 ref_on_n3 ref_off_n3 ground_on_n3 vref bn3 vdd vss bottom_switch
-xslice_n4_1 ref_on_n4 ref_off_n4 ground_on_n4 vref bn4 vdd vss bottom_switch
+xmux_n1 sample_d sel_n1 bus_n vref bn1 vdd vss ssi_mux4
+xmux_n2 sample_d sel_n2 bus_n vref bn2 vdd vss ssi_mux4
+xmux_n3 sample_d sel_n3 bus_n vref bn3 vdd vss ssi_mux4
+xmux_n4 sample_d sel_n4 bus_n vref bn4 vdd vss ssi_mux4
+xmux_n5 sample_d sel_n5 bus_n vref bn5 vdd vss ssi_mux4
+xmux_n6 sample_d sel_n6 bus_n vref bn6 vdd vss ssi_mux4
+xmux_n7 sample_d sel_n7 bus_n vref bn7 vdd vss ssi_mux4
+xmux_n8 sample_d sel_n8 bus_n vref bn8 vdd vss ssi_mux4
+xmux_nf sample_d vss bus_n vref bnf vdd vss ssi_mux4
 .ends sar_switches

@@ -49,39 +49,21 @@ xdrive_tb tb_in 0 0 vdrive vdrive tb sky130_fd_sc_hd__buf_1
 xdrive_q q_in 0 0 vdrive vdrive q sky130_fd_sc_hd__buf_1
 
 * 128-unit group, as group 1 in the converter
-* The mux drives its own 8 units and, through its enables, 15 bottom_switch slices for the rest.
 xdrive_a_large sample_in 0 0 vdrive vdrive a_large sky130_fd_sc_hd__buf_1
 xcontrol_large tb q b_large vdrive 0 ssi
 vbus_large bus bus_large 0
 vref_large vref_board vref_large 0
-xlarge a_large b_large bus_large vref_large y_large ref_on_large ref_off_large ground_on_large
-+ vdd_large 0 ssi_mux4
-xslice_1 ref_on_large ref_off_large ground_on_large vref_large y_large vdd_large 0 bottom_switch
-xslice_2 ref_on_large ref_off_large ground_on_large vref_large y_large vdd_large 0 bottom_switch
-xslice_3 ref_on_large ref_off_large ground_on_large vref_large y_large vdd_large 0 bottom_switch
-xslice_4 ref_on_large ref_off_large ground_on_large vref_large y_large vdd_large 0 bottom_switch
-xslice_5 ref_on_large ref_off_large ground_on_large vref_large y_large vdd_large 0 bottom_switch
-xslice_6 ref_on_large ref_off_large ground_on_large vref_large y_large vdd_large 0 bottom_switch
-xslice_7 ref_on_large ref_off_large ground_on_large vref_large y_large vdd_large 0 bottom_switch
-xslice_8 ref_on_large ref_off_large ground_on_large vref_large y_large vdd_large 0 bottom_switch
-xslice_9 ref_on_large ref_off_large ground_on_large vref_large y_large vdd_large 0 bottom_switch
-xslice_10 ref_on_large ref_off_large ground_on_large vref_large y_large vdd_large 0 bottom_switch
-xslice_11 ref_on_large ref_off_large ground_on_large vref_large y_large vdd_large 0 bottom_switch
-xslice_12 ref_on_large ref_off_large ground_on_large vref_large y_large vdd_large 0 bottom_switch
-xslice_13 ref_on_large ref_off_large ground_on_large vref_large y_large vdd_large 0 bottom_switch
-xslice_14 ref_on_large ref_off_large ground_on_large vref_large y_large vdd_large 0 bottom_switch
-xslice_15 ref_on_large ref_off_large ground_on_large vref_large y_large vdd_large 0 bottom_switch
+xlarge a_large b_large bus_large vref_large y_large vdd_large 0 ssi_mux4
 vload_large y_large plate_large 0
 xload_large plate_large 0 group_128
 cwire_large plate_large 0 74f
 
-* 8-unit group, the largest that a mux drives alone
+* 8-unit group
 xdrive_a_octet sample_in 0 0 vdrive vdrive a_octet sky130_fd_sc_hd__buf_1
 xcontrol_octet tb q b_octet vdrive 0 ssi
 vbus_octet bus bus_octet 0
 vref_octet vref_board vref_octet 0
-xoctet a_octet b_octet bus_octet vref_octet y_octet ref_on_octet ref_off_octet ground_on_octet
-+ vdd_octet 0 ssi_mux4
+xoctet a_octet b_octet bus_octet vref_octet y_octet vdd_octet 0 ssi_mux4
 vload_octet y_octet plate_octet 0
 xload_octet plate_octet 0 group_8
 cwire_octet plate_octet 0 14f
@@ -91,8 +73,7 @@ xdrive_a_small sample_in 0 0 vdrive vdrive a_small sky130_fd_sc_hd__buf_1
 xcontrol_small tb q b_small vdrive 0 ssi
 vbus_small bus bus_small 0
 vref_small vref_board vref_small 0
-xsmall a_small b_small bus_small vref_small y_small ref_on_small ref_off_small ground_on_small
-+ vdd_small 0 ssi_mux4
+xsmall a_small b_small bus_small vref_small y_small vdd_small 0 ssi_mux4
 vload_small y_small plate_small 0
 xload_small 0 plate_small sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 cwire_small plate_small 0 10.5f
@@ -103,10 +84,9 @@ vbus_fixed bus_fixed 0 0.6
 vref_fixed vref_fixed 0 {vref}
 xhigh vdrive 0 0 vdrive vdrive high sky130_fd_sc_hd__buf_1
 xlow 0 0 0 vdrive vdrive low sky130_fd_sc_hd__buf_1
-xron_bus high low sweep vref_fixed y_ron_bus ref_on_bus ref_off_bus ground_on_bus vdrive 0 ssi_mux4
-xron_ref low low bus_fixed vref_fixed y_ron_ref ref_on_ref ref_off_ref ground_on_ref vdrive 0 ssi_mux4
-xron_ground low high bus_fixed vref_fixed y_ron_ground ref_on_ground ref_off_ground ground_on_ground
-+ vdrive 0 ssi_mux4
+xron_bus high low sweep vref_fixed y_ron_bus vdrive 0 ssi_mux4
+xron_ref low low bus_fixed vref_fixed y_ron_ref vdrive 0 ssi_mux4
+xron_ground low high bus_fixed vref_fixed y_ron_ground vdrive 0 ssi_mux4
 itest_bus 0 y_ron_bus 1u
 itest_ref 0 y_ron_ref 1u
 itest_ground 0 y_ron_ground 1u
