@@ -16,8 +16,8 @@ Block diagram
 
 ::
 
-   vinp --[T-switch]-- bus_p --[SSI 4-1 mux x9, bottom_switch slices]-- DAC p, 256 units -- top_p --+
-   vinn --[T-switch]-- bus_n --[SSI 4-1 mux x9, bottom_switch slices]-- DAC n, 256 units -- top_n --+
+   vinp --[T-switch]-- bus_p --[SSI 4-1 mux x9]------------------------ DAC p, 256 units -- top_p --+
+   vinn --[T-switch]-- bus_n --[SSI 4-1 mux x9]------------------------ DAC n, 256 units -- top_n --+
    vref, ground ---------------------------^                                                         |
                                select = t_k & q_k (n side), t_k & qb_k (p side)   [sampler] top reset
                                            ^                                                         |
@@ -513,13 +513,16 @@ PMOS-input StrongARM comparator
    at a 0.6 V input common mode, where an NMOS input pair would be off. The PMOS StrongARM
    resets its outputs low, so a NOR SR latch holds each decision through the reset.
 
-Bottom-plate switches that grow with their group
+A comparator kick that stays common mode
    The comparator's turn-on lifts both top plates by about 10 mV. In the first cut every group
    had the same small switches and the vref path was five times weaker than the ground path,
    so the plates on vref followed the kick and near the ends of the range it became a
    differential error of 1 LSB. The vref PMOS was widened from W 2 to W 10 um to match the
-   ground path, and every group larger than 8 units adds a bottom_switch slice for each further
-   8 units (15 for the MSB group), so the kick stays common mode.
+   ground path, and the comparator's tail PMOS has L 3, which limits the tail to a few
+   microamps. The kick then rises over the tens of nanoseconds of the integration, while the
+   largest group's bottom plate settles through its mux with about 2 ns, so the plates on
+   vref and on ground move alike and the kick stays common mode. Each mux drives its whole
+   group.
 
 SSI cells that feed only gates
    The thesis's D-latch (design II) and 4-1 mux feed one SSI's output into another as its soft

@@ -151,6 +151,84 @@ Conversion run time
    stimulus, and abstol and vntol were not tried. The decks already save only the vectors
    that their posts and measures read.
 
+Power margin
+   The power row read 381.95 nW at tt with the bottom_switch slices, 4.5 % under the
+   specification's 400 nW. The slices were the remedy for the comparator's kick above, and
+   the plan's Budgets section puts their cost at 87 nW. They added about 1 pF of switch gate,
+   which the minimum-size enable inverters charged with slow edges, so the vref and ground
+   paths of a sliced group overlapped. We removed the slices and slowed the comparator
+   instead. Its tail PMOS went from L 1 to L 3, which cuts the tail current at the
+   integration point (integration nodes held at 0.5 V) from 9.2 to 3.4 uA at tt, from 4.8 to
+   1.9 uA at ss_cold and from 14.8 to 5.4 uA at ff_hot. The kick still lifts both top plates
+   by about 10 mV, but over the tens of nanoseconds of the integration, while the 128-unit
+   group's bottom plate settles through its mux's own switches with about 2 ns. The bottom
+   plates on vref and on ground therefore move alike, and the kick stays common mode. Each
+   mux now drives its whole group, and the mux's enable outputs, which fed only the slices,
+   were removed with the bottom_switch cell.
+
+   Each trial ran on a scratch copy of commit 5754dda with the change applied, the kick deck
+   at tt, ss_cold and ff_hot and the power deck at tt. The scratch run folders are named
+   TRIAL/runs/BENCH_CORNER, for example ns_t3/runs/kick_ff_hot. The first row is the CI run
+   of commit 57a43ed that the Results table of the README gives.
+
+   ==========================  ======  ===================  ===========  ===========  ===========
+   Trial                       Folder  Power at tt          Kick at tt   Kick at      Kick at
+                                                                         ss_cold      ff_hot
+   ==========================  ======  ===================  ===========  ===========  ===========
+   slices, tail L 1 (before)           381.95 nW            0.120 mV     0.109 mV     0.173 mV
+   no slices, tail L 1         ns      300.51 nW, code 7                              0.586 mV
+                                       for 160
+   no slices, tail L 2         ns_t2                                                  0.341 mV
+   no slices, tail L 3 (kept)  ns_t3   298.53 nW            0.131 mV     0.150 mV     0.248 mV
+   no slices, tail L 4         ns_t4   306.71 nW            0.121 mV     0.133 mV     0.196 mV
+   ==========================  ======  ===================  ===========  ===========  ===========
+
+   Of the 298.53 nW, 62.25 nW come from the reference and 236.28 nW from the supply, read from
+   the power deck's table over the same four conversions. With the slices, the reference gave
+   133.2 nW (plan, Budgets). The tail of L 4 held the kick lower but drew 8 nW more from the
+   supply, likely because the slower integration leaves the output latch and the decision
+   line between the rails for longer. We kept L 3, which meets the 300 nW aim and leaves
+   0.25 mV to the kick row. The copy with the L 1 tail and no slices converted the third input
+   as 7 in place of 160, a loss of several register bits at once like the one that the note
+   on conversion run time records under a loosened truncation tolerance. The power deck runs
+   at trtol 10. That trial was not kept, and the cause was not pursued further.
+
+   The kept change, commit 216438d, gave the same power and kick figures in its own runs
+   (folders branch/BENCH_CORNER), and dc_codes at tt converted its eight inputs exactly. The
+   comparator's benches ran on that commit and on an unchanged scratch copy (folders
+   base/runs/BENCH_CORNER).
+
+   ===================================  ===========  ===========  ===========
+   Figure                               tt           ss_cold      ff_hot
+   ===================================  ===========  ===========  ===========
+   noise, L 1 (README)                  0.184 mV     0.149 mV     0.217 mV
+   noise, L 3                           0.162 mV     0.140 mV     0.193 mV
+   decision at 1 mV, L 1                23.95 ns     145.7 ns
+   decision at 1 mV, L 3                48.3 ns      211.3 ns     32.4 ns
+   energy per decision, L 1             951 fJ       634 fJ
+   energy per decision, L 3             975 fJ       654 fJ       1371 fJ
+   ===================================  ===========  ===========  ===========
+
+   The noise figure falls because the integration is longer and its band narrower. A decision
+   of 1 mV still ends within 0.22 us of the 5 us half cycle. The model bench at ss_cold without
+   mismatch read an SNDR of 55.31 dB (55.30 dB before). The ssi_mux4 block bench with the
+   128-unit group on one mux settles it to 0.5 mV within 25, 49 and 14 ns to vref and 25, 34
+   and 19 ns to ground at tt, ss_cold and ff_hot. It passes at most 29 fC from vref to ground,
+   against 2.8 pC at tt with the slices, and the group's supply leaks 5.9 nA at ff_hot (6.0 nA
+   with the slices).
+
+   In the kick deck at tt, decisions 8 and 9 of the code 2 conversion look alike. The tail
+   rises from 0.83 V to 1.16 V in about 9 ns after comp_clk rises, and the integration nodes
+   first fall to -0.50 V, as the input pair's channel forms from them, and then rise through
+   1.1 V at about 21 ns. The latch nodes part by a tenth of the supply at about 40 ns. The top-plate common mode climbs
+   from 4.3 to 13.3 mV (decision 8) over that time, while the difference moves by at most
+   0.12 mV, mostly as the integration nodes finish their rise. The 128-unit group's bottom
+   plates follow the kick by 0.92 mV on ground and 0.88 mV on vref, the 64-unit group's by
+   0.56 and 0.54 mV, and the 1-unit groups' by about 10 uV. Regeneration then moves the
+   difference by 1.2 mV, after the decision is taken. The enables of group 1 switch in about
+   0.5 ns. When sampling ends, GROUND_ON rises to 1.3 V for about 0.4 ns before REF_OFF falls,
+   and the group's bottom plate moves 3 mV toward ground before it rises to vref.
+
 Sampler
 -------
 

@@ -13,8 +13,8 @@ as a common-centroid array in Magic, and every row that uses it runs on its extr
 
 ```
                  sample_d                                                   top_p
- vinp ──[tswitch]── bus_p ──[ssi_mux4 x9 + bottom_switch slices]── bp1..bp8, bpf ──[dac_array p]──┐
- vinn ──[tswitch]── bus_n ──[ssi_mux4 x9 + bottom_switch slices]── bn1..bn8, bnf ──[dac_array n]──┤ top_n
+ vinp ──[tswitch]── bus_p ──[ssi_mux4 x9]──────────────────────── bp1..bp8, bpf ──[dac_array p]──┐
+ vinn ──[tswitch]── bus_n ──[ssi_mux4 x9]──────────────────────── bn1..bn8, bnf ──[dac_array n]──┤ top_n
  vref, ground ─────────────────┘   ▲                                                              │
                                    │ sel = t_k & q_k (n), t_k & qb_k (p)                          ├─[sampler] reset to ground
                          [ssi switch control]                                                     │
@@ -25,11 +25,11 @@ as a common-centroid array in Magic, and every row that uses it runs on its extr
                        ▲ q[8:0]          dout[8:0], done ──► outputs
 ```
 
-Each group's vref and ground switches grow with the group, so that the comparator's turn-on
-kick stays common mode on the top plates whatever the switch state. The mux drives 8 units
-with its own switches, and every further 8 units of a group add one bottom_switch slice on
-the mux's enables (15 slices for the 128-unit group). The vref PMOS is ten times as wide as
-the ground NMOS, which matches the two paths at tt.
+The comparator's turn-on lifts both top plates by about 10 mV. Its tail PMOS limits the tail
+to a few microamps, so the kick rises over the tens of nanoseconds of the integration, while
+each mux, which drives its whole group, settles the largest group's bottom plate with about
+2 ns. The vref PMOS is ten times as wide as the ground NMOS, which matches the two paths at tt,
+so the kick stays common mode whatever the switch state.
 
 ## Results
 
@@ -209,7 +209,7 @@ Each bench's `minutes` in `signoff/sar9.toml` is at least 1.8 times its time in 
 
 | Path | Contents |
 |---|---|
-| `cells/*.sch` | leaf cells in xschem: ssi, ssi_latch, ssi_mux4, bottom_switch, tswitch, sampler, comparator |
+| `cells/*.sch` | leaf cells in xschem: ssi, ssi_latch, ssi_mux4, tswitch, sampler, comparator |
 | `cells/dac_array.spice` | DAC array schematic, typed out by `cells/dac_array.tcl` |
 | `layout/` | Magic Tcl script that draws the DAC array, and the script that renders its picture |
 | `spice/` | upper levels: sar_register, sar_switches, sar9_core, sar9, and the d_cosim wrapper |
