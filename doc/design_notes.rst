@@ -183,15 +183,18 @@ Power margin
    no slices, tail L 4         ns_t4   306.71 nW            0.121 mV     0.133 mV     0.196 mV
    ==========================  ======  ===================  ===========  ===========  ===========
 
-   Of the 298.53 nW, 62.25 nW come from the reference and 236.28 nW from the supply, read from
-   the power deck's table over the same four conversions. With the slices, the reference gave
-   133.2 nW (plan, Budgets). The tail of L 4 held the kick lower but drew 8 nW more from the
-   supply, likely because the slower integration leaves the output latch and the decision
-   line between the rails for longer. We kept L 3, which meets the 300 nW aim and leaves
-   0.25 mV to the kick row. The copy with the L 1 tail and no slices converted the third input
-   as 7 in place of 160, a loss of several register bits at once like the one that the note
-   on conversion run time records under a loosened truncation tolerance. The power deck runs
-   at trtol 10. That trial was not kept, and the cause was not pursued further.
+   Of the 298.53 nW, 62.25 nW come from the reference and 236.28 nW from the supply, read
+   from the power deck's table over the same four conversions. With the slices, the reference
+   gave 133.2 nW (plan, Budgets). The tail of L 4 held the kick lower but drew 8 nW more from
+   the supply. We did not break that down, and the slower integration, which leaves the
+   output latch and the decision line between the rails for longer, is the likely cause. We
+   kept L 3, which keeps the power under 300 nW and leaves 0.25 mV to the kick row. The copy
+   with the L 1 tail and no slices converted the third input as 7 in place of 160, a loss of
+   several register bits at once like the one that the note on conversion run time records
+   under a loosened truncation tolerance. The power deck runs at trtol 10. With trtol 7
+   (folder ns_tr7) the same copy converted all four inputs right and read 295.66 nW, which
+   points to the deck's tolerance rather than the circuit. The kept copy read 297.85 nW with
+   trtol 7 (folder ns_t3_tr7), with its four codes right.
 
    The kept change, commit 216438d, gave the same power and kick figures in its own runs
    (folders branch/BENCH_CORNER), and dc_codes at tt converted its eight inputs exactly. The
@@ -209,25 +212,29 @@ Power margin
    energy per decision, L 3             975 fJ       654 fJ       1371 fJ
    ===================================  ===========  ===========  ===========
 
-   The noise figure falls because the integration is longer and its band narrower. A decision
-   of 1 mV still ends within 0.22 us of the 5 us half cycle. The model bench at ss_cold without
-   mismatch read an SNDR of 55.31 dB (55.30 dB before). The ssi_mux4 block bench with the
-   128-unit group on one mux settles it to 0.5 mV within 25, 49 and 14 ns to vref and 25, 34
-   and 19 ns to ground at tt, ss_cold and ff_hot. It passes at most 29 fC from vref to ground,
-   against 2.8 pC at tt with the slices, and the group's supply leaks 5.9 nA at ff_hot (6.0 nA
-   with the slices).
+   The noise figure falls because the integration is longer and its band narrower. The offset
+   bench at tt, in two mismatch samples, read -2.05 and 0.98 mV at the 2 mV common mode and
+   0.21 and 0.14 mV at 0.55 V with the L 1 tail, and -1.09 and 0.64 mV against 0.29 and 0.14
+   mV with L 3, so the slower tail also narrowed the shift of the offset between the two
+   common modes in both samples. A decision of 1 mV still ends within 0.22 us of the 5 us
+   half cycle. The model bench at ss_cold without mismatch read an SNDR of 55.31 dB (55.30 dB
+   before). The ssi_mux4 block bench with the 128-unit group on one mux settles it to 0.5 mV
+   within 25, 49 and 14 ns to vref and 25, 34 and 19 ns to ground at tt, ss_cold and ff_hot.
+   It passes at most 29 fC from vref to ground, against 2.8 pC at tt with the slices, and the
+   group's supply leaks 5.9 nA at ff_hot (6.0 nA with the slices).
 
    In the kick deck at tt, decisions 8 and 9 of the code 2 conversion look alike. The tail
    rises from 0.83 V to 1.16 V in about 9 ns after comp_clk rises, and the integration nodes
    first fall to -0.50 V, as the input pair's channel forms from them, and then rise through
-   1.1 V at about 21 ns. The latch nodes part by a tenth of the supply at about 40 ns. The top-plate common mode climbs
-   from 4.3 to 13.3 mV (decision 8) over that time, while the difference moves by at most
-   0.12 mV, mostly as the integration nodes finish their rise. The 128-unit group's bottom
-   plates follow the kick by 0.92 mV on ground and 0.88 mV on vref, the 64-unit group's by
-   0.56 and 0.54 mV, and the 1-unit groups' by about 10 uV. Regeneration then moves the
-   difference by 1.2 mV, after the decision is taken. The enables of group 1 switch in about
-   0.5 ns. When sampling ends, GROUND_ON rises to 1.3 V for about 0.4 ns before REF_OFF falls,
-   and the group's bottom plate moves 3 mV toward ground before it rises to vref.
+   1.1 V at about 21 ns. The latch nodes part by a tenth of the supply at about 40 ns. The
+   top-plate common mode climbs from 4.3 to 13.3 mV (decision 8) over that time, while the
+   difference moves by at most 0.12 mV, mostly as the integration nodes finish their rise.
+   The 128-unit group's bottom plates follow the kick by 0.92 mV on ground and 0.88 mV on
+   vref, the 64-unit group's by 0.56 and 0.54 mV, and the 1-unit groups' by about 10 uV.
+   Regeneration then moves the difference by 1.2 mV, after the decision is taken. The enables
+   of group 1 switch in about 0.5 ns. When sampling ends, GROUND_ON rises to 1.3 V for about
+   0.4 ns before REF_OFF falls, and the group's bottom plate moves 3 mV toward ground before
+   it rises to vref.
 
 Sampler
 -------
