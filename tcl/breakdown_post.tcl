@@ -141,7 +141,7 @@ proc breakdown::group {rail parent cell} {
         sar_sequencer_gates {return sequencer}
         comparator {return comparator}
         sky130_fd_sc_hd__* {return kit_buffers}
-        ssi_mux4 - bottom_switch {return muxes_slices}
+        ssi_mux4 {return muxes}
         ssi_latch {return register}
         sampler {return sampler}
         tswitch {return tswitches}
@@ -158,7 +158,7 @@ proc breakdown::group {rail parent cell} {
 # Sums of the parts by group, in the plan's order, then any others
 proc breakdown::group_sums {sources watts} {
     set sums [dict create]
-    foreach name {reference sequencer comparator kit_buffers muxes_slices switch_control register
+    foreach name {reference sequencer comparator kit_buffers muxes switch_control register
         sampler tswitches} {
         dict set sums $name 0.0
     }

@@ -12,13 +12,13 @@ set codes {286 30 416 160 481}
 set pi 3.14159265358979
 
 # The sources of the known run: 60 nA to the sequencer, a comparator drawing 40 nA on average
-# in a sine of the 100 us conversion period, and 30 nA and 20 nA of reference to a mux and a
-# slice. The rails deliver 100 nA at 1.8 V and 50 nA at 1.2 V, which is 240 nW.
+# in a sine of the 100 us conversion period, and 30 nA and 20 nA of reference to two
+# muxes. The rails deliver 100 nA at 1.8 V and 50 nA at 1.2 V, which is 240 nW.
 set known_sources {
     {v.xdut.v_vdd_xsequencer#branch vdd sar9 xdut.xsequencer sar_sequencer_gates 60e-9}
     {v.xdut.xcore.v_vdd_xcomparator#branch vdd sar9_core xdut.xcore.xcomparator comparator sine}
     {v.xdut.xcore.xswitches.v_vref_xmux_p1#branch vref sar_switches xdut.xcore.xswitches.xmux_p1 ssi_mux4 30e-9}
-    {v.xdut.xcore.xswitches.v_vref_xslice_p1_1#branch vref sar_switches xdut.xcore.xswitches.xslice_p1_1 bottom_switch 20e-9}
+    {v.xdut.xcore.xswitches.v_vref_xmux_p2#branch vref sar_switches xdut.xcore.xswitches.xmux_p2 ssi_mux4 20e-9}
 }
 
 # A run folder and its list of sources. Each source is listed as given and drawn at its
@@ -152,7 +152,7 @@ test breakdown-short-run {a table that ends inside the window fails} -body {
 test breakdown-groups {each cell falls in its plan group, and an unknown one in its own} -body {
     list [breakdown::group vdd sar_switches ssi] [breakdown::group vdd sar_register ssi] \
         [breakdown::group vdd sar9_core sky130_fd_sc_hd__buf_2] \
-        [breakdown::group vref sar_switches bottom_switch] \
+        [breakdown::group vref sar_switches ssi_mux4] \
         [breakdown::group vdd sar_switches kick_guard]
 } -result {switch_control register kit_buffers reference kick_guard}
 
