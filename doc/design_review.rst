@@ -149,9 +149,10 @@ scratch copy with other inputs. The table keeps each finding in our own words.
        a residue of -2.3 mV before decision 9 moved to +2.5 mV and was decided as 1, and
        code centres near both ends converted 1 LSB toward mid-scale.
      - serious
-     - The vref PMOS is widened until the two paths match, and each group's switches grow
-       with the group through bottom_switch slices, so the kick stays common mode (see the
-       design notes).
+     - The vref PMOS is widened until the two paths match, and each group's switches grew
+       with the group through bottom_switch slices. The slices cost about 80 nW, so they were
+       later replaced by a comparator tail of L 3, which slows the kick below the bottom
+       plates' settling and keeps it common mode (see the design notes, "Power margin").
      - Row kick (the project's own, 0.5 mV at three corners), and rows function_tt,
        codes and codes_mismatch with inputs within 3 codes of each end.
    * - The eight dc_codes inputs spanned codes 30 to 481, where the switch states are least

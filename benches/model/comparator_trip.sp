@@ -9,8 +9,8 @@ vdd vdd 0 {vdd}
 
 * Clock path as in sar9_core and sar_register
 * The clock falls at 0.5 us and then every 1 us, and each decision is read 0.45 us later.
-* The comparator resolves in tens of ns at either common mode, so the bench runs ten times
-* faster than the converter.
+* The comparator resolves a 1 mV input within about 0.2 us at ss_cold, so the bench runs ten
+* times faster than the converter.
 vclock clock_source 0 pulse({vdd} 0 0.5u 2n 2n 0.498u 1u)
 rclock clock_source clk 50
 xbuf_clk clk 0 0 vdd vdd clk_core sky130_fd_sc_hd__clkbuf_2
