@@ -422,6 +422,54 @@ Power bench run time
    kit latches with the new clock (run folder energy_new), the same as the datasheet's figures
    to the digits that it prints. It was not run with the old clock alongside.
 
+Cold static current of the sequencer
+   With the clock stopped in cycle 1 of a conversion, the routed sequencer drew 76.4 nA at
+   ss_cold against 1.4 nA at tt. A scratch copy of the power bench with each kit cell's
+   supply through its own 0 V source, the clock held high from 35 us and the current taken
+   from 80 to 120 us (run folder r_split_high_ss, commit 5754dda), put 37.7 nA on each of the
+   two hold buffers that the flow placed on the synchronised reset (xhold7 and xhold8,
+   dlygate4sd3_1), and at most 0.03 nA on any other cell. The clock held low gave the same
+   (r_split_low_ss). The converter's supply drew 77.2 nA in both.
+
+   The cause is the kit's model, not the circuit. Every node of the two buffers sat within
+   0.3 mV of a rail, and the same cell alone with clean rail inputs and an inverter load drew
+   37.7 nA at ss_cold with its input high or low, 0.014 nA at tt and 0.062 nA at ff_hot (run
+   folders r_dly_CORNER). The current flows through whichever of its two long PMOS is off
+   (pfet_01v8_hvt, W 0.42, L 0.5, X1 and X6 of the cell). Such a device alone, with its gate
+   on its source and 1.62 V across it, passes 37.8 nA at ss_cold against 2.4 pA at tt. At the
+   ss corner it does so at any temperature (18 nA at -40 C, 140 nA at 27 C, 316 nA at 70 C),
+   so this is the ss corner's model and not the cold. ngspice selects bin phighvt_model.45 of
+   the continuous models (models_fet.spice, L 0.5 to 1 um, W 0.42 to 0.55 um) and reports
+   these thresholds at ss_cold (run folder r_bin45_ss_cold):
+
+   =========  ==========  ========  ==================
+   W (um)     L (um)      Vth (V)   Off current
+   =========  ==========  ========  ==================
+   0.42       0.50        0.009     37.8 nA
+   0.42       0.51        -351      14.6 uA
+   0.42       0.52        -0.21     566 nA
+   0.42       0.54        1.02      1.8 pA
+   0.42       0.60        1.10      1.8 pA
+   0.45       0.50        1.05      1.8 pA
+   =========  ==========  ========  ==================
+
+   At tt the same bin gives 0.96 V at W 0.42 and L 0.5. The bin's threshold diverges near its
+   narrow, short corner once the ss parameters apply, and a copy with the ss threshold shift of
+   this device set to its tt value still read 74 nA (run folder r_show_sw_vth0). We did not
+   trace the divergence to one term of the bin. An off-current run of every device size in the
+   sky130_fd_sc_hd netlists at ss_cold (run folder r_geoms_ss_cold) found no other size above
+   2.4 pA, near the 1.6 pA that the solver's gmin passes at 1.62 V, and dlygate4sd3_1 is the
+   library's only cell with this device.
+
+   The flow now lists dlygate4sd3_1 among its cells not to use (flow/config.mk). Hold repair
+   took clkdlybuf4s50_1 for the same two buffers, the rest of the routed netlist is unchanged,
+   and the flow reads no violations, 8.170 ns of setup slack and 0.143 ns of hold slack. The
+   split copy with the new netlist read 0.98 nA for the sequencer and 1.79 nA for the
+   converter's supply at ss_cold with the clock high (r_split_high_ss_fix), 0.98 and 1.77 nA
+   with it low (r_split_low_ss_fix), and 1.36 nA for the sequencer at tt and 6.0 nA at ff_hot.
+   None of our own cells uses pfet_01v8_hvt at W 0.42 with L from 0.5 to 0.54 um, and a new
+   device size is checked at ss_cold before it is taken.
+
 DAC array
 ---------
 

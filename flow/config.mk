@@ -46,3 +46,10 @@ export HOLD_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export SEQUENCER_SDC = $(SEQUENCER_ROOT)/flow/constraint.sdc
 export POST_CTS_TCL = $(SEQUENCER_ROOT)/flow/post_cts.tcl
+
+# Hold repair
+# The kit's continuous model gives pfet_01v8_hvt of W 0.42 and L 0.50 to 0.52 a threshold near
+# zero at the ss corner, so two dlygate4sd3_1 hold buffers, the library's only cell with that
+# device, drew 75 nA at ss_cold with the clock stopped (design notes, "Cold static current of
+# the sequencer").
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd3_1
