@@ -7,7 +7,7 @@ BUILD := build
 LEAF_CELLS := ssi ssi_latch ssi_mux4 bottom_switch tswitch sampler comparator
 NETLISTS := $(LEAF_CELLS:%=$(BUILD)/cells/%.spice) $(BUILD)/cells/dac_array.spice
 
-.PHONY: all netlists test dc ripple-phases clean
+.PHONY: all netlists test dc ripple-phases static-power power-corners clean
 
 all: netlists rtl synth routed layout
 
@@ -52,6 +52,24 @@ ripple-phases: $(RIPPLE_PHASES_CORNERS:%=ripple-phases-%)
 ripple-phases-%: all
 	signoff sim signoff/sar9.toml ripple_phases --corner $* --out $(BUILD)/signoff/ripple_phases_$* \
 	  > $(BUILD)/ripple_phases_$*.log 2>&1; status=$$?; cat $(BUILD)/ripple_phases_$*.log; exit $$status
+
+# Static power with the clock stopped in mid-conversion, one run folder a corner
+STATIC_POWER_CORNERS ?= tt ss_cold ff_hot
+
+static-power: $(STATIC_POWER_CORNERS:%=static-power-%)
+
+static-power-%: all
+	signoff sim signoff/sar9.toml static_power --corner $* --out $(BUILD)/signoff/static_power_$* \
+	  > $(BUILD)/static_power_$*.log 2>&1; status=$$?; cat $(BUILD)/static_power_$*.log; exit $$status
+
+# Power bench at the slow and fast corners for the datasheet, about 15 minutes a run, outside CI
+POWER_CORNERS ?= ss_cold ff_hot
+
+power-corners: $(POWER_CORNERS:%=power-corner-%)
+
+power-corner-%: all
+	signoff sim signoff/sar9.toml power --corner $* --out $(BUILD)/signoff/power_$* \
+	  > $(BUILD)/power_$*.log 2>&1; status=$$?; cat $(BUILD)/power_$*.log; exit $$status
 
 clean:
 	rm -rf $(BUILD)

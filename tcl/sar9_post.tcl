@@ -168,9 +168,130 @@ proc power {} {
     puts "total_nw = [format %.2f [expr {$watts * 1e9}]]"
 }
 
+# A level read from the table, which must lie within 10 % of a rail
+proc rail_level {table name at supply} {
+    set level [sar9::value_at [sar9::column $table time] [sar9::column $table $name] $at]
+    if {$level > 0.1 * $supply && $level < 0.9 * $supply} {
+        error [format "%s is at %.3f V at %.1f us, between the rails" $name $level [expr {$at * 1e6}]]
+    }
+    return [expr {$level > 0.5 * $supply}]
+}
+
+# The stopped converter must sit in the bit cycle where its clock stopped, with every decision
+# taken so far on the ideal code's bits. In the low state the comparator has taken decision k
+# as well, so the window checks one bit more.
+proc check_stopped_state {table window supply decided_extra} {
+    lassign $window from to
+    set found {}
+    foreach at [list $from $to] {
+        if {[rail_level $table sample $at $supply] || ![rail_level $table conv $at $supply]} {
+            error [format "the converter is not in a bit cycle at %.1f us" [expr {$at * 1e6}]]
+        }
+        set cycles {}
+        foreach k {1 2 3 4 5 6 7 8 9} {
+            if {[rail_level $table st$k $at $supply]} {
+                lappend cycles $k
+            }
+        }
+        if {[llength $cycles] != 1} {
+            error [format "%d st lines are high at %.1f us" [llength $cycles] [expr {$at * 1e6}]]
+        }
+        lappend found [lindex $cycles 0]
+    }
+    if {[lindex $found 0] != [lindex $found 1]} {
+        error "the cycle moved from [lindex $found 0] to [lindex $found 1] with the clock stopped"
+    }
+    set cycle [lindex $found 0]
+
+    set times [sar9::column $table time]
+    set sample_falls [sar9::crossings $times [sar9::column $table sample] [expr {0.5 * $supply}] fall]
+    if {[llength $sample_falls] == 0} {
+        error "sample never fell, so no conversion began"
+    }
+    set sampled [lindex $sample_falls end]
+    set vdiff [expr {[sar9::value_at $times [sar9::column $table vin_p] $sampled]
+                     - [sar9::value_at $times [sar9::column $table vin_n] $sampled]}]
+    set ideal [sar9::ideal_code $vdiff [sar9::setting SIGNOFF_VREF]]
+    for {set decision 1} {$decision < $cycle + $decided_extra} {incr decision} {
+        set bit [expr {9 - $decision}]
+        if {[rail_level $table bit$bit $to $supply] != (($ideal >> $bit) & 1)} {
+            error [format "decision %d reads %d at %.1f us, but code %d needs %d" $decision \
+                [rail_level $table bit$bit $to $supply] [expr {$to * 1e6}] $ideal \
+                [expr {($ideal >> $bit) & 1}]]
+        }
+    }
+    return $cycle
+}
+
+# Average supply and reference currents and power over a window, and the power of each half
+proc static_figures {table from to} {
+    set times [sar9::column $table time]
+    set figures [dict create]
+    foreach {name current} {supply vsupply#branch reference vreference#branch} {
+        set delivered [lmap value [sar9::column $table $current] {expr {-$value}}]
+        dict set figures $name [expr {[sar9::integral $times $delivered $from $to] / ($to - $from)}]
+    }
+    set rails {vdd_source vsupply#branch vref_source vreference#branch}
+    set middle [expr {0.5 * ($from + $to)}]
+    dict set figures power [sar9::average_power $table $rails $from $to]
+    dict set figures halves [list [sar9::average_power $table $rails $from $middle] \
+        [sar9::average_power $table $rails $middle $to]]
+    return $figures
+}
+
+# The clock stops high after its last rising edge and low after its last falling edge. Each
+# state is read from 50 us after its edge, the high one up to 1 us before the falling edge,
+# and counts only if its two halves agree within 2 %.
+proc static_power {} {
+    set table [run_table static_power.txt]
+    set supply [sar9::setting SIGNOFF_VDD]
+    set settle 50e-6
+    set shortest 20e-6
+
+    set times [sar9::column $table time]
+    set clock [sar9::column $table clk]
+    set rises [sar9::crossings $times $clock [expr {0.5 * $supply}] rise]
+    set falls [sar9::crossings $times $clock [expr {0.5 * $supply}] fall]
+    if {[llength $rises] == 0 || [llength $falls] == 0} {
+        error "the clock never ran"
+    }
+    set stop_high [lindex $rises end]
+    set stop_low [lindex $falls end]
+    if {$stop_low < $stop_high + $settle + $shortest + 1e-6} {
+        error [format "the clock stayed high for only %.1f us" [expr {($stop_low - $stop_high) * 1e6}]]
+    }
+    set windows [dict create \
+        high [list [expr {$stop_high + $settle}] [expr {$stop_low - 1e-6}]] \
+        low [list [expr {$stop_low + $settle}] [lindex $times end]]]
+    if {[lindex [dict get $windows low] 1] - [lindex [dict get $windows low] 0] < $shortest} {
+        error [format "the run ended %.1f us after the clock stopped low" \
+            [expr {([lindex $times end] - $stop_low) * 1e6}]]
+    }
+
+    set powers {}
+    foreach state {high low} extra {0 1} {
+        set window [dict get $windows $state]
+        set cycle [check_stopped_state $table $window $supply $extra]
+        set figures [static_figures $table {*}$window]
+        set power [dict get $figures power]
+        lassign [dict get $figures halves] first second
+        if {abs($first - $second) > 0.02 * abs($power)} {
+            error [format "clock stopped %s: %.4g and %.4g nW in the two halves, not settled" \
+                $state [expr {$first * 1e9}] [expr {$second * 1e9}]]
+        }
+        puts [format "clock stopped %s in cycle %d, %.0f to %.0f us" $state $cycle \
+            {*}[lmap at $window {expr {$at * 1e6}}]]
+        puts [format "static_%s_nw = %.4f" $state [expr {$power * 1e9}]]
+        puts [format "supply_%s_na = %.4f" $state [expr {[dict get $figures supply] * 1e9}]]
+        puts [format "reference_%s_na = %.4f" $state [expr {[dict get $figures reference] * 1e9}]]
+        lappend powers $power
+    }
+    puts [format "static_nw = %.4f" [expr {[tcl::mathfunc::max {*}$powers] * 1e9}]]
+}
+
 # Run as a post script, or sourced by the dc_codes command bench
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set benches {dc_codes ripple ripple_phases droop power}
+    set benches {dc_codes ripple ripple_phases droop power static_power}
     set bench [lindex $argv 0]
     if {$bench ni $benches} {
         puts stderr "usage: sar9_post.tcl [join $benches |]"

@@ -253,6 +253,114 @@ test power-last-unread {a run that ends before the last code is read fails} -bod
     run_post $folder power
 } -match glob -result {1 {*3 conversions sampled in the power window were read, expected 4*}}
 
+# A static power run: the clock runs to its rising edge at 75 us, stays high to 175 us and then
+# stays low to the end. The converter samples code 286 from 25 us and is in cycle 5 from 75 us.
+# The rails draw 1 uA while the clock runs, then the given currents in each stopped state.
+# Options change one thing: the supply current at the end of the high state, a bit level, or
+# the end of the run.
+proc write_static_run {path high low args} {
+    set options [dict merge {high_end {} bit7 {} end 275 dropped {}} $args]
+    set names {time clk vdd_source vsupply#branch vref_source vreference#branch vin_p vin_n
+        sample conv st1 st2 st3 st4 st5 st6 st7 st8 st9
+        bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0}
+    set code 286
+    set rows {}
+    for {set step 0} {$step <= 2 * [dict get $options end]} {incr step} {
+        set t [expr {$step / 2.0}]
+        set phase [expr {fmod($t, 10.0)}]
+        if {$t < 75} {
+            set clock [expr {$phase >= 5 ? 1.8 : 0.0}]
+        } else {
+            set clock [expr {$t < 175 ? 1.8 : 0.0}]
+        }
+        set cycle [expr {$t < 25 ? 0 : min(5, int(($t - 25) / 10))}]
+        if {$t < 75} {
+            lassign {1e-6 1e-6} supply reference
+        } elseif {$t < 175} {
+            lassign $high supply reference
+            if {[dict get $options high_end] ne "" && $t >= 150} {
+                set supply [dict get $options high_end]
+            }
+        } else {
+            lassign $low supply reference
+        }
+        set row [list [expr {$t * 1e-6}] $clock 1.8 [expr {-$supply}] 1.2 [expr {-$reference}] \
+            0.671484375 0.528515625 [expr {$cycle == 0 ? 1.8 : 0.0}] [expr {$cycle > 0 ? 1.8 : 0.0}]]
+        foreach k {1 2 3 4 5 6 7 8 9} {
+            lappend row [expr {$cycle == $k ? 1.8 : 0.0}]
+        }
+        for {set bit 8} {$bit >= 0} {incr bit -1} {
+            set decision [expr {9 - $bit}]
+            set taken [expr {$t >= 30 + 10 * $decision}]
+            if {$decision == 5} {
+                set taken [expr {$t >= 175.5}]
+            }
+            set level [expr {$taken && (($code >> $bit) & 1) ? 1.8 : 0.0}]
+            if {$bit == 7 && [dict get $options bit7] ne ""} {
+                set level [dict get $options bit7]
+            }
+            lappend row $level
+        }
+        lappend rows $row
+    }
+    write_table $path {*}[drop_columns [list $names $rows] [dict get $options dropped]]
+}
+
+test static-known {100 nA and 10 nA held high, 50 nA and 20 nA held low} -body {
+    set folder [makeDirectory static_known]
+    write_static_run [file join $folder static_power.txt] {100e-9 10e-9} {50e-9 20e-9}
+    lassign [run_post $folder static_power] status output
+    list $status [regexp -line {^static_high_nw = 192.0000$} $output] \
+        [regexp -line {^static_low_nw = 114.0000$} $output] \
+        [regexp -line {^supply_high_na = 100.0000$} $output] \
+        [regexp -line {^reference_low_na = 20.0000$} $output] \
+        [regexp -line {^static_nw = 192.0000$} $output]
+} -result {0 1 1 1 1 1}
+
+test static-low-worse {the low state sets static_nw when it draws more} -body {
+    set folder [makeDirectory static_low_worse]
+    write_static_run [file join $folder static_power.txt] {50e-9 20e-9} {100e-9 10e-9}
+    lassign [run_post $folder static_power] status output
+    list $status [regexp -line {^static_nw = 192.0000$} $output] \
+        [regexp -line {^static_high_nw = 114.0000$} $output]
+} -result {0 1 1}
+
+test static-not-settled {a supply current that moves by a tenth within the window fails} -body {
+    set folder [makeDirectory static_not_settled]
+    write_static_run [file join $folder static_power.txt] {100e-9 10e-9} {50e-9 20e-9} \
+        high_end 110e-9
+    run_post $folder static_power
+} -match glob -result {1 {*clock stopped high*not settled*}}
+
+test static-wrong-decision {a decision off the input's code fails} -body {
+    set folder [makeDirectory static_wrong_decision]
+    write_static_run [file join $folder static_power.txt] {100e-9 10e-9} {50e-9 20e-9} bit7 1.8
+    run_post $folder static_power
+} -match glob -result {1 {*decision 2 reads 1*code 286 needs 0*}}
+
+test static-mid-rail {a bit between the rails fails} -body {
+    set folder [makeDirectory static_mid_rail]
+    write_static_run [file join $folder static_power.txt] {100e-9 10e-9} {50e-9 20e-9} bit7 0.9
+    run_post $folder static_power
+} -match glob -result {1 {*bit7 is at 0.900 V*between the rails*}}
+
+test static-short-run {a run that ends 20 us after the clock stops low fails} -body {
+    set folder [makeDirectory static_short]
+    write_static_run [file join $folder static_power.txt] {100e-9 10e-9} {50e-9 20e-9} end 195
+    run_post $folder static_power
+} -match glob -result {1 {*run ended 20.* us after the clock stopped low*}}
+
+test static-missing-reference {a table without the reference current fails} -body {
+    set folder [makeDirectory static_missing_reference]
+    write_static_run [file join $folder static_power.txt] {100e-9 10e-9} {50e-9 20e-9} \
+        dropped vreference#branch
+    run_post $folder static_power
+} -match glob -result {1 {*no column vreference#branch*}}
+
+test static-missing {a missing ngspice output fails} -body {
+    run_post [makeDirectory static_missing] static_power
+} -match glob -result {1 {*no ngspice output at *static_power.txt*}}
+
 test unknown-bench {an unknown bench name fails} -body {
     run_post [makeDirectory unknown] noise
 } -match glob -result {2 *usage*}
