@@ -80,8 +80,8 @@ C {devices/lab_pin.sym} 820 -170 0 1 {name=l41 lab=sharp}
 C {devices/lab_pin.sym} 780 -140 0 0 {name=l42 lab=slow_2}
 C {devices/lab_pin.sym} 820 -110 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 820 -140 0 1 {name=l44 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -40 0 0 {name=M11 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {drives 20 mux and T-switch gates and 100 fF of wire} 840 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 -40 0 0 {name=M11 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {drives 20 mux and T-switch gates and 100 fF of wire, hvt since it is off through the hold} 840 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 -70 0 1 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 780 -40 0 0 {name=l46 lab=sharp}
 C {devices/lab_pin.sym} 820 -10 0 1 {name=l47 lab=SAMPLE_D}

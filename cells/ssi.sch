@@ -6,6 +6,7 @@ V {}
 S {}
 E {}
 T {Soft-supply inverter, Y = !A & B} -420 -540 0 0 0.4 0.4 {}
+T {PMOS are hvt, as in the kit logic. Plain pfet_01v8 leaks 2 nA at ff_hot} -420 -470 0 0 0.2 0.2 {}
 T {B must be a rail, the sample bus or a static CMOS output} -420 -500 0 0 0.25 0.25 {}
 T {A inverter, shares VSS with MN3} -40 -440 0 0 0.25 0.25 {}
 T {min W, logic only} 60 -320 0 0 0.2 0.2 {}
@@ -19,7 +20,7 @@ C {devices/ipin.sym} -380 -360 0 0 {name=p2 lab=B}
 C {devices/opin.sym} -360 -320 0 0 {name=p3 lab=Y}
 C {devices/iopin.sym} -380 -260 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -380 -220 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -360 0 0 {name=MP1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -360 0 0 {name=MP1
 L=0.15
 W=0.42
 nf=1
@@ -30,7 +31,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -390 0 1 {name=l1 sig_type=std_logic lab=VDD}
@@ -73,7 +74,7 @@ C {devices/lab_pin.sym} 320 -390 0 1 {name=l9 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 280 -360 0 0 {name=l10 sig_type=std_logic lab=AB}
 C {devices/lab_pin.sym} 320 -330 0 1 {name=l11 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 320 -360 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -160 0 0 {name=MP2
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -160 0 0 {name=MP2
 L=0.15
 W=0.42
 nf=1
@@ -84,7 +85,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 -190 0 1 {name=l13 sig_type=std_logic lab=B}

@@ -8,6 +8,7 @@ E {}
 T {SSI D-latch, transparent while EN is high} -420 -960 0 0 0.4 0.4 {}
 T {EN is itself an SSI output, so it drives gates only. The SB gate is a NOR
 with the inverted enable in place of an SSI with EN as its soft supply.} -420 -910 0 0 0.25 0.25 {}
+T {PMOS are hvt, as in the kit logic. Plain pfet_01v8 leaks 2 nA at ff_hot} -420 -860 0 0 0.2 0.2 {}
 T {R = NAND(EN, D)} -20 -820 0 0 0.3 0.3 {}
 T {enable inverter} 480 -820 0 0 0.3 0.3 {}
 T {SB = EN & !D} 780 -820 0 0 0.3 0.3 {}
@@ -42,7 +43,7 @@ C {devices/opin.sym} -360 -680 0 0 {name=p3 lab=Q}
 C {devices/opin.sym} -360 -640 0 0 {name=p4 lab=QB}
 C {devices/iopin.sym} -380 -580 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -380 -540 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -700 0 0 {name=MP1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -700 0 0 {name=MP1
 L=0.15
 W=0.42
 nf=1
@@ -53,14 +54,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -730 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 -700 0 0 {name=l2 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 20 -670 0 1 {name=l3 sig_type=std_logic lab=R}
 C {devices/lab_pin.sym} 20 -700 0 1 {name=l4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -700 0 0 {name=MP2
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -700 0 0 {name=MP2
 L=0.15
 W=0.42
 nf=1
@@ -71,7 +72,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 -730 0 1 {name=l5 sig_type=std_logic lab=VDD}
@@ -114,7 +115,7 @@ C {devices/lab_pin.sym} 20 -330 0 1 {name=l13 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l14 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -700 0 0 {name=MP3
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -700 0 0 {name=MP3
 L=0.15
 W=0.42
 nf=1
@@ -125,7 +126,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 -730 0 1 {name=l17 sig_type=std_logic lab=VDD}
@@ -150,7 +151,7 @@ C {devices/lab_pin.sym} 520 -530 0 1 {name=l21 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 480 -500 0 0 {name=l22 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 520 -470 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 520 -500 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -700 0 0 {name=MP4
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 -700 0 0 {name=MP4
 L=0.15
 W=0.42
 nf=1
@@ -161,14 +162,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -730 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 780 -700 0 0 {name=l26 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 820 -670 0 1 {name=l27 sig_type=std_logic lab=P4}
 C {devices/lab_pin.sym} 820 -700 0 1 {name=l28 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -500 0 0 {name=MP5
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 -500 0 0 {name=MP5
 L=0.15
 W=0.42
 nf=1
@@ -179,7 +180,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -530 0 1 {name=l29 sig_type=std_logic lab=P4}
@@ -222,7 +223,7 @@ C {devices/lab_pin.sym} 1020 -330 0 1 {name=l37 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 980 -300 0 0 {name=l38 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 1020 -270 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 -300 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -700 0 0 {name=MP6
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 -700 0 0 {name=MP6
 L=0.15
 W=0.42
 nf=1
@@ -233,14 +234,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1320 -730 0 1 {name=l41 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1280 -700 0 0 {name=l42 sig_type=std_logic lab=QBI}
 C {devices/lab_pin.sym} 1320 -670 0 1 {name=l43 sig_type=std_logic lab=P6}
 C {devices/lab_pin.sym} 1320 -700 0 1 {name=l44 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -500 0 0 {name=MP7
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 -500 0 0 {name=MP7
 L=0.15
 W=0.42
 nf=1
@@ -251,7 +252,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1320 -530 0 1 {name=l45 sig_type=std_logic lab=P6}
@@ -294,7 +295,7 @@ C {devices/lab_pin.sym} 1520 -330 0 1 {name=l53 sig_type=std_logic lab=QI}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=l54 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 1520 -270 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 -300 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -700 0 0 {name=MP8
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 -700 0 0 {name=MP8
 L=0.15
 W=0.42
 nf=1
@@ -305,7 +306,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1820 -730 0 1 {name=l57 sig_type=std_logic lab=VDD}
@@ -348,7 +349,7 @@ C {devices/lab_pin.sym} 2120 -730 0 1 {name=l65 sig_type=std_logic lab=R}
 C {devices/lab_pin.sym} 2080 -700 0 0 {name=l66 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 2120 -670 0 1 {name=l67 sig_type=std_logic lab=QBI}
 C {devices/lab_pin.sym} 2120 -700 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -500 0 0 {name=MP9
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2100 -500 0 0 {name=MP9
 L=0.15
 W=0.42
 nf=1
@@ -359,7 +360,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2120 -530 0 1 {name=l69 sig_type=std_logic lab=R}
@@ -384,7 +385,7 @@ C {devices/lab_pin.sym} 2120 -330 0 1 {name=l73 sig_type=std_logic lab=QBI}
 C {devices/lab_pin.sym} 2080 -300 0 0 {name=l74 sig_type=std_logic lab=QI}
 C {devices/lab_pin.sym} 2120 -270 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 -300 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -700 0 0 {name=MP10
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2400 -700 0 0 {name=MP10
 L=0.15
 W=0.42
 nf=1
@@ -395,7 +396,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2420 -730 0 1 {name=l77 sig_type=std_logic lab=VDD}

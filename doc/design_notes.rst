@@ -151,6 +151,84 @@ Conversion run time
    stimulus, and abstol and vntol were not tried. The decks already save only the vectors
    that their posts and measures read.
 
+Static current
+   The static power bench (benches/static_power.sp, ``make static-power``) stops the clock in
+   cycle 5 of a conversion of the code 286 centre, first high and then low, and reads the
+   supply and the reference once they have settled. With the deck of commit e0227c0 and the
+   cells as they were, it read 6.83 nW at tt and 335.8 nW at ff_hot with the clock high, and
+   6.37 and 270.5 nW with it low (scratch run folders s_static_tt and s_static_ff_hot).
+
+   A copy with every instance's supply through its own 0 V source, clock high, ff_hot
+   (l_split_high_ff), split the 169.1 nA of the supply as follows.
+
+   ===============================================  ========  ========
+   Part                                             Before    After
+   ===============================================  ========  ========
+   register: nine ssi_latch                         48.9 nA   0.63 nA
+   register: enable and comp_clk SSIs               19.6 nA   0.27 nA
+   switches: 18 ssi_mux4                            35.9 nA   35.9 nA
+   switches: 16 select SSIs                         15.8 nA   0.19 nA
+   sampler                                          29.4 nA   0.04 nA
+   kit buffers of the sequencer lines               13 nA     1.3 nA
+   routed sequencer                                 6.0 nA    6.0 nA
+   supply in all                                    169.1 nA  44.9 nA
+   ===============================================  ========  ========
+
+   Nearly all of it came from minimum-length pfet_01v8 that were off with the whole supply
+   across them, 1.96 nA each at ff_hot against 13 pA for pfet_01v8_hvt of the same size and
+   6 pA for pfet_01v8 of L 0.35 (run folder r_devices_ff_hot). A device list of each cell in
+   its held state (r_leak_svt) named them. In a latch holding 1 these are MP8 and MP9, and in
+   one holding 0, MP5, MP6 and MP10. In an SSI with A high, MP1 of the A inverter leaks from
+   the supply and MP2 from the B line, so the nine enables leak while the clock is high. In the
+   sampler, M11 (W 1) of the sample_d driver is off through the whole hold and passed 29.4 nA.
+   The kit buffers' share was the current that their outputs fed into the SSIs' MP2.
+
+   Every PMOS of ssi and ssi_latch and M11 of the sampler are now pfet_01v8_hvt of the same
+   size, as in the kit's own logic, which keeps their gate load. The split copy then read the
+   After column (l_split_high_ff_hvt), and the static power bench reads:
+
+   ========  ==================  ==================  ===========================
+   Corner    Clock high          Clock low           Run folder
+   ========  ==================  ==================  ===========================
+   tt        5.19 nW (6.83)      5.09 nW (6.37)      build/signoff/static_power_tt
+   ss_cold   3.20 nW (3.20)      3.15 nW (3.15)      build/signoff/static_power_ss_cold
+   ff_hot    89.97 nW (335.8)    90.13 nW (270.5)    build/signoff/static_power_ff_hot
+   ========  ==================  ==================  ===========================
+
+   The figures in brackets are from before the change (s_static_CORNER). The block benches
+   with the change on scratch copies of the netlists (folders h_BENCH_CORNER, the unchanged
+   cells in b_BENCH_CORNER) read:
+
+   ======================================  =================  =================
+   Figure                                  ss_cold            ff_hot
+   ======================================  =================  =================
+   ssi, A falling to Y rising              0.243 to 0.294 ns  0.133 to 0.152 ns
+   ssi, B rising to Y rising               0.161 to 0.187 ns  0.060 to 0.066 ns
+   ssi, supply leakage                     6.7 to 7.0 pA      1963 to 29 pA
+   ssi_latch, D to Q                       0.575 to 0.821 ns  0.096 to 0.143 ns
+   ssi_latch, supply leakage               24 to 24 pA        5389 to 99 pA
+   sampler, sample_d rising delay          57.6 to 58.2 ns    24.9 to 25.0 ns
+   sampler, sample_d falling delay         75.9 to 75.8 ns    31.5 to 31.7 ns
+   sampler, top-plate leakage              1.8 to 1.8 pA      1.26 to 1.38 pA
+   ======================================  =================  =================
+
+   The latch still writes within a nanosecond at ss_cold, against the 5 us half cycle, and
+   its held levels did not move. The droop bench at ff_hot read 0.0135 mV, as before
+   (h_droop_ff_hot), and dc_codes at ss_cold converted all eight inputs exactly, with a
+   smallest residue of 2.107 mV and the model in agreement (h_dc_codes_ss_cold).
+
+   The 36 nA left at ff_hot is the muxes'. From the cell's states we take the leakers to be
+   MP2 of the B inverter with the select high and MP4 of the REF_OFF inverter with REF_ON high,
+   though no device list of the mux was made. Its five minimum PMOS were tried as
+   pfet_01v8_hvt in the mux's block bench (m_mux_CORNER). Its leakage at ff_hot fell from
+   between 1.96 and 6.0 nA to at most 0.31 nA, but the charge that passes from vref into the
+   bus as sampling starts, which the reference pays on every conversion, rose from 115 to
+   209 fC at ss_cold, and the overlap charge from vref to ground when a reset moves a group to
+   vref rose from 2923 to 3245 fC. With MP4 left as it is (m2_mux_CORNER) the charge into the
+   bus stayed at 115 fC at ss_cold and 161 fC at ff_hot, the overlap charge to ground rose to
+   3237 fC, and the leakage at ff_hot was between 0.12 and 2.04 nA. The mux belongs to the kick
+   remedy's work and is not changed here.
+
 Sampler
 -------
 

@@ -115,6 +115,19 @@ so it runs outside CI as `make ripple-phases`. Its runs on the present design we
 | ss_cold | 0 LSB | 0 LSB | yes | 53 min |
 | ff_hot | 0 LSB | 0 LSB | yes | 48 min |
 
+The static power bench stops the clock in cycle 5 of a conversion, first high and then low,
+and reads the supply and the reference once they have settled (`make static-power`, one run
+a corner of about 3 CPU minutes). static_nw is the larger of the two states.
+
+| Corner | Clock high | Clock low | static_nw |
+|---|---|---|---|
+| tt | 5.19 nW (2.80 nA, 0.13 nA) | 5.09 nW (2.74 nA, 0.13 nA) | 5.19 nW |
+| ss_cold | 3.20 nW (1.86 nA, 0.15 nA) | 3.15 nW (1.84 nA, 0.14 nA) | 3.20 nW |
+| ff_hot | 89.97 nW (44.91 nA, 0.88 nA) | 90.13 nW (44.91 nA, 1.01 nA) | 90.13 nW |
+
+The currents in brackets are the supply's and the reference's. At ff_hot the 18 bottom-plate
+muxes draw 36 nA of the supply (design notes, "Static current").
+
 Each block's shortest bench was also run at the crossings of the specification's ranges
 (`make crossings`), and the converter's dc_codes bench at ff, 70 C and 1.62 V
 (`make crossing-dc-codes`, all eight codes exact). Every block passed what its bench checks.
@@ -147,6 +160,8 @@ builds everything, runs the tests and both sign-off runs, and prints `signoff/pe
 | `make layout` | draws the DAC array (part of `make all`) |
 | `make layout-png` | renders `doc/dac_array_layout.png` from the drawn array |
 | `make ripple-phases` | the ripple bench with edges on decisions 1 and 8, one run a corner |
+| `make static-power` | the static power bench at tt, ss_cold and ff_hot, one run a corner |
+| `make power-corners` | the power bench at ss_cold and ff_hot, one run a corner |
 | `make crossings` | the block benches at the crossings of the corners |
 | `make crossing-dc-codes` | dc_codes at ff, 70 C and 1.62 V, with the model on the same inputs |
 | `make routed` | the sequencer through the OpenROAD flow and its routed netlist in SPICE (part of `make all`) |
