@@ -226,8 +226,15 @@ Static current
    209 fC at ss_cold, and the overlap charge from vref to ground when a reset moves a group to
    vref rose from 2923 to 3245 fC. With MP4 left as it is (m2_mux_CORNER) the charge into the
    bus stayed at 115 fC at ss_cold and 161 fC at ff_hot, the overlap charge to ground rose to
-   3237 fC, and the leakage at ff_hot was between 0.12 and 2.04 nA. The mux belongs to the kick
+   3237 fC, and the leakage at ff_hot was between 0.12 and 2.04 nA. In the split copy of the
+   converter at ff_hot with the clock high, the 18 muxes drew 0.98 nA with all five PMOS
+   changed (l_split_high_ff_mux) and 28.2 nA with MP4 kept (l_split_high_ff_mux2), against
+   35.9 nA, and the supply 9.96 and 37.1 nA against 44.9 nA. The mux belongs to the kick
    remedy's work and is not changed here.
+
+   The power bench at tt read 382.72 nW with the new routed sequencer alone
+   (p_power_tt_fix) and 382.29 nW with these cells as well (p_power_tt_hvt), each with its
+   four codes exact, against 381.95 nW before.
 
 Sampler
 -------

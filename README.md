@@ -128,6 +128,10 @@ a corner of about 3 CPU minutes). static_nw is the larger of the two states.
 The currents in brackets are the supply's and the reference's. At ff_hot the 18 bottom-plate
 muxes draw 36 nA of the supply (design notes, "Static current").
 
+The power bench at the other corners (`make power-corners`, about 15 minutes a run) read
+319.31 nW at ss_cold and 581.29 nW at ff_hot, with the four codes of its window exact at
+each, and 382.29 nW at tt in the same state of the design.
+
 Each block's shortest bench was also run at the crossings of the specification's ranges
 (`make crossings`), and the converter's dc_codes bench at ff, 70 C and 1.62 V
 (`make crossing-dc-codes`, all eight codes exact). Every block passed what its bench checks.
