@@ -325,6 +325,91 @@ Power margin
    0.4 ns before REF_OFF falls, and the group's bottom plate moves 3 mV toward ground before
    it rises to vref.
 
+Static current
+   The static power bench (benches/static_power.sp, ``make static-power``) stops the clock in
+   cycle 5 of a conversion of the code 286 centre, first high and then low, and reads the
+   supply and the reference once they have settled. With the deck of commit e0227c0 and the
+   cells as they were, it read 6.83 nW at tt and 335.8 nW at ff_hot with the clock high, and
+   6.37 and 270.5 nW with it low (scratch run folders s_static_tt and s_static_ff_hot).
+
+   A copy with every instance's supply through its own 0 V source, clock high, ff_hot
+   (l_split_high_ff), split the 169.1 nA of the supply as follows.
+
+   ===============================================  ========  ========
+   Part                                             Before    After
+   ===============================================  ========  ========
+   register: nine ssi_latch                         48.9 nA   0.63 nA
+   register: enable and comp_clk SSIs               19.6 nA   0.27 nA
+   switches: 18 ssi_mux4                            35.9 nA   35.9 nA
+   switches: 16 select SSIs                         15.8 nA   0.19 nA
+   sampler                                          29.4 nA   0.04 nA
+   kit buffers of the sequencer lines               13 nA     1.3 nA
+   routed sequencer                                 6.0 nA    6.0 nA
+   supply in all                                    169.1 nA  44.9 nA
+   ===============================================  ========  ========
+
+   Nearly all of it came from minimum-length pfet_01v8 that were off with the whole supply
+   across them, 1.96 nA each at ff_hot against 13 pA for pfet_01v8_hvt of the same size and
+   6 pA for pfet_01v8 of L 0.35 (run folder r_devices_ff_hot). A device list of each cell in
+   its held state (r_leak_svt) named them. In a latch holding 1 these are MP8 and MP9, and in
+   one holding 0, MP5, MP6 and MP10. In an SSI with A high, MP1 of the A inverter leaks from
+   the supply and MP2 from the B line, so the nine enables leak while the clock is high. In the
+   sampler, M11 (W 1) of the sample_d driver is off through the whole hold and passed 29.4 nA.
+   The kit buffers' share was the current that their outputs fed into the SSIs' MP2.
+
+   Every PMOS of ssi and ssi_latch and M11 of the sampler are now pfet_01v8_hvt of the same
+   size, as in the kit's own logic, which keeps their gate load. The split copy then read the
+   After column (l_split_high_ff_hvt), and the static power bench reads:
+
+   ========  ==================  ==================  ===========================
+   Corner    Clock high          Clock low           Run folder
+   ========  ==================  ==================  ===========================
+   tt        5.19 nW (6.83)      5.09 nW (6.37)      build/signoff/static_power_tt
+   ss_cold   3.20 nW (3.20)      3.15 nW (3.15)      build/signoff/static_power_ss_cold
+   ff_hot    89.97 nW (335.8)    90.13 nW (270.5)    build/signoff/static_power_ff_hot
+   ========  ==================  ==================  ===========================
+
+   The figures in brackets are from before the change (s_static_CORNER). The block benches
+   with the change on scratch copies of the netlists (folders h_BENCH_CORNER, the unchanged
+   cells in b_BENCH_CORNER) read:
+
+   ======================================  =================  =================
+   Figure                                  ss_cold            ff_hot
+   ======================================  =================  =================
+   ssi, A falling to Y rising              0.243 to 0.294 ns  0.133 to 0.152 ns
+   ssi, B rising to Y rising               0.161 to 0.187 ns  0.060 to 0.066 ns
+   ssi, supply leakage                     6.7 to 7.0 pA      1963 to 29 pA
+   ssi_latch, D to Q                       0.575 to 0.821 ns  0.096 to 0.143 ns
+   ssi_latch, supply leakage               24 to 24 pA        5389 to 99 pA
+   sampler, sample_d rising delay          57.6 to 58.2 ns    24.9 to 25.0 ns
+   sampler, sample_d falling delay         75.9 to 75.8 ns    31.5 to 31.7 ns
+   sampler, top-plate leakage              1.8 to 1.8 pA      1.26 to 1.38 pA
+   ======================================  =================  =================
+
+   The latch still writes within a nanosecond at ss_cold, against the 5 us half cycle, and
+   its held levels did not move. The droop bench at ff_hot read 0.0135 mV, as before
+   (h_droop_ff_hot), and dc_codes at ss_cold converted all eight inputs exactly, with a
+   smallest residue of 2.107 mV and the model in agreement (h_dc_codes_ss_cold).
+
+   The 36 nA left at ff_hot is the muxes'. From the cell's states we take the leakers to be
+   MP2 of the B inverter with the select high and MP4 of the REF_OFF inverter with REF_ON high,
+   though no device list of the mux was made. Its five minimum PMOS were tried as
+   pfet_01v8_hvt in the mux's block bench (m_mux_CORNER). Its leakage at ff_hot fell from
+   between 1.96 and 6.0 nA to at most 0.31 nA, but the charge that passes from vref into the
+   bus as sampling starts, which the reference pays on every conversion, rose from 115 to
+   209 fC at ss_cold, and the overlap charge from vref to ground when a reset moves a group to
+   vref rose from 2923 to 3245 fC. With MP4 left as it is (m2_mux_CORNER) the charge into the
+   bus stayed at 115 fC at ss_cold and 161 fC at ff_hot, the overlap charge to ground rose to
+   3237 fC, and the leakage at ff_hot was between 0.12 and 2.04 nA. In the split copy of the
+   converter at ff_hot with the clock high, the 18 muxes drew 0.98 nA with all five PMOS
+   changed (l_split_high_ff_mux) and 28.2 nA with MP4 kept (l_split_high_ff_mux2), against
+   35.9 nA, and the supply 9.96 and 37.1 nA against 44.9 nA. The mux belongs to the kick
+   remedy's work and is not changed here.
+
+   The power bench at tt read 382.72 nW with the new routed sequencer alone
+   (p_power_tt_fix) and 382.29 nW with these cells as well (p_power_tt_hvt), each with its
+   four codes exact, against 381.95 nW before.
+
 Sampler
 -------
 
@@ -595,6 +680,54 @@ Power bench run time
    2509.7 and 2547.4 fJ for the SSI register and 1437.7, 828.84, 2266.6 and 2302.3 fJ for the
    kit latches with the new clock (run folder energy_new), the same as the datasheet's figures
    to the digits that it prints. It was not run with the old clock alongside.
+
+Cold static current of the sequencer
+   With the clock stopped in cycle 1 of a conversion, the routed sequencer drew 76.4 nA at
+   ss_cold against 1.4 nA at tt. A scratch copy of the power bench with each kit cell's
+   supply through its own 0 V source, the clock held high from 35 us and the current taken
+   from 80 to 120 us (run folder r_split_high_ss, commit 5754dda), put 37.7 nA on each of the
+   two hold buffers that the flow placed on the synchronised reset (xhold7 and xhold8,
+   dlygate4sd3_1), and at most 0.03 nA on any other cell. The clock held low gave the same
+   (r_split_low_ss). The converter's supply drew 77.2 nA in both.
+
+   The cause is the kit's model, not the circuit. Every node of the two buffers sat within
+   0.3 mV of a rail, and the same cell alone with clean rail inputs and an inverter load drew
+   37.7 nA at ss_cold with its input high or low, 0.014 nA at tt and 0.062 nA at ff_hot (run
+   folders r_dly_CORNER). The current flows through whichever of its two long PMOS is off
+   (pfet_01v8_hvt, W 0.42, L 0.5, X1 and X6 of the cell). Such a device alone, with its gate
+   on its source and 1.62 V across it, passes 37.8 nA at ss_cold against 2.4 pA at tt. At the
+   ss corner it does so at any temperature (18 nA at -40 C, 140 nA at 27 C, 316 nA at 70 C),
+   so this is the ss corner's model and not the cold. ngspice selects bin phighvt_model.45 of
+   the continuous models (models_fet.spice, L 0.5 to 1 um, W 0.42 to 0.55 um) and reports
+   these thresholds at ss_cold (run folder r_bin45_ss_cold):
+
+   =========  ==========  ========  ==================
+   W (um)     L (um)      Vth (V)   Off current
+   =========  ==========  ========  ==================
+   0.42       0.50        0.009     37.8 nA
+   0.42       0.51        -351      14.6 uA
+   0.42       0.52        -0.21     566 nA
+   0.42       0.54        1.02      1.8 pA
+   0.42       0.60        1.10      1.8 pA
+   0.45       0.50        1.05      1.8 pA
+   =========  ==========  ========  ==================
+
+   At tt the same bin gives 0.96 V at W 0.42 and L 0.5. The bin's threshold diverges near its
+   narrow, short corner once the ss parameters apply, and a copy with the ss threshold shift of
+   this device set to its tt value still read 74 nA (run folder r_show_sw_vth0). We did not
+   trace the divergence to one term of the bin. An off-current run of every device size in the
+   sky130_fd_sc_hd netlists at ss_cold (run folder r_geoms_ss_cold) found no other size above
+   2.4 pA, near the 1.6 pA that the solver's gmin passes at 1.62 V, and dlygate4sd3_1 is the
+   library's only cell with this device.
+
+   The flow now lists dlygate4sd3_1 among its cells not to use (flow/config.mk). Hold repair
+   took clkdlybuf4s50_1 for the same two buffers, the rest of the routed netlist is unchanged,
+   and the flow reads no violations, 8.170 ns of setup slack and 0.143 ns of hold slack. The
+   split copy with the new netlist read 0.98 nA for the sequencer and 1.79 nA for the
+   converter's supply at ss_cold with the clock high (r_split_high_ss_fix), 0.98 and 1.77 nA
+   with it low (r_split_low_ss_fix), and 1.36 nA for the sequencer at tt and 6.0 nA at ff_hot.
+   None of our own cells uses pfet_01v8_hvt at W 0.42 with L from 0.5 to 0.54 um, and a new
+   device size is checked at ss_cold before it is taken.
 
 DAC array
 ---------
