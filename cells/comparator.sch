@@ -52,9 +52,9 @@ C {devices/lab_pin.sym} 520 -120 0 1 {name=l23 lab=clk_b}
 C {devices/lab_pin.sym} 520 -150 0 1 {name=l24 lab=VDD}
 
 T {StrongARM} 790 -640 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -500 0 0 {name=M7 W=0.42 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {L 3 limits the tail to 3.4 uA at tt (1.9 to 5.4 uA over the corners), so the kick
-rises over tens of ns, slower than the bottom plates settle, and stays common mode} 1030 -565 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -500 0 0 {name=M7 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {L 4 limits the tail to a few uA, so the kick rises over tens of ns, slower than
+the bottom plates settle, and stays common mode. L 3 left 0.35 mV of kick at ff_hot} 1030 -565 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1020 -530 0 1 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 980 -500 0 0 {name=l26 lab=clk_b}
 C {devices/lab_pin.sym} 1020 -470 0 1 {name=l27 lab=tail}

@@ -7,14 +7,15 @@ S {}
 E {}
 T {SSI mux, bottom-plate driver: A = 1 bus, A = 0 and B = 0 vref, A = 0 and B = 1 ground} -420 -960 0 0 0.4 0.4 {}
 T {B is an SSI output, so A and B drive gates only, and each SSI here takes its soft supply
-from an inverter in this cell (BB, REF_OFF). GROUND_ON can rise only after REF_OFF is high,
-so vref lets go of Y before ground takes it. The cell drives its whole group,
+from a static gate in this cell (BB, GROUND_SUPPLY). GROUND_SUPPLY = !(REF_ON | BB) rises only
+after REF_ON has fallen, so vref lets go of Y before ground takes it, and it stays low when
+sampling ends, because B is low then. The cell drives its whole group,
 up to 128 units (2.6 pF), with about 2 ns.} -420 -910 0 0 0.25 0.25 {}
 T {A inverter} -20 -820 0 0 0.3 0.3 {}
 T {B inverter} 280 -820 0 0 0.3 0.3 {}
 T {vref enable SSI, REF_ON = !A & BB} 580 -820 0 0 0.3 0.3 {}
 T {vref enable inverter} 1080 -820 0 0 0.3 0.3 {}
-T {ground enable SSI, GROUND_ON = !A & REF_OFF} 1380 -820 0 0 0.3 0.3 {}
+T {ground enable SSI, GROUND_ON = !A & GROUND_SUPPLY} 1380 -820 0 0 0.3 0.3 {}
 T {bus gate} 1780 -820 0 0 0.3 0.3 {}
 T {vref gate} 2080 -820 0 0 0.3 0.3 {}
 T {ground switch} 2380 -720 0 0 0.3 0.3 {}
@@ -35,9 +36,11 @@ T {lvt, W 1: the bus passes 0 to 1.2 V,
 T {lvt at its min L 0.35, W 2: covers
 the gap near 0.8 V where the NMOS is off} 1760 -460 0 0 0.2 0.2 {}
 T {W 1, helps while Y is low} 2060 -660 0 0 0.2 0.2 {}
-T {W 10, 0.89 k at 1.2 V (tt), matched to the
-ground switch so that the comparator's kick
-stays common mode} 2060 -460 0 0 0.2 0.2 {}
+T {W 10, matched to the ground switch so that
+the comparator's kick stays common mode. Its
+n-well is on VREF, since a well on VDD raises
+its threshold with the supply and left it 4.7
+times the ground switch at ss, -20 C, 1.98 V} 2060 -460 0 0 0.2 0.2 {}
 T {W 1, 0.81 k (tt), 0.9 k at ss_cold} 2360 -560 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -380 -760 0 0 {name=p1 lab=A}
 C {devices/ipin.sym} -380 -720 0 0 {name=p2 lab=B}
@@ -222,7 +225,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -730 0 1 {name=l37 sig_type=std_logic lab=REF_OFF}
+C {devices/lab_pin.sym} 1420 -730 0 1 {name=l37 sig_type=std_logic lab=GROUND_SUPPLY}
 C {devices/lab_pin.sym} 1380 -700 0 0 {name=l38 sig_type=std_logic lab=AB}
 C {devices/lab_pin.sym} 1420 -670 0 1 {name=l39 sig_type=std_logic lab=GROUND_ON}
 C {devices/lab_pin.sym} 1420 -700 0 1 {name=l40 sig_type=std_logic lab=VSS}
@@ -240,7 +243,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -530 0 1 {name=l41 sig_type=std_logic lab=REF_OFF}
+C {devices/lab_pin.sym} 1420 -530 0 1 {name=l41 sig_type=std_logic lab=GROUND_SUPPLY}
 C {devices/lab_pin.sym} 1380 -500 0 0 {name=l42 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 1420 -470 0 1 {name=l43 sig_type=std_logic lab=GROUND_ON}
 C {devices/lab_pin.sym} 1420 -500 0 1 {name=l44 sig_type=std_logic lab=VDD}
@@ -333,7 +336,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2120 -530 0 1 {name=l61 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 2080 -500 0 0 {name=l62 sig_type=std_logic lab=REF_OFF}
 C {devices/lab_pin.sym} 2120 -470 0 1 {name=l63 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 2120 -500 0 1 {name=l64 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 -500 0 1 {name=l64 sig_type=std_logic lab=VREF}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -600 0 0 {name=MN10
 L=0.15
 W=1
@@ -352,3 +355,77 @@ C {devices/lab_pin.sym} 2420 -630 0 1 {name=l65 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 2380 -600 0 0 {name=l66 sig_type=std_logic lab=GROUND_ON}
 C {devices/lab_pin.sym} 2420 -570 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2420 -600 0 1 {name=l68 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -100 0 0 {name=MP8
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -130 0 1 {name=l101 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1380 -100 0 0 {name=l102 sig_type=std_logic lab=REF_ON}
+C {devices/lab_pin.sym} 1420 -70 0 1 {name=l103 sig_type=std_logic lab=NOR_MID}
+C {devices/lab_pin.sym} 1420 -100 0 1 {name=l104 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 100 0 0 {name=MP9
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 70 0 1 {name=l105 sig_type=std_logic lab=NOR_MID}
+C {devices/lab_pin.sym} 1380 100 0 0 {name=l106 sig_type=std_logic lab=BB}
+C {devices/lab_pin.sym} 1420 130 0 1 {name=l107 sig_type=std_logic lab=GROUND_SUPPLY}
+C {devices/lab_pin.sym} 1420 100 0 1 {name=l108 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=MN11
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -130 0 1 {name=l109 sig_type=std_logic lab=GROUND_SUPPLY}
+C {devices/lab_pin.sym} 1580 -100 0 0 {name=l110 sig_type=std_logic lab=REF_ON}
+C {devices/lab_pin.sym} 1620 -70 0 1 {name=l111 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1620 -100 0 1 {name=l112 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=MN12
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 70 0 1 {name=l113 sig_type=std_logic lab=GROUND_SUPPLY}
+C {devices/lab_pin.sym} 1580 100 0 0 {name=l114 sig_type=std_logic lab=BB}
+C {devices/lab_pin.sym} 1620 130 0 1 {name=l115 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1620 100 0 1 {name=l116 sig_type=std_logic lab=VSS}
+T {ground enable supply, NOR of REF_ON and BB} 1380 -200 0 0 0.3 0.3 {}
+T {min W, drives one SSI} 1360 180 0 0 0.2 0.2 {}

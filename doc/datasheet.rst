@@ -518,7 +518,8 @@ A comparator kick that stays common mode
    had the same small switches and the vref path was five times weaker than the ground path,
    so the plates on vref followed the kick and near the ends of the range it became a
    differential error of 1 LSB. The vref PMOS was widened from W 2 to W 10 um to match the
-   ground path, and the comparator's tail PMOS has L 3, which limits the tail to a few
+   ground path, its n-well sits on vref so that the body effect does not weaken it at a
+   high supply, and the comparator's tail PMOS has L 4, which limits the tail to a few
    microamps. The kick then rises over the tens of nanoseconds of the integration, while the
    largest group's bottom plate settles through its mux with about 2 ns, so the plates on
    vref and on ground move alike and the kick stays common mode. Each mux drives its whole

@@ -325,6 +325,40 @@ Power margin
    0.4 ns before REF_OFF falls, and the group's bottom plate moves 3 mV toward ground before
    it rises to vref.
 
+   The kick deck was then run at the crossings of the specification's ranges. At ss, -20 C
+   and 1.98 V it read 0.709 mV, over the kick row's 0.5 mV (scratch folder
+   lead/kick_ss_cold_vdd=1.98, design of commit 216438d), and at ff, 70 C and 1.62 V it read
+   0.213 mV. The vref PMOS sat in an n-well on vdd, so at a high supply its body effect raised
+   its threshold while the ground NMOS grew stronger with its gate drive, and the two paths no
+   longer matched. A tail of L 4 alone brought that case only to 0.553 mV (folder tail4). We
+   moved the vref PMOS's n-well to vref, which takes the supply out of its threshold, and kept
+   the tail of L 4 for margin at ff_hot, where the vref path is now the stronger. The same
+   change gives GROUND_ON its soft supply from a NOR of REF_ON and BB in place of REF_OFF, so
+   that it no longer rises for a moment when sampling ends. Each row below is a scratch copy
+   of the converter, with the cells of commit 81e2639 in the last two, and each kick is in
+   mV.
+
+   ==============================  =========  =====  =======  ======  ==============  ============
+   Trial (folder)                  Power, tt  tt     ss_cold  ff_hot  ss, -20 C,      ff, 70 C,
+                                                                      1.98 V          1.62 V
+   ==============================  =========  =====  =======  ======  ==============  ============
+   well on vdd, L 3 (lead)         298.53     0.131  0.150    0.248   0.709           0.213
+   well on vdd, L 4 (tail4)                                           0.553
+   well on vref, L 3 (well)                   0.176  0.119    0.353   0.186
+   well on vref, NOR, L 3                                             0.186
+   (wellnor)
+   well on vref, NOR, L 4 (v3),    295.10     0.145  0.108    0.275   0.164           0.206
+   kept
+   ==============================  =========  =====  =======  ======  ==============  ============
+
+   The wellnor copy read 296.94 nW, so the NOR saves little now that each REF_OFF drives a
+   single PMOS, but it removes the vref-to-ground path at every sampling end. The kept copy
+   also ran the kick deck at the skewed processes (``benches/crossings.toml`` corners with
+   the kick bench added, in folder v3): 0.142 and 0.255 mV for fs at 1.62 V and -20 and
+   70 C, 0.174 mV for fs at -20 C and 1.98 V, 0.137 and 0.128 mV for sf at 1.62 V, and
+   0.152 mV for sf at 70 C and 1.98 V. Its built ssi_mux4 and comparator netlists are those
+   of the product.
+
 Static current
    The static power bench (benches/static_power.sp, ``make static-power``) stops the clock in
    cycle 5 of a conversion of the code 286 centre, first high and then low, and reads the

@@ -151,7 +151,7 @@ scratch copy with other inputs. The table keeps each finding in our own words.
      - serious
      - The vref PMOS is widened until the two paths match, and each group's switches grew
        with the group through bottom_switch slices. The slices cost about 80 nW, so they were
-       later replaced by a comparator tail of L 3, which slows the kick below the bottom
+       later replaced by a comparator tail of L 4, which slows the kick below the bottom
        plates' settling and keeps it common mode (see the design notes, "Power margin").
      - Row kick (the project's own, 0.5 mV at three corners), and rows function_tt,
        codes and codes_mismatch with inputs within 3 codes of each end.
