@@ -342,7 +342,7 @@ Power margin
    Trial (folder)                  Power, tt  tt     ss_cold  ff_hot  ss, -20 C,      ff, 70 C,
                                                                       1.98 V          1.62 V
    ==============================  =========  =====  =======  ======  ==============  ============
-   well on vdd, L 3 (lead)         298.53     0.131  0.150    0.248   0.709           0.213
+   well on vdd, L 3 (ns_t3, lead)  298.53     0.131  0.150    0.248   0.709           0.213
    well on vdd, L 4 (tail4)                                           0.553
    well on vref, L 3 (well)                   0.176  0.119    0.353   0.186
    well on vref, NOR, L 3                                             0.186
