@@ -242,6 +242,36 @@ The others stay with the blocks that they concern.
      - Row model_agreement (dc_codes.max_diff_lsb), the README's bench-time table from two
        clean-clone CI runs, which took 29.4 and 33.7 minutes, and the pending row ci_time.
 
+   * - The power row read 382 nW against 400, a margin of 4.5 %. A copy without the
+       bottom_switch slices read 295 nW with a kick of 0.59 mV at ff_hot against the 0.5 mV
+       kick row, and the reference drew 133 nW against the plan's 37 nW for monotonic
+       switching.
+     - serious
+     - A breakdown by block found 85 nW of the reference's 133 nW flowing as sample_d fell,
+       through the sliced groups' vref and ground switches at once. The slices are gone, each
+       mux drives its whole group, and a comparator tail of L 4 slows the kick below the
+       bottom plates' settling. The vref PMOS sits in an n-well on vref, and GROUND_ON takes
+       its soft supply from a NOR of REF_ON and BB (see the design notes, "Where the power
+       goes" and "Power margin").
+     - Rows power and kick, the new row kick_high_supply, ``make power-breakdown`` and the
+       datasheet's Power section.
+   * - With the clock stopped, the routed sequencer drew 76.4 nA at ss_cold against 1.38 nA
+       at tt.
+     - serious
+     - Two hold-repair buffers (dlygate4sd3_1) drew 37.7 nA each. The kit's ss model gives
+       that cell's long pfet_01v8_hvt (W 0.42, L 0.5) a threshold near zero, at any
+       temperature. The flow no longer uses the cell, and the sequencer draws about 1 nA at
+       ss_cold (see the design notes, "Cold static current of the sequencer").
+     - ``make static-power`` at ss_cold, and the flow bench's hold slack.
+   * - The IP drew 128 nA from the supply at ff_hot with the clock stopped, and the
+       datasheet gave power at tt only.
+     - minor
+     - The leakers were named with their devices, nearly all minimum-length pfet_01v8 held
+       off. Every PMOS of ssi and ssi_latch and the sampler's sample_d driver became
+       pfet_01v8_hvt of the same size (see the design notes, "Static current").
+     - ``make static-power`` and ``make power-corners`` at the three corners, reported in the
+       datasheet's Power section.
+
 Review of the CI-time work
 --------------------------
 
@@ -275,3 +305,46 @@ clone ran ``.ci/run`` with the lock beside it.
        the order of ``signoff/sar9.toml`` sets the start order or could save time. Only fewer
        or cheaper long runs can bring CI under its aim.
      - The pending row ci_time and the README's bench-time table.
+
+Review of the kick remedy
+-------------------------
+
+One fresh reviewer read the specification, the plan and the change that removed the
+bottom_switch slices and slowed the comparator's tail, and worked cases with decks of its own
+on the kit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The vref PMOS sat in an n-well on vdd, so at a high supply its threshold rose while the
+       ground NMOS grew stronger. At ss, -20 C and 1.98 V the vref path was 4.7 times the
+       ground path, and the reviewer estimated about 1 mV of kick there. The kick deck read
+       0.709 mV at that crossing.
+     - serious
+     - The vref PMOS's n-well is on vref, and the tail has L 4. The kick deck then read
+       0.164 mV there, and at most 0.275 mV over the three corners and the crossings tried.
+     - Row kick_high_supply (ss_cold at 1.98 V), row kick, and the kick runs at the
+       crossings in the design notes, "Power margin".
+   * - GROUND_ON took REF_OFF as its soft supply, so it rose for a moment each time sampling
+       ended and passed charge from vref to ground in every mux.
+     - minor
+     - GROUND_ON takes its soft supply from a NOR of REF_ON and BB, which is low whenever B
+       is. The saving measured about 2 nW at tt, since each REF_OFF now drives one PMOS.
+     - Row power and the design notes, "Power margin".
+   * - At ss_cold and a 0.55 V common mode the tail PMOS has tens of millivolts across it,
+       so the tail current quoted for the integration point does not hold there.
+     - question
+     - The comparator_noise bench takes its estimate at both common modes at every corner, and
+       the trip search and the model bench read the offset at both. The comparator block
+       bench at ss_cold decides 1 mV in 241 ns at 0.55 V and 99 ns at 20 mV, well inside
+       the 5 us half cycle.
+     - Row comparator_noise and the model rows.
+   * - The plan's Layout section still names bottom_switch among the cells to draw.
+     - minor
+     - The cell is gone from the project. The plan's Layout section is to drop it.
+     - None in the project.
