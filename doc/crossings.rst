@@ -816,3 +816,51 @@ its ten times. It is the same at ss_cold, so the crossings add nothing to it.
 The tswitch's held bus moves by 2.5 mV at ``ff_hot_low_supply``, as at ff_hot, against the
 bench's 5 mV. The bus is not connected to the bottom plates during the hold, so this does
 not reach the converter's codes.
+
+Runs after the power work
+-------------------------
+
+The tables above were made before the power work removed the bottom_switch slices, gave the
+comparator a tail of L 4, put the mux's vref PMOS in an n-well on vref with GROUND_ON supplied
+from a NOR, and moved every PMOS of ssi and ssi_latch and the sampler's sample_d driver to
+pfet_01v8_hvt. ``make crossings`` was run again on the design files of commit 0b593d9, and
+every run passed what its bench checks. The ssi, ssi_latch, ssi_mux4 and tswitch benches
+counted no error at any of their nine crossings, and the comparator decided all eight inputs
+right at its five.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Figure
+     - Slowest crossing
+     - Value
+   * - ssi
+     - slowest delay
+     - ``sf_cold``
+     - 0.299 ns
+   * - ssi_latch
+     - D to Q
+     - ``ss_cold_low_supply``
+     - 0.821 ns
+   * - ssi_mux4, 128-unit group on one mux
+     - settling to vref, to ground
+     - ``sf_cold``, ``fs_hot``
+     - 32.3 ns, 33.2 ns
+   * - comparator
+     - decision of 1 mV at 0.55 V
+     - ``ss_cold_low_supply``
+     - 241 ns
+   * - sampler
+     - sample_d falling delay
+     - ``ss_cold_low_supply``
+     - 70.8 ns
+
+Each of these stays far inside the half cycle of 5 us that it has. The sampler's hold droop
+is at most 0.041 mV, at ``ff_hot_low_supply``.
+
+The converter's kick deck was also run at the crossings, since the kick depends on how well
+the vref and ground paths match. With the vref PMOS's well on vdd it read 0.709 mV at ss,
+-20 C and 1.98 V, over the kick row's 0.5 mV, and the well was moved to vref. The design notes
+("Power margin") give the runs, and the present design reads at most 0.275 mV, at ff_hot.
+That crossing is now the row kick_high_supply of ``signoff/sar9.toml``.

@@ -370,6 +370,103 @@ largest DNL (sample 4 at ss_cold).
 .. image:: model_linearity_ss_cold.png
    :width: 640px
 
+Power
+-----
+
+The converter draws from its supply and its reference. Every figure here comes from the whole
+converter at transistor level, with the extracted DAC array, the leaf cells as schematics and
+the sequencer as the flow routed it, in kit cells. Running power is the average over four
+whole conversions of the power bench at 10 kS/s, from the first rise of sample to the fifth.
+Static power comes from the static-power bench, which stops the clock in cycle 5 of a
+conversion, first high and then low, and reads the rails once they have settled. The larger
+of the two states is given, and the two differ by at most 2.1 %. The running power at tt is the CI
+run's power row, and the other figures come from the runs power at ss_cold and ff_hot,
+static power and power by block, listed under Runs below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Running power at 10 kS/s
+     - Energy per conversion
+     - Static power, clock stopped
+     - Static supply current
+   * - tt, 1.8 V, 27 C
+     - TT_POWER nW
+     - TT_ENERGY pJ
+     - 5.00 nW
+     - 2.73 nA
+   * - ss_cold, 1.62 V, -20 C
+     - 237.29 nW
+     - 23.7 pJ
+     - 3.01 nW
+     - 1.80 nA
+   * - ff_hot, 1.98 V, 70 C
+     - 490.60 nW
+     - 49.1 pJ
+     - 95.54 nW
+     - 47.98 nA
+
+The specification's power limit of 400 nW holds at tt. At ff_hot the running power is higher
+because the logic switches faster and with more charge at 1.98 V, and about 95 nW of it is
+leakage. A run with each block's supply through its own 0 V source, made before the mux's
+last change, put about 36 nA of it in the 18 muxes, whose minimum-length PMOS inverters stay
+standard-threshold, and 6 nA in the routed sequencer. The register, the SSI selects
+and the sampler were moved to high-threshold PMOS, which took the static power at ff_hot from
+336 nW to 95 nW (design notes, "Static current").
+
+Power by block
+~~~~~~~~~~~~~~
+
+The breakdown bench runs the power deck on copies of the upper levels in which every block
+draws from vdd, and every mux from vref, through its own 0 V source, and it checks that the
+parts add up to the rails' power. At tt it read 295.84 nW from the rails, and the parts add
+up to 295.85 nW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Power at tt
+   * - Reference (DAC switching)
+     - 58.16 nW
+   * - Routed sequencer
+     - 90.43 nW
+   * - Comparator
+     - 70.91 nW
+   * - Kit buffers of the 19 sequencer lines and the clock
+     - 44.64 nW
+   * - Muxes
+     - 14.10 nW
+   * - Switch-control SSIs
+     - 0.55 nW
+   * - Register (nine SSI latches, enables and comp_clk)
+     - 8.01 nW
+   * - Sampler
+     - 8.22 nW
+   * - T-switches
+     - 0.83 nW
+   * - Total
+     - 295.85 nW
+
+The extracted array needs about 55 nW of reference power for the power bench's four codes.
+Its units alone need 34 nW, and the coupling between the bottom plates of one side adds most
+of the rest. The reference draws 58 nW, so little charge is lost in the switches. Before
+the power work it drew 133 nW, most of it in the bottom-plate slices as sampling ended
+(design notes, "Where the power goes").
+
+Figure of merit
+~~~~~~~~~~~~~~~
+
+The Walden figure of merit is
+
+    FOM = P / (2^ENOB fs), with ENOB = (SNDR - 1.76 dB) / 6.02 dB,
+
+where P is the running power at tt and fs is 10 kS/s. The SNDR is the model's at ss_cold, so
+the figure combines the typical corner's power with the slow corner's SNDR. With the lowest
+SNDR of the five seeds, SNDR_LOW dB, ENOB is ENOB_LOW bits and the figure of merit is FOM_LOW fJ a
+conversion step.
+
 Area
 ----
 
@@ -478,20 +575,6 @@ enables and comp_clk take their charge from st_k and conv, which are their soft 
 the SSI register draws less from its own supply but more through its inputs. Both registers
 hold about 240 transistors.
 
-Figure of merit
----------------
-
-The Walden figure of merit is
-
-    FOM = P / (2^ENOB fs), with ENOB = (SNDR - 1.76 dB) / 6.02 dB,
-
-where P is the power at 10 kS/s from the power row, 381.95 nW at tt, which is 38.2 pJ a
-conversion, and fs is 10 kS/s. The SNDR is the model's at ss_cold, so the figure combines the
-typical corner's power with the slow corner's SNDR.
-
-With the lowest SNDR of the five seeds, 55.18 dB, ENOB is 8.87 bits and the figure of merit is
-81.4 fJ a conversion step. The best seed, 55.43 dB, gives 79.1 fJ.
-
 Changes from the high-threshold form
 ------------------------------------
 
@@ -564,6 +647,15 @@ Runs
      - ``signoff sim signoff/sar9.toml droop --corner ff_hot --out build/signoff/sheet_droop``,
        then ``make plot-droop``
      - design files of commit a882d34
+   * - power at ss_cold and ff_hot
+     - ``make power-corners``
+     - design files of commit 0b593d9
+   * - static power
+     - ``make static-power``
+     - design files of commit 0b593d9
+   * - power by block
+     - ``make power-breakdown``
+     - design files of commit 0b593d9
    * - area
      - ``make all``, then ``tclsh tcl/device_area.tcl``
      - design files of commit a882d34, unchanged in commit 62394aa, which added the

@@ -440,6 +440,11 @@ Static current
    35.9 nA, and the supply 9.96 and 37.1 nA against 44.9 nA. The mux belongs to the kick
    remedy's work and is not changed here.
 
+   The mux then changed for the kick (its vref PMOS's well on vref, a NOR for GROUND_ON's
+   supply, see "Power margin"). With it the static power bench reads 5.00, 3.01 and 95.54 nW
+   at tt, ss_cold and ff_hot (``make static-power`` on the design of commit 0b593d9). The
+   NOR's off PMOS stack and the larger well add about 5 nW at ff_hot.
+
    The power bench at tt read 382.72 nW with the new routed sequencer alone
    (p_power_tt_fix) and 382.29 nW with these cells as well (p_power_tt_hvt), each with its
    four codes exact, against 381.95 nW before.

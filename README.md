@@ -105,9 +105,11 @@ The rows that are still open, and the parts that are not built yet, are listed i
 
 The ripple bench puts its edges on decisions 4 and 9. A second bench, ripple_phases, puts
 them on decision 1 and on decision 8, each in both polarities, with twenty conversions a run,
-so it runs outside CI as `make ripple-phases`. Its runs on the present design were made with
+so it runs outside CI as `make ripple-phases`. Its runs were made on the design of commit
+57a43ed, before the power work, with
 `make -j2 ripple-phases RIPPLE_PHASES_CORNERS="ss_cold ff_hot"` and then
-`make ripple-phases RIPPLE_PHASES_CORNERS=tt`, on a shared machine.
+`make ripple-phases RIPPLE_PHASES_CORNERS=tt`, on a shared machine. They have not been run
+on the present design.
 
 | Corner | Largest code shift | Mean shift | Clean codes in order | Wall time |
 |---|---|---|---|---|
@@ -115,28 +117,33 @@ so it runs outside CI as `make ripple-phases`. Its runs on the present design we
 | ss_cold | 0 LSB | 0 LSB | yes | 53 min |
 | ff_hot | 0 LSB | 0 LSB | yes | 48 min |
 
+The power figures beside the power row were made on the design files of commit 0b593d9.
 The static power bench stops the clock in cycle 5 of a conversion, first high and then low,
 and reads the supply and the reference once they have settled (`make static-power`, one run
-a corner of about 3 CPU minutes). static_nw is the larger of the two states.
+a corner of about 3 CPU minutes). static_nw is the larger of the two states. The power bench
+at the other corners (`make power-corners`, about 15 minutes a run) converted the four codes
+of its window exactly at each. `make power-breakdown` gives each block's share at tt, and its
+parts add up to 295.85 nW against the rails' 295.84 nW in the same run. The breakdown is in
+the datasheet's Power section.
 
-| Corner | Clock high | Clock low | static_nw |
-|---|---|---|---|
-| tt | 5.19 nW (2.80 nA, 0.13 nA) | 5.09 nW (2.74 nA, 0.13 nA) | 5.19 nW |
-| ss_cold | 3.20 nW (1.86 nA, 0.15 nA) | 3.15 nW (1.84 nA, 0.14 nA) | 3.20 nW |
-| ff_hot | 89.97 nW (44.91 nA, 0.88 nA) | 90.13 nW (44.91 nA, 1.01 nA) | 90.13 nW |
+| Corner | Running power | Static, clock high | Static, clock low | static_nw |
+|---|---|---|---|---|
+| tt | the power row | 5.00 nW (2.73 nA, 0.07 nA) | 4.89 nW (2.67 nA, 0.07 nA) | 5.00 nW |
+| ss_cold | 237.29 nW | 3.01 nW (1.80 nA, 0.07 nA) | 2.96 nW (1.77 nA, 0.07 nA) | 3.01 nW |
+| ff_hot | 490.60 nW | 95.39 nW (47.98 nA, 0.33 nA) | 95.54 nW (47.98 nA, 0.45 nA) | 95.54 nW |
 
-The currents in brackets are the supply's and the reference's. At ff_hot the 18 bottom-plate
-muxes draw 36 nA of the supply (design notes, "Static current").
-
-The power bench at the other corners (`make power-corners`, about 15 minutes a run) read
-319.31 nW at ss_cold and 581.29 nW at ff_hot, with the four codes of its window exact at
-each, and 382.29 nW at tt in the same state of the design.
+The currents in brackets are the supply's and the reference's.
 
 Each block's shortest bench was also run at the crossings of the specification's ranges
-(`make crossings`), and the converter's dc_codes bench at ff, 70 C and 1.62 V
-(`make crossing-dc-codes`, all eight codes exact). Every block passed what its bench checks.
-The table of runs is in `doc/crossings.rst`. The error budget and the measured share of each
-source are in `doc/error_budget.rst`.
+(`make crossings`, again on commit 0b593d9's design), and every block passed what its bench
+checks. The kick deck at the crossings moved the vref switch's well and became the row
+kick_high_supply. The converter's dc_codes bench at ff, 70 C and 1.62 V
+(`make crossing-dc-codes`) converted all eight codes exactly on the design before the power
+work and has not been run since. The table of runs is in `doc/crossings.rst`. The error
+budget and the measured share of each source are in `doc/error_budget.rst`.
+
+`make dc` was also run from a clone in a folder named NewUser/SAR9 (commit c02e566), where
+the dc_codes bench converted its eight inputs exactly.
 
 ## Running
 
