@@ -442,8 +442,8 @@ Static current
 
    The mux then changed for the kick (its vref PMOS's well on vref, a NOR for GROUND_ON's
    supply, see "Power margin"). With it the static power bench reads 5.00, 3.01 and 95.54 nW
-   at tt, ss_cold and ff_hot (``make static-power`` on the design of commit 0b593d9). The
-   NOR's off PMOS stack and the larger well add about 5 nW at ff_hot.
+   at tt, ss_cold and ff_hot (``make static-power`` on the design of commit 0b593d9), so the
+   mux's change added about 5 nW at ff_hot. That rise was not split by device.
 
    The power bench at tt read 382.72 nW with the new routed sequencer alone
    (p_power_tt_fix) and 382.29 nW with these cells as well (p_power_tt_hvt), each with its
