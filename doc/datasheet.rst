@@ -492,10 +492,10 @@ leave room for wells, taps and wiring.
      - 17227
      - drawn, 154.6 x 111.4 um
    * - Switch control and bottom-plate switches
-     - 542
+     - 458
      - 0
-     - 159.9
-     - 1870
+     - 70.9
+     - 929
      - estimated
    * - Bit register
      - 239
@@ -506,8 +506,8 @@ leave room for wells, taps and wiring.
    * - Comparator
      - 29
      - 0
-     - 65.6
-     - 215
+     - 66.9
+     - 220
      - estimated
    * - Sequencer line buffers
      - 0
@@ -525,14 +525,14 @@ leave room for wells, taps and wiring.
      -
      -
      -
-     - 20004
+     - 19068
      -
 
 The sequencer is placed and routed by the flow bench at 30 % utilisation in a die of
 3395 um², of which the cells take 1086 um² and fill the rest. With it the converter comes to
-about 23400 um².
+about 22500 um².
 
-The array takes 86 % of the core. The estimates only say that the rest of the core is small
+The array takes 90 % of the core. The estimates only say that the rest of the core is small
 beside it, and they stand until the core is drawn.
 
 Bit register energy
@@ -658,8 +658,7 @@ Runs
      - design files of commit 0b593d9
    * - area
      - ``make all``, then ``tclsh tcl/device_area.tcl``
-     - design files of commit a882d34, unchanged in commit 62394aa, which added the
-       script
+     - design files of commit 0b593d9
 
 The plots need gnuplot (Debian package gnuplot-nox). ``make plots`` draws all three, and the
 droop plot runs its own droop simulation when its run folder is missing.
