@@ -33,9 +33,9 @@ so the kick stays common mode whatever the switch state.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 57a43ed, which
+The figures below come from one run of `.ci/run` on a clean clone of commit 607bb32, which
 ran `signoff run` on both configurations and ended SIGNOFF PASS on each. The commits after it
-change documents, the pending list and a comment only. In every transistor row the DAC unit array is the
+change documents and the pending list only. In every transistor row the DAC unit array is the
 drawn one, extracted with capacitance only, and the other blocks are their schematics (leaf
 cells netlisted by xschem, upper levels in SPICE with estimated wire loads outside the
 array). The margin is the limit less the worst figure, in the row's unit.
@@ -44,32 +44,35 @@ array). The margin is the limit less the worst figure, in the row's unit.
 |---|---|---|---|---|---|---|
 | function_tt: largest code error, eight DC inputs | 1 LSB | 0 | | | 1 LSB | dc_codes, extracted DAC |
 | codes: the same at every corner | 1 LSB | 0 | 0 | 0 | 1 LSB | dc_codes, extracted DAC |
-| codes_mismatch: five fixed seeds, untrimmed | 2 LSB | 1 (0 in four samples) | | | 1 LSB | dc_codes, extracted DAC |
-| power: supply and reference at 10 kS/s | 400 nW | 381.95 | | | 18.05 nW | power, extracted DAC, routed gate-level sequencer |
-| droop: 90 us hold near full scale | 2 mV | | | 0.0135 | 1.99 mV | droop, extracted DAC |
+| codes_mismatch: five fixed seeds, untrimmed | 2 LSB | 1 (0 in three samples) | | | 1 LSB | dc_codes, extracted DAC |
+| power: supply and reference at 10 kS/s | 400 nW | 295.10 | | | 104.90 nW | power, extracted DAC, routed gate-level sequencer |
+| droop: 90 us hold near full scale | 2 mV | | | 0.0128 | 1.99 mV | droop, extracted DAC |
 | ripple_code: largest code shift | 1 LSB | 0 | 0 | 0 | 1 LSB | ripple, extracted DAC |
 | ripple_mean: shift of the mean of four codes | 0.5 LSB | 0 | 0 | 0 | 0.5 LSB | ripple, extracted DAC |
 | ripple_successive: clean codes 254 to 257 in order | at least 1 | 1 | 1 | 1 | 0 (a yes or no figure) | ripple, extracted DAC |
-| comparator_noise: input-referred, .noise estimate | 1.0 mV rms | 0.184 | 0.149 | 0.217 | 0.78 mV rms | comparator_noise, schematic |
-| kick: differential top-plate kick | 0.5 mV | 0.120 | 0.109 | 0.173 | 0.33 mV | kick, extracted DAC |
+| comparator_noise: input-referred, .noise estimate | 1.0 mV rms | 0.157 | 0.140 | 0.187 | 0.81 mV rms | comparator_noise, schematic |
+| kick: differential top-plate kick | 0.5 mV | 0.145 | 0.108 | 0.275 | 0.22 mV | kick, extracted DAC |
+| kick_high_supply: the same at ss, -20 C, 1.98 V | 0.5 mV | | 0.164 | | 0.34 mV | kick, extracted DAC |
 | group_weights (dac_array): differential group weight error | 0.1 LSB | 0.0151 | 0.0128 | 0.0180 | 0.082 LSB | dac_array_weights, extracted array alone |
-| sndr: -0.5 dBFS sine, 1024 points, five seeds | 52 dB | | 55.18 (lowest) | | 3.18 dB | model, block parameters from the extracted DAC |
-| sndr_stretch | 54 dB | | 55.18 | | 1.18 dB | model |
-| sndr_no_mismatch: the same record without mismatch | 52 dB | | 55.30 | | 3.30 dB | model |
-| dnl_stretch: largest DNL, five seeds | 0.5 LSB | | 0.704 (one seed over) | | missed | model |
+| sndr: -0.5 dBFS sine, 1024 points, five seeds | 52 dB | | 55.30 (lowest) | | 3.30 dB | model, block parameters from the extracted DAC |
+| sndr_stretch | 54 dB | | 55.30 | | 1.30 dB | model |
+| sndr_no_mismatch: the same record without mismatch | 52 dB | | 55.32 | | 3.32 dB | model |
+| dnl_stretch: largest DNL, five seeds | 0.5 LSB | | 0.346 | | 0.15 LSB | model |
 | model_agreement: model against transistor codes | 1 LSB | 0 | 0 | 0 | 1 LSB | dc_codes, the model on the same inputs, extracted DAC |
 | sequencer_bench: mismatched checks | 0 | 0 | | | | RTL in the ideal model |
 | sequencer_reset: unknown outputs after reset | 0 | 0 | | | | RTL and gate netlist |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 8.170, 0.139 | | | 8.170 ns, 0.139 ns | OpenROAD flow, kit's slow and fast views |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 8.170, 0.143 | | | 8.170 ns, 0.143 ns | OpenROAD flow, kit's slow and fast views |
 
-In the mismatch row, one sample of the five converted all eight inputs 1 LSB low, which is
-what an input offset of a few millivolts gives, and the other four converted them exactly.
+In the mismatch row, sample 4 converted all eight inputs 1 LSB low and sample 5 six of them
+1 LSB high, which is what an input offset of a few millivolts gives, and the other three
+converted them exactly.
 
 The model rows run the real-number model (`rtl/sar9_model.sv`, described in
 `doc/model.rst`) with parameters from block simulations at the same corner and seed. The
-DNL stretch row is missed in one seed of five, at the MSB transition, where that sample's
-comparator offset differs by 2.7 mV between the common modes of the first and the last
-decisions. The row sndr_no_mismatch is our own. It takes the sndr row's record once with the
+DNL stretch row, once missed in one seed of five at 0.704 LSB, is now met. Its miss came from
+a comparator offset that moved by 2.7 mV between the common modes of the first and the last
+decisions, and the slower comparator tail of the power work narrowed that shift. The row
+sndr_no_mismatch is our own. It takes the sndr row's record once with the
 block parameters of ss_cold without mismatch, and the planted comparator fault is aimed at
 it, since one model run catches the fault where the sndr row takes five.
 
@@ -78,19 +81,20 @@ model's block decks and the model on the same eight inputs, which gives the mode
 row from the same run. At the mismatch samples it runs the transistors alone, because the
 block decks draw their own mismatch and not the converter's. Beside the codes it prints the
 largest difference between the model's and the transistors' top-plate difference before
-decision 9. It read 0.26, 0.19 and 0.77 mV at tt, ss_cold and ff_hot, each at the code 2
-or code 509 input, where the transistors lose held charge while sampling (listed as
-sampling_injection in `signoff/pending`). At the six inputs inside the range it was at most
-0.11 mV. The sequencer rows come from an Icarus bench that checks every output on every
+decision 9. It read 0.020, 0.021 and 0.033 mV at tt, ss_cold and ff_hot. Before the power
+work it read up to 0.77 mV at the code 2 and code 509 inputs, where the transistors lost held
+charge while sampling, and that loss left with the bottom_switch slices (`doc/model.rst`). The sequencer rows come from an Icarus bench that checks every output on every
 cycle around the model, a reset test on the RTL and on the gate netlist, and the kit's stock
 OpenROAD flow, timed at the kit's ss, 1.60 V, -40 C and ff, 1.95 V, -40 C views with a 5 %
 derate. The datasheet is `doc/datasheet.rst`.
 The smallest residue before decision 9, which dc_codes prints beside the code error, ranged
-from 1.68 to 2.12 mV over the five samples.
+from 2.03 to 2.23 mV over the five samples.
 
 The kick row is our own. It holds the differential top-plate kick during the comparator's
 integration in decisions 8 and 9 of the code 2 and code 509 conversions to the error
-budget's share of 0.1 LSB (`doc/error_budget.rst`).
+budget's share of 0.1 LSB (`doc/error_budget.rst`). The row kick_high_supply holds the same
+figure at ss, -20 C and 1.98 V, the crossing of the supply range where the bottom-plate
+switches once parted most.
 
 The drawn array (`layout/dac_array.tcl`, picture in `doc/dac_array_layout.png`) is 154.6 by
 111.4 um, two interleaved 256-unit arrays of 3 by 3 um cap_mim_m3_1 units in a ring of
@@ -182,39 +186,43 @@ builds everything, runs the tests and both sign-off runs, and prints `signoff/pe
 
 ## Bench times
 
-The whole `.ci/run` of commit 57a43ed took 29.4 minutes on 8 cores with nothing else running,
-against the 30-minute aim. A second clean-clone run, of commit 78df0b1, whose changes after
-57a43ed are documents and a comment, printed the same figures but took 33.7 minutes, so CI
-misses its aim on a slower day of this machine, as the pending row ci_time records. In the
-first run the build and the tests took a minute, `signoff run signoff/dac_array.toml` under a
-minute, and `signoff run signoff/sar9.toml` 27 minutes, of which
-26.3 went to the rows and 1.5 to the three planted faults. The processes that CI waited for used
-179 CPU minutes, and the bench runs alone 180 minutes of wall time, which on 8 idle cores is
-close to their CPU time. CI prints the wall time of every run from its run folder
-(`tcl/run_times.tcl`), and the table below is taken from it. In the second run the processes
-used 202 CPU minutes against 179. Nothing else of ours ran beside either run, so the host's
-speed varied between them.
+The whole `.ci/run` of commit 607bb32 took 28 minutes on 8 cores, against the 30-minute aim.
+The build and the tests took a minute, `signoff run signoff/dac_array.toml` under a minute,
+and `signoff run signoff/sar9.toml` 27 minutes, of which 24.6 went to the rows and 2.5 to the
+three planted faults. The processes that CI waited for used 167 CPU minutes, and the bench
+runs 169 minutes of wall time. Two earlier clean-clone runs of the design before the power
+work, of commits 57a43ed and 78df0b1, took 29.4 and 33.7 minutes for the same figures, so
+the host's speed varies from day to day by more than the margin to the aim, as the pending
+row ci_time records. CI prints the wall time of every run from its run folder
+(`tcl/run_times.tcl`), and the table below is taken from it. Only the writing of documents ran
+beside the run of 607bb32.
 
-| Bench | Runs | One run, 57a43ed | One run, 78df0b1 | Where the time goes |
+| Bench | Runs | One run, 607bb32 | One run, 57a43ed | Where the time goes |
 |---|---|---|---|---|
-| dc_codes | 8 (3 corners, 5 seeds) | 12.5 to 14.6 min | 10.8 to 14.6 min | 840 us of about 940 transistors, 512 MIM units and the extracted array's wiring, with the sequencer in Icarus, at reltol 1e-4. At each corner the model's block decks and the model then take about 1.5 min |
-| ripple | 3 | 12.8 to 13.0 min | 18.1 to 19.4 min | as dc_codes, plus 2 ns supply edges every 485 ns in the rippled half |
-| power | 1 | 13.7 min | 18.4 min | the routed gate-level sequencer at transistor level, with a clock corner every 200 ps through each edge |
-| kick | 3 | 2.1 to 2.6 min | 4.1 to 4.5 min | 225 us, as dc_codes |
-| model | 6 (ss_cold, 5 seeds and no mismatch) | 1.4 to 1.5 min | 2.0 to 2.1 min | the trip search, three transients of 20 us at reltol 1e-5, and the model in Icarus |
-| flow | 1 | 0.9 min | 1.3 min | the stock OpenROAD flow on one thread, and OpenSTA at each corner |
-| droop | 1 | 0.4 min | 0.8 min | 110 us with no conversion |
+| dc_codes | 8 (3 corners, 5 seeds) | 9.7 to 11.7 min | 12.5 to 14.6 min | 840 us of about 860 transistors, 512 MIM units and the extracted array's wiring, with the sequencer in Icarus, at reltol 1e-4. At each corner the model's block decks and the model then take about 1.5 min |
+| ripple | 3 | 12.7 to 14.5 min | 12.8 to 13.0 min | as dc_codes, plus 2 ns supply edges every 485 ns in the rippled half |
+| power | 1 | 14.8 min | 13.7 min | the routed gate-level sequencer at transistor level, with a clock corner every 200 ps through each edge |
+| kick | 4 (3 corners and ss_cold at 1.98 V) | 2.0 to 2.9 min | 2.1 to 2.6 min | 225 us, as dc_codes |
+| model | 6 (ss_cold, 5 seeds and no mismatch) | 2.2 to 2.4 min | 1.4 to 1.5 min | the trip search, three transients of 20 us at reltol 1e-5, and the model in Icarus |
+| flow | 1 | 1.2 min | 0.9 min | the stock OpenROAD flow on one thread, and OpenSTA at each corner |
+| droop | 1 | 0.4 min | 0.4 min | 110 us with no conversion |
 | comparator_noise, sequencer_bench, sequencer_reset | 3, 1, 1 | seconds | seconds | |
-| planted faults | 3 | 1.5 min in all | 1.7 min in all | one model run at ss_cold (comparator_input_length), one droop run at ff_hot (reset_switch_lvt) and the sequencer bench (ring_state0_from_last), side by side |
-| all runs | | 180 run minutes | 204 run minutes | |
+| planted faults | 3 | 2.9 min in all | 1.5 min in all | one model run at ss_cold (comparator_input_length), one droop run at ff_hot (reset_switch_lvt) and the sequencer bench (ring_state0_from_last), side by side |
+| all runs | | 169 run minutes | 180 run minutes | |
+
+The power work took the 156 transistors of the slices out of the converter and added 72 to
+the muxes, and the dc_codes runs took about a fifth less time than in the run of 57a43ed,
+though how much of that is the machine's was not measured. The model runs took longer, since the slower comparator tail lengthens each
+decision of the trip search. The new row kick_high_supply adds one kick run of 2.7 minutes,
+which runs beside the ripple runs in the second wave and did not lengthen the row phase.
 
 signoff starts runs in the order of the rows, and the rows of the locked limits come before
 our own whatever the order of `signoff/sar9.toml`, so the eight dc_codes runs of the first
-three rows fill the cores for the first 13 to 15 minutes. The power and ripple runs start only
-then, and ripple ends the row phase 26 minutes in. Twelve runs of 13 to 19 minutes need two
-waves on 8 cores in any order, so about 30 minutes is the floor of this set. The aim is
-therefore met in some runs and not in others, only fewer or cheaper long runs can bring CI
-under it, and every run that later work adds must be paid for elsewhere.
+three rows fill the cores for the first 10 to 12 minutes. The power and ripple runs start only
+then, and the power run ends the row phase 24.6 minutes in. Twelve runs of 10 to 15 minutes
+need two waves on 8 cores in any order, so about 25 to 30 minutes is the floor of this set.
+The aim is therefore met in some runs and not in others, only fewer or cheaper long runs can
+bring CI reliably under it, and every run that later work adds must be paid for elsewhere.
 
 Against the CI run of commit f4fecf8 (75 minutes), the time went down in four steps. The
 model_agreement bench, which ran the dc_codes deck a second time at each corner, is gone, and
@@ -228,9 +236,9 @@ lever tried with its time and its change of the figures, are in `doc/design_note
 "Conversion run time" and "Power bench run time". The lever that would have halved the
 conversion benches, ngspice's default trtol in place of the 1 that it sets once an XSPICE
 device is present, corrupted clean mid-scale codes of the ripple bench and was not taken. The
-runs of this CI were also faster than those of the f4fecf8 run, whose dc_codes runs took 14 to
+runs of the 57a43ed CI were also faster than those of the f4fecf8 run, whose dc_codes runs took 14 to
 17 minutes with the same deck less the 1 us step, so part of the gain is the machine's.
-Each bench's `minutes` in `signoff/sar9.toml` is at least 1.8 times its time in either run.
+Each bench's `minutes` in `signoff/sar9.toml` is at least 1.8 times its time in any of these runs.
 
 ## Files
 
