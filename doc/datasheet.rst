@@ -2,7 +2,7 @@ SAR9 datasheet
 ==============
 
 SAR9 is a 9-bit differential successive-approximation ADC for SKY130, delivered as hard IP for
-a wearable biosignal chip. It converts at 10 kS/s from a 100 kHz clock and draws 382 nW from
+a wearable biosignal chip. It converts at 10 kS/s from a 100 kHz clock and draws 295 nW from
 its 1.8 V supply and its 1.2 V reference at the typical corner. Full scale is ±1.2 V
 differential, so one LSB is 4.6875 mV. The input is sampled on the bottom plates of a
 binary-weighted array of 256 MIM units a side, which is switched monotonically between ground
@@ -227,17 +227,17 @@ under Runs below.
      - CI
    * - Power from supply and reference at 10 kS/s
      - 400 nW
-     - 381.95
+     - 295.10
      -
      -
-     - 18.05 nW
+     - 104.90 nW
      - extracted, routed gate-level sequencer
      - CI
    * - Differential droop over the 90 us hold near full scale
      - 2 mV
      -
      -
-     - 0.0135
+     - 0.0128
      - 1.99 mV
      - extracted
      - CI
@@ -267,18 +267,26 @@ under Runs below.
      - CI
    * - Comparator input-referred noise (mV rms)
      - 1.0
-     - 0.184
-     - 0.149
-     - 0.217
-     - 0.78
+     - 0.157
+     - 0.140
+     - 0.187
+     - 0.81
      - schematic
      - CI
    * - Comparator kick on the top plates (mV, own row)
      - 0.5
-     - 0.120
-     - 0.109
-     - 0.173
-     - 0.33
+     - 0.145
+     - 0.108
+     - 0.275
+     - 0.22
+     - extracted
+     - CI
+   * - The same at ss, -20 C and 1.98 V (mV, own row)
+     - 0.5
+     -
+     - 0.164
+     -
+     - 0.34
      - extracted
      - CI
    * - DAC group weight error (LSB, own row)
@@ -292,25 +300,25 @@ under Runs below.
    * - SNDR at -0.5 dBFS, 3916.015625 Hz, lowest of five seeds (dB)
      - 52 (54 stretch)
      -
-     - 55.18
-     -
-     - 3.18 dB
-     - model
-     - CI
-   * - SNDR, the same record without mismatch (dB, own row)
-     - 52
-     -
      - 55.30
      -
      - 3.30 dB
      - model
      - CI
+   * - SNDR, the same record without mismatch (dB, own row)
+     - 52
+     -
+     - 55.32
+     -
+     - 3.32 dB
+     - model
+     - CI
    * - DNL, largest of five seeds (LSB, stretch)
      - 0.5
      -
-     - 0.704
+     - 0.346
      -
-     - missed
+     - 0.15 LSB
      - model
      - CI
    * - Model codes against transistor codes, eight inputs
@@ -331,38 +339,41 @@ under Runs below.
      - CI
    * - Sequencer flow: route violations, worst setup and hold slack
      - 0, 0 ns, 0 ns
-     - 0, 8.170 ns, 0.139 ns
+     - 0, 8.170 ns, 0.143 ns
      -
      -
-     - 8.170 ns setup, 0.139 ns hold
+     - 8.170 ns setup, 0.143 ns hold
      - flow
      - CI
 
 The model's figures come from the real-number model with the comparator's offset and noise,
 the group capacitances and the leakage taken from block simulations at ss_cold for each of
-the five mismatch seeds (``doc/model.rst``). The five SNDR figures lie between 55.18 and
-55.43 dB, against 55.4 dB for an ideal 9-bit converter. The DNL exceeds the stretch limit in
-one seed, 0.704 LSB at the MSB transition, because that sample's comparator offset moves by
-2.7 mV between the common modes of the first and the last decisions. The other four read
-0.05 to 0.35 LSB, and the same bench without mismatch reads 0.09 LSB. The flow's slack is taken at the kit's
+the five mismatch seeds (``doc/model.rst``). The five SNDR figures lie between 55.30 and
+55.43 dB, against 55.4 dB for an ideal 9-bit converter. The DNL of the five seeds reads 0.05
+to 0.35 LSB. Before the comparator's tail was lengthened, one seed read 0.704 LSB at the MSB
+transition, because that sample's comparator offset moved by 2.7 mV between the common modes
+of the first and the last decisions. The flow's slack is taken at the kit's
 ss, 1.60 V, -40 C and ff, 1.95 V, -40 C views with a 5 % derate, since the kit has no views at
 the converter's own corners.
 
 The rows marked as our own are not in the specification. The kick row holds the error budget's
 0.1 LSB share for the comparator's turn-on, the group weight row the budget's share for the
 drawn array, and the ordered-codes row catches a last capacitor that never moves, which the
-code rows alone would pass. In the mismatch run one seed converted all eight inputs 1 LSB low,
-as an input offset of a few millivolts does, and the other four converted them exactly.
+code rows alone would pass. The second kick row holds the kick at the crossing of the supply
+range where the bottom-plate switches once parted most. In the mismatch run one seed converted
+all eight inputs 1 LSB low and one six of them 1 LSB high, as an input offset of a few
+millivolts does, and the other three converted them exactly.
 
-The droop run below was made again for its waveform and printed the same 0.0135 mV as CI. The
-first 4 us of the trace carry the simulator's point-to-point ringing of about 1 uV while the
-clock is high.
+The droop run below was made again for its waveform and printed the same 0.0128 mV as CI.
+The first 4 us of the trace carry the simulator's point-to-point ringing of about 1 uV while
+the clock is high, and the step of 5 uV at 4 us comes as the comparator's clock rises, after
+which the difference falls smoothly.
 
 .. image:: droop_ff_hot.png
    :width: 640px
 
-The model's spectrum and linearity below are those of the seed with the lowest SNDR and the
-largest DNL (sample 4 at ss_cold).
+The model's spectrum below is that of the seed with the lowest SNDR (sample 5 at ss_cold), and
+its linearity that of the seed with the largest DNL (sample 3), both from the CI run.
 
 .. image:: model_spectrum_ss_cold.png
    :width: 640px
@@ -392,8 +403,8 @@ static power and power by block, listed under Runs below.
      - Static power, clock stopped
      - Static supply current
    * - tt, 1.8 V, 27 C
-     - TT_POWER nW
-     - TT_ENERGY pJ
+     - 295.10 nW
+     - 29.5 pJ
      - 5.00 nW
      - 2.73 nA
    * - ss_cold, 1.62 V, -20 C
@@ -464,8 +475,8 @@ The Walden figure of merit is
 
 where P is the running power at tt and fs is 10 kS/s. The SNDR is the model's at ss_cold, so
 the figure combines the typical corner's power with the slow corner's SNDR. With the lowest
-SNDR of the five seeds, SNDR_LOW dB, ENOB is ENOB_LOW bits and the figure of merit is FOM_LOW fJ a
-conversion step.
+SNDR of the five seeds, 55.30 dB, ENOB is 8.89 bits and the figure of merit is 62.1 fJ a
+conversion step. The best seed, 55.43 dB, gives 61.1 fJ.
 
 Area
 ----
@@ -584,7 +595,7 @@ In its high-threshold form the converter samples through high-threshold switches
 Rate raised from 1 to 10 kS/s
    A plain switch drains the held charge at the fast hot corner. At 10 kS/s the hold falls to
    90 us, over which 2 mV on the top plates' 5.4 pF allows 120 pA of differential leakage.
-   The droop at ff_hot is 0.0135 mV.
+   The droop at ff_hot is 0.0128 mV.
 
 Reset switches built for low leakage
    Each top plate is reset through two stacked nfet_01v8 of W 0.42 um and L 0.5 um. The
@@ -632,7 +643,7 @@ Runs
      - ``.ci/run`` on a clean clone, which runs ``signoff run signoff/sar9.toml`` and
        ``signoff run signoff/dac_array.toml`` at tt, ss_cold and ff_hot, five mismatch seeds
        at tt for the code rows, and five and one without mismatch at ss_cold for the model rows
-     - commit 57a43ed
+     - commit 607bb32
    * - input_common_mode
      - ``signoff sim signoff/sar9.toml input_common_mode --corner tt --out
        build/signoff/sheet_input_common_mode``
@@ -646,7 +657,7 @@ Runs
    * - droop picture
      - ``signoff sim signoff/sar9.toml droop --corner ff_hot --out build/signoff/sheet_droop``,
        then ``make plot-droop``
-     - design files of commit a882d34
+     - design files of commit 607bb32
    * - power at ss_cold and ff_hot
      - ``make power-corners``
      - design files of commit 0b593d9
