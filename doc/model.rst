@@ -222,9 +222,10 @@ printed -328.937, -298.634 and -292.774 mV at ss_cold, and the model gave an SND
 Agreement with the transistors
 ------------------------------
 
-In the clean-clone CI run of commit 57a43ed the dc_codes bench gave the transistors' code for
+In the clean-clone CI run of commit 607bb32 the dc_codes bench gave the transistors' code for
 every one of the eight inputs at tt, ss_cold and ff_hot. Codes alone leave half an LSB of room
-at a code centre, so the bench also compares the top-plate differences before decision 9.
+at a code centre, so the bench also compares the top-plate differences before decision 9. The
+table gives that run beside the CI run of commit 57a43ed, before the power work.
 
 .. list-table::
    :header-rows: 1
@@ -234,16 +235,26 @@ at a code centre, so the bench also compares the top-plate differences before de
      - tt
      - ss_cold
      - ff_hot
-   * - six inputs inside the range
+   * - six inputs inside the range, 607bb32
+     - 0.020 mV
+     - 0.021 mV
+     - 0.028 mV
+   * - code 2 and code 509 inputs, 607bb32
+     - 0.017 mV
+     - 0.020 mV
+     - 0.033 mV
+   * - six inputs inside the range, 57a43ed
      - 0.050 mV
      - 0.026 mV
      - 0.106 mV
-   * - code 2 and code 509 inputs
+   * - code 2 and code 509 inputs, 57a43ed
      - 0.260 mV
      - 0.187 mV
      - 0.770 mV
 
-At the code 2 and code 509 centres the transistors hold less than the model, 2.03 against
-2.29 mV at tt and 1.51 against 2.28 mV at ff_hot for code 509, so the transistors lose held
-charge near the ends of the range, which the model does not carry. This loss is listed as
-sampling_injection in ``signoff/pending``.
+In the run of 57a43ed the transistors held less than the model at the code 2 and code 509
+centres, 2.03 against 2.29 mV at tt and 1.51 against 2.28 mV at ff_hot for code 509, so they
+lost held charge near the ends of the range, which the model does not carry. The model's
+residues are the same in both runs (2.2851 mV at tt for code 509), and the transistors now
+hold 2.2678 mV there, so the loss left the transistors with the bottom_switch slices. No run
+isolated which of the slices' currents caused it.
