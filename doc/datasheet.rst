@@ -141,7 +141,7 @@ converted the centres of codes 77, 256 and 437 as below.
      - 0
    * - 1.05 V
      - 256
-     - -375 mV
+     - -374 mV
      - 11 LSB (code 267)
 
 At 1.05 V the top plates sat at -375 mV, about 60 mV above the -438 mV that a straight line
@@ -647,8 +647,8 @@ Runs
    * - input_common_mode
      - ``signoff sim signoff/sar9.toml input_common_mode --corner tt --out
        build/signoff/sheet_input_common_mode``
-     - design files of commit a882d34, unchanged in commit 62394aa, which added the
-       script
+     - design files of commit 607bb32, which printed the same codes and top-plate common
+       modes within 1 mV as the design files of commit a882d34
    * - register_energy
      - ``signoff sim signoff/sar9.toml register_energy --corner tt --out
        build/signoff/sheet_register_energy``

@@ -33,19 +33,19 @@ Shares
      - row group_weights of ``signoff/dac_array.toml``
    * - Droop at the fast corner
      - 2 mV (0.43 LSB)
-     - 0.0135 mV at ff_hot
+     - 0.0128 mV at ff_hot
      - row droop
    * - Comparator turn-on kick on the top plates
      - 0.5 mV (0.1 LSB)
-     - 0.119, 0.110 and 0.173 mV at tt, ss_cold and ff_hot
-     - row kick
+     - 0.145, 0.108 and 0.275 mV at tt, ss_cold and ff_hot, 0.164 mV at ss_cold and 1.98 V
+     - rows kick and kick_high_supply
    * - Settling, reference and charge injection
      - 0.1 LSB
-     - up to 0.17 LSB at ff_hot near the ends of the range
+     - model and transistors agree within 0.033 mV (0.007 LSB) at every corner
      - residues of the dc_codes runs, below
    * - Comparator noise
      - 0.6 mV rms (row limit 1.0 mV)
-     - 0.149 to 0.217 mV rms
+     - 0.140 to 0.187 mV rms
      - row comparator_noise
 
 The kick's share sets the limit of the kick row. 0.1 LSB is 0.47 mV, which we round to
