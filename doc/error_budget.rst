@@ -63,8 +63,8 @@ Residues without mismatch
 
 With no mismatch, the smallest residue before decision 9 over the eight dc_codes inputs shows
 what the deterministic errors leave of the 2.28 mV. The first three rows come from the
-dc_codes runs of the clean-clone CI run of commit 44c9db3, and the last from
-``make crossing-dc-codes``, all on the extracted array.
+dc_codes runs of the clean-clone CI run of commit 607bb32, and the last from
+``make crossing-dc-codes`` on the same design, all on the extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -75,34 +75,33 @@ dc_codes runs of the clean-clone CI run of commit 44c9db3, and the last from
      - At input
    * - tt
      - 1.8 V
-     - 2.04 mV
-     - code 509 (code 2 gave 2.05 mV)
+     - 2.13 mV
+     - code 150 (code 2 gave 2.27 mV)
    * - ss_cold
      - 1.62 V
-     - 2.12 mV
-     - code 509 (code 2 gave 2.12 mV)
+     - 2.17 mV
+     - code 363 (code 2 gave 2.27 mV)
    * - ff_hot
      - 1.98 V
-     - 1.51 mV
-     - code 509 (code 2 gave 1.61 mV)
+     - 2.09 mV
+     - code 150 (code 2 gave 2.24 mV)
    * - ff, 70 C
      - 1.62 V
-     - 2.07 mV
-     - code 509
+     - 2.09 mV
+     - code 363
 
-At ff_hot the two inputs nearest the ends of the range lose 0.7 to 0.8 mV (up to 0.17 LSB)
-toward mid-scale, and the loss goes away at the same corner with a 1.62 V supply. It is over
-the 0.1 LSB share of settling and charge injection. A look at the schematic array's
-waveforms at ff_hot showed the error already present in the held charge, before the first
-decision, so it arises while sampling. We expect the reset switches' channel charge,
-which grows with the supply, to reach the two top plates through bottom plates held at
-opposite ends of the input range by input switches of unequal resistance, in the same way
-as the comparator's kick did through the bottom-plate switches. No run has yet tested that
-mechanism. The codes at ff_hot are exact, and 1.51 mV still separates the smallest residue
-from the decision threshold, so the rows are met. The case is recorded here and in
-``signoff/pending`` rather than fixed.
+Before the power work, the two inputs nearest the ends of the range lost 0.7 to 0.8 mV (up
+to 0.17 LSB) toward mid-scale at ff_hot, and the smallest residue there was 1.51 mV at code
+509 (CI run of commit 44c9db3). The loss was already in the held charge before the first
+decision, so it arose while sampling, and it went away at the same corner with a 1.62 V
+supply. It left with the bottom_switch slices: the model's residues did not change, and the
+transistors now agree with them within 0.033 mV at every input and corner. No run isolated
+which of the slices' currents caused it.
 
-The figures in the table of shares without their own run named come from the same CI run.
+The figures in the table of shares without their own run named come from the CI run of
+commit 607bb32, except the comparator offset and the DAC mismatch, which have their own runs
+below.
+
 
 Mismatch
 --------
@@ -138,6 +137,6 @@ Comparator offset
 Breakdown
    For the mismatch row the comparator offset (sigma 0.47 LSB at 2 mV) outweighs every
    other source by far: the DAC's random error adds a sigma of under 0.02 LSB, the drawn
-   array's layout 0.02 LSB, the kick under 0.04 LSB and the droop under 0.01 LSB. At the
-   corners, without mismatch, the largest deterministic loss is the 0.17 LSB of the sampling
-   error at ff_hot described above.
+   array's layout 0.02 LSB, the kick under 0.06 LSB and the droop under 0.01 LSB. At the
+   corners, without mismatch, the smallest residue is 2.09 mV, 0.04 LSB short of a code
+   centre's 2.28 mV.
