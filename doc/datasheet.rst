@@ -569,11 +569,11 @@ measures. The third conversion repeats the figure.
      - Repeated conversion
      - At 10 kS/s
    * - SSI (sar_register)
-     - 1.18 pJ
-     - 1.33 pJ
-     - 2.51 pJ
-     - 2.55 pJ
-     - 25.1 nW
+     - 1.06 pJ
+     - 1.31 pJ
+     - 2.37 pJ
+     - 2.41 pJ
+     - 23.7 nW
    * - Kit latches
      - 1.44 pJ
      - 0.83 pJ
@@ -581,7 +581,8 @@ measures. The third conversion repeats the figure.
      - 2.30 pJ
      - 22.7 nW
 
-The SSI register takes about 10 % more energy than the kit-latch register at tt. The SSI
+The SSI register takes about 4 % more energy than the kit-latch register at tt. Before its
+PMOS became high-threshold devices to cut leakage it took 2.51 pJ, about 10 % more. The SSI
 enables and comp_clk take their charge from st_k and conv, which are their soft supplies, so
 the SSI register draws less from its own supply but more through its inputs. Both registers
 hold about 240 transistors.
@@ -652,8 +653,7 @@ Runs
    * - register_energy
      - ``signoff sim signoff/sar9.toml register_energy --corner tt --out
        build/signoff/sheet_register_energy``
-     - design files of commit a882d34, unchanged in commit 62394aa, which added the
-       script
+     - design files of commit 607bb32
    * - droop picture
      - ``signoff sim signoff/sar9.toml droop --corner ff_hot --out build/signoff/sheet_droop``,
        then ``make plot-droop``
