@@ -581,7 +581,7 @@ measures. The third conversion repeats the figure.
      - 2.30 pJ
      - 22.7 nW
 
-The SSI register takes about 4 % more energy than the kit-latch register at tt. Before its
+The SSI register takes about 5 % more energy than the kit-latch register at tt. Before its
 PMOS became high-threshold devices to cut leakage it took 2.51 pJ, about 10 % more. The SSI
 enables and comp_clk take their charge from st_k and conv, which are their soft supplies, so
 the SSI register draws less from its own supply but more through its inputs. Both registers
