@@ -28,8 +28,9 @@ as a common-centroid array in Magic, and every row that uses it runs on its extr
 The comparator's turn-on lifts both top plates by about 10 mV. Its tail PMOS limits the tail
 to a few microamps, so the kick rises over the tens of nanoseconds of the integration, while
 each mux, which drives its whole group, settles the largest group's bottom plate with about
-2 ns. The vref PMOS is ten times as wide as the ground NMOS, which matches the two paths at tt,
-so the kick stays common mode whatever the switch state.
+2 ns. The vref PMOS is ten times as wide as the ground NMOS and sits in an n-well on vref, so
+that the two paths stay matched over the supply range, and the kick stays common mode whatever
+the switch state.
 
 ## Results
 
