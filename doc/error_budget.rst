@@ -21,7 +21,7 @@ Shares
      - Where
    * - Comparator offset, untrimmed
      - sigma 2.5 mV (0.53 LSB)
-     - sigma 2.21 mV at a 2 mV common mode, 1.60 mV at 0.55 V
+     - sigma 2.20 mV at a 2 mV common mode, 1.56 mV at 0.55 V
      - comparator_offset bench, 20 samples at tt
    * - DAC capacitor mismatch
      - INL sigma 0.15 LSB, MSB DNL sigma 0.21 LSB
@@ -125,14 +125,16 @@ Comparator offset
    comparator alone, clocked as in the converter, with 5.4 pF top plates fed through 50 kohm
    and the register's load on the decision line, at the two common modes that the decisions
    see. Over the 20 fixed-seed samples of ``signoff sim signoff/sar9.toml comparator_offset
-   --corner tt --samples 20 -j 3`` the offset had a sigma of 2.21 mV at a 2 mV common mode
-   and 1.60 mV at 0.55 V, within the budget of 2.5 mV, and ranged from -2.50 to +7.29 mV
-   and from -1.50 to +5.64 mV. The hysteresis was 0.04 mV or less. The mean of these samples
-   was +1.55 and +1.35 mV. Six samples of another seed set had a mean of -1.45 mV at 0.55 V,
-   so we do not read the mean as a systematic offset, but taken about zero the spread at
-   2 mV is 2.65 mV rms, just over the budget. The pair's mismatch dominates the code error
-   in the mismatch row. Three sigma at the 2 mV common mode is 6.6 mV, 1.4 LSB, against the
-   row's 2 LSB, and one of the five dc_codes samples in CI converted every input 1 LSB low.
+   --corner tt --samples 20 -j 5`` on the design files of commit 607bb32, the offset had a
+   sigma of 2.20 mV at a 2 mV common mode and 1.56 mV at 0.55 V, within the budget of
+   2.5 mV, and ranged from -4.63 to +3.89 mV and from -2.71 to +2.44 mV. Its mean was -0.40
+   and -0.71 mV, and taken about zero the spread at 2 mV is 2.18 mV rms. The hysteresis was
+   0.04 mV or less, and no sample's offset moved by more than 1.95 mV between the two common
+   modes. With the tail of L 1, the same seeds gave a sigma of 2.21 and 1.60 mV, means of
+   +1.55 and +1.35 mV and a spread of 2.65 mV rms about zero at 2 mV, just over the budget.
+   The pair's mismatch dominates the code error in the mismatch row. Three sigma at the 2 mV
+   common mode is 6.6 mV, 1.4 LSB, against the row's 2 LSB, and in the CI run of 607bb32 two
+   of the five dc_codes samples converted inputs 1 LSB off.
 
 Breakdown
    For the mismatch row the comparator offset (sigma 0.47 LSB at 2 mV) outweighs every
