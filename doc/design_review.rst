@@ -341,8 +341,8 @@ on the kit.
      - question
      - The comparator_noise bench takes its estimate at both common modes at every corner, and
        the trip search and the model bench read the offset at both. The comparator block
-       bench at ss_cold decides 1 mV in 241 ns at 0.55 V and 99 ns at 20 mV, well inside
-       the 5 us half cycle.
+       bench at ss_cold (design files of commit 0b593d9) decides 1 mV in 241 ns at 0.55 V
+       and 99 ns at 20 mV, well inside the 5 us half cycle.
      - Row comparator_noise and the model rows.
    * - The plan's Layout section still names bottom_switch among the cells to draw.
      - minor
