@@ -18,6 +18,7 @@ vclock clock_source 0 pulse(0 {vdd} 5u 2n 2n 4.998u 10u)
 rclock clock_source clk 50
 vreset reset_source 0 pwl(0 0 13u 0 13.002u {vdd})
 rreset reset_source rst_n 50
+vpd pd 0 0
 
 * Code 2 from 25 us and code 509 from 125 us, at a 0.6 V common mode. Code 2 grounds nearly
 * every p-side group and code 509 nearly every n-side group, so the bottom plates of the two
@@ -27,9 +28,9 @@ vin_n vin_n 0 pwl(0 1.194140625 75u 1.194140625 75.1u 0.005859375)
 rin_p vin_p vinp 1k
 rin_n vin_n vinn 1k
 
-xsequencer clk rst_n bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0
+xsequencer clk rst_n pd bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0
 + sample conv st1 st2 st3 st4 st5 st6 st7 st8 st9 t1 t2 t3 t4 t5 t6 t7 t8
-+ dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done vdd 0 sar_sequencer_cosim
++ dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done core_clk vdd 0 sar_sequencer_cosim
 
 xcore vinp vinn vref clk sample conv st1 st2 st3 st4 st5 st6 st7 st8 st9
 + t1 t2 t3 t4 t5 t6 t7 t8 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 vdd 0 sar9_core

@@ -25,6 +25,7 @@ vclock clock_source 0 pulse(0 {vdd} 5u 2n 2n 4.998u 10u)
 rclock clock_source clk 50
 vreset reset_source 0 pwl(0 0 13u 0 13.002u {vdd})
 rreset reset_source rst_n 50
+vpd pd 0 0
 
 * Conversion n samples from 25 + 100n us and each input steps 50 us later, in the hold.
 * Codes 254 to 257 clean, then the same four under ripple.
@@ -41,9 +42,9 @@ vin_n vin_n 0 pwl(0 0.603515625
 rin_p vin_p vinp 1k
 rin_n vin_n vinn 1k
 
-xsequencer clk rst_n bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0
+xsequencer clk rst_n pd bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0
 + sample conv st1 st2 st3 st4 st5 st6 st7 st8 st9 t1 t2 t3 t4 t5 t6 t7 t8
-+ dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done vdd 0 sar_sequencer_cosim
++ dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done core_clk vdd 0 sar_sequencer_cosim
 
 xcore vinp vinn vref clk sample conv st1 st2 st3 st4 st5 st6 st7 st8 st9
 + t1 t2 t3 t4 t5 t6 t7 t8 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 vdd 0 sar9_core

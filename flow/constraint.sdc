@@ -10,9 +10,9 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # Drivers and loads
-# The bench clock and rst_n come with 2 ns edges. q comes from the static inverters that
+# The bench clock, rst_n and pd come with 2 ns edges. q comes from the static inverters that
 # buffer the SSI latches, and every output drives one kit buf_2 (1.7 fF) and its wire.
-set_input_transition 2.0 [get_ports {clk rst_n}]
+set_input_transition 2.0 [get_ports {clk rst_n pd}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [get_ports {q[*]}]
 set_load 0.01 [all_outputs]
 
@@ -34,7 +34,7 @@ set_input_delay {*}$outside -clock_fall -min 0.0 [get_ports {q[*]}]
 # which the sampler delays by 25 ns or more (ff_hot). Every core line therefore settles
 # within 10 ns of the rising edge, and st and conv, which the core gates with the inverted
 # clock, are then steady long before the falling edge.
-set core_lines [get_ports {sample conv st[*] t[*]}]
+set core_lines [get_ports {sample conv st[*] t[*] core_clk}]
 set_output_delay {*}$outside -max [expr {$period - 10.0}] $core_lines
 set_output_delay {*}$outside -min 0.0 $core_lines
 
@@ -45,10 +45,11 @@ set user_lines [get_ports {dout[*] done}]
 set_output_delay {*}$outside -max [expr {$period - 1000.0}] $user_lines
 set_output_delay {*}$outside -min 0.0 $user_lines
 
-# Reset
-# rst_n is asserted asynchronously and its release is retimed by the two-flop
-# synchroniser, so its path keeps only a bound of 100 ns, far inside a half cycle, and no
-# hold check. The input delay only starts the path.
-set_input_delay {*}$outside 0.0 [get_ports rst_n]
-set_max_delay -ignore_clock_latency -from [get_ports rst_n] 100.0
-set_false_path -hold -from [get_ports rst_n]
+# Reset and power-down
+# rst_n is asserted asynchronously, and its release and both edges of pd are retimed by
+# two-flop synchronisers, so their paths keep only a bound of 100 ns, far inside a half
+# cycle, and no hold check. The input delay only starts the path.
+set asynchronous_inputs [get_ports {rst_n pd}]
+set_input_delay {*}$outside 0.0 $asynchronous_inputs
+set_max_delay -ignore_clock_latency -from $asynchronous_inputs 100.0
+set_false_path -hold -from $asynchronous_inputs

@@ -9,6 +9,7 @@
 module sar9_model (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       pd,
     input  real        vinp,
     input  real        vinn,
     output logic       sample,
@@ -97,9 +98,12 @@ module sar9_model (
   endtask
 
   // Sequencer as built
+  // The core runs on the sequencer's gated clock, which stays low in power-down.
+  logic core_clk;
+
   sar_sequencer sequencer (
-      .clk(clk), .rst_n(rst_n), .q(q), .sample(sample), .conv(conv),
-      .st(st), .t(t), .dout(dout), .done(done)
+      .clk(clk), .rst_n(rst_n), .pd(pd), .q(q), .sample(sample), .conv(conv),
+      .st(st), .t(t), .dout(dout), .done(done), .core_clk(core_clk)
   );
 
   // Bottom plates
@@ -169,10 +173,10 @@ module sar9_model (
     holding = 1'b0;
   end
 
-  always @(posedge clk) drain();
+  always @(posedge core_clk) drain();
 
   // Plate voltages for plots, taken once the edge's logic has settled
-  always @(clk or sample) begin
+  always @(core_clk or sample) begin
     #1;
     top_p = holding ? plate(1'b0, charge_p) : 0.0;
     top_n = holding ? plate(1'b1, charge_n) : 0.0;
@@ -200,7 +204,7 @@ module sar9_model (
     return sum;
   endfunction
 
-  always @(negedge clk)
+  always @(negedge core_clk)
     if (conv && holding) begin
       drain();
       plate_p = plate(1'b0, charge_p);

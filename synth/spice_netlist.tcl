@@ -9,9 +9,9 @@ lassign $argv verilog_file kit_file spice_file
 
 set subckt_name sar_sequencer_gates
 set subckt_ports {
-    clk rst_n q8 q7 q6 q5 q4 q3 q2 q1 q0 sample conv
+    clk rst_n pd q8 q7 q6 q5 q4 q3 q2 q1 q0 sample conv
     st1 st2 st3 st4 st5 st6 st7 st8 st9 t1 t2 t3 t4 t5 t6 t7 t8
-    dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done vdd vss
+    dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done core_clk vdd vss
 }
 array set supply_net {VPWR vdd VPB vdd VGND vss VNB vss}
 

@@ -166,7 +166,11 @@ proc model::compile {} {
     set sources [lmap file {rtl/sar_sequencer.sv rtl/sar9_model.sv benches/model/model_tb.sv} {
         file join $root $file
     }]
-    if {[catch {exec iverilog -g2012 -Wall -o $image {*}$sources 2>@1} message]} {
+    # The sequencer's clock gate comes from the kit's functional models.
+    set models [file join [sar9::setting PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd verilog]
+    lappend sources -DFUNCTIONAL -DUNIT_DELAY= [file join $models primitives.v] \
+        [file join $models sky130_fd_sc_hd.v]
+    if {[catch {exec iverilog -g2012 -Wall -s model_tb -o $image {*}$sources 2>@1} message]} {
         error "the model does not compile: $message"
     }
     return $image

@@ -14,7 +14,12 @@ set sources [list \
 set image [file join $work sequencer_bench.vvp]
 file delete $image
 
-if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} message]} {
+# The clock gate comes from the kit's functional models.
+set models [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
+lappend sources -DFUNCTIONAL -DUNIT_DELAY= [file join $models primitives.v] \
+    [file join $models sky130_fd_sc_hd.v]
+
+if {[catch {exec iverilog -g2012 -s sequencer_bench -o $image {*}$sources 2>@1} message]} {
     puts stderr "sequencer_bench: compile failed\n$message"
     exit 1
 }

@@ -16,7 +16,8 @@ set models [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
 # FUNCTIONAL selects the kit's cell models without specify blocks, and UNIT_DELAY gives their
 # flops and latches a 1 ns delay. The models set default_nettype none, so they are read last.
 set views [list \
-    rtl [list $bench $rtl] \
+    rtl [list -DFUNCTIONAL -DUNIT_DELAY= $bench $rtl \
+             [file join $models primitives.v] [file join $models sky130_fd_sc_hd.v]] \
     gates [list -DFUNCTIONAL -DUNIT_DELAY=#1 $bench $netlist \
                [file join $models primitives.v] [file join $models sky130_fd_sc_hd.v]]]
 
@@ -31,7 +32,7 @@ set total 0
 foreach {view sources} $views {
     set image [file join $work sequencer_reset_$view.vvp]
     file delete $image
-    if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -s sequencer_reset -o $image {*}$sources 2>@1} message]} {
         puts stderr "$view: compile failed\n$message"
         exit 1
     }

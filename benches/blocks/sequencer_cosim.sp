@@ -12,6 +12,7 @@ vclock clock_source 0 pulse(0 {vdd} 5u 2n 2n {5u - 2n} 10u)
 rclock clock_source clk 50
 vreset reset_source 0 pwl(0 0 23.7u 0 23.702u {vdd} 262.3u {vdd} 262.302u 0 263.3u 0 263.302u {vdd})
 rreset reset_source rst_n 50
+vpd pd 0 0
 
 * q is 0x1a5 up to 180 us, 0x05a up to 280 us, then 0x1a5 again
 vq8 q8 0 pulse({vdd} 0 180u 2n 2n {100u - 2n} 200u)
@@ -25,8 +26,8 @@ vq1 q1 0 pulse(0 {vdd} 180u 2n 2n {100u - 2n} 200u)
 vq0 q0 0 pulse({vdd} 0 180u 2n 2n {100u - 2n} 200u)
 
 * Sequencer
-xsequencer clk rst_n q8 q7 q6 q5 q4 q3 q2 q1 q0 sample conv st1 st2 st3 st4 st5 st6 st7 st8 st9
-+ t1 t2 t3 t4 t5 t6 t7 t8 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done vdd 0
+xsequencer clk rst_n pd q8 q7 q6 q5 q4 q3 q2 q1 q0 sample conv st1 st2 st3 st4 st5 st6 st7 st8 st9
++ t1 t2 t3 t4 t5 t6 t7 t8 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done core_clk vdd 0
 + sar_sequencer_cosim
 
 * Output loads

@@ -11,6 +11,7 @@ module sequencer_bench;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
+  logic       pd = 1'b0;
   real        vinp = COMMON_MODE;
   real        vinn = COMMON_MODE;
   logic       sample;
@@ -26,6 +27,7 @@ module sequencer_bench;
   sar9_model model (
       .clk(clk),
       .rst_n(rst_n),
+      .pd(pd),
       .vinp(vinp),
       .vinn(vinn),
       .sample(sample),

@@ -10,6 +10,7 @@ module model_tb;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
+  logic pd = 1'b0;
   real vinp = COMMON_MODE;
   real vinn = COMMON_MODE;
   logic sample, conv, done;
