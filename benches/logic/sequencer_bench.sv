@@ -10,7 +10,7 @@ module sequencer_bench;
   localparam int RECOVERY_EDGES = 10;
 
   logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
+  logic       rst_n = 1'b1;
   logic       pd = 1'b0;
   real        vinp = COMMON_MODE;
   real        vinn = COMMON_MODE;
@@ -42,6 +42,8 @@ module sequencer_bench;
   );
 
   always #(PERIOD / 2) clk = ~clk;
+
+  wire core_clk = model.core_clk;
 
   // Checks
   int failures = 0;
@@ -80,7 +82,8 @@ module sequencer_bench;
   // The reference follows the architecture's timing table. RESET lasts from rst_n low until
   // the second rising edge after its release, which starts a full sample cycle. DISTURBED
   // lasts from an upset of the ring until the first cycle with a lone token in state 0.
-  typedef enum {RESET, RUN, DISTURBED} mode_type;
+  // SLEEP lasts from the edge that parks the ring in state 0 until the edge that leaves it.
+  typedef enum {RESET, RUN, DISTURBED, SLEEP} mode_type;
 
   mode_type   mode = RESET;
   int         cycle = 0;
@@ -97,6 +100,35 @@ module sequencer_bench;
   realtime    last_rise = 0.0;
   realtime    reset_time = -1.0;
   event       cycle_zero;
+  logic [8:0] dout_expected = '0;
+  logic       dout_known = 1'b1;
+  realtime    sample_edge = 0.0;
+  realtime    result_sample_edge = 0.0;
+
+  // Power-down reference
+  // The synchroniser is modelled flop for flop, and the clock gate passes a rising edge only
+  // if its enable was high through the low phase before it.
+  logic       pd_meta_expected = 1'b1;
+  logic       sync_pd_expected = 1'b1;
+  logic       gate_open = 1'b0;
+  logic       core_expected;
+  logic       core_before = 1'b0;
+  int         core_edges = 0;
+  logic       wake_armed = 1'b0;
+  realtime    wake_fall = 0.0;
+  realtime    wake_edge = -1.0;
+  int         wakes[2] = '{0, 0};
+
+  function automatic logic gate_enable();
+    logic parked;
+    case (mode)
+      RESET:     parked = 1'b1;
+      RUN:       parked = cycle == 0 && !done_expected;
+      SLEEP:     parked = !done_expected;
+      DISTURBED: parked = sample === 1'b1 && st === '0 && done === 1'b0;
+    endcase
+    return !(sync_pd_expected && parked);
+  endfunction
 
   task automatic start_sample_cycle;
     mode = RUN;
@@ -111,6 +143,7 @@ module sequencer_bench;
       t_expected = '0;
       t_known = 1'b1;
       sampled_code = ideal_code(vinp - vinn);
+      sample_edge = $realtime;
     end else if (cycle >= 2) begin
       t_expected[cycle-1] = 1'b1;
     end
@@ -118,7 +151,28 @@ module sequencer_bench;
     if (cycle == 0) begin
       result_code = sampled_code;
       result_valid = 1'b1;
+      result_sample_edge = sample_edge;
+      dout_expected = sampled_code[8:0];
+      dout_known = 1'b1;
     end
+  endfunction
+
+  // A synchronised pd sends the ring to state 0 at the next gated edge. A conversion that
+  // ends there completes as usual, and any other is abandoned with its t lines as they stand.
+  function automatic void park;
+    if (cycle == 9) begin
+      advance();
+    end else begin
+      if (cycle == 0) begin
+        t_expected = '0;
+        t_known = 1'b1;
+      end else if (cycle <= 8) begin
+        t_expected[cycle] = 1'b1;
+      end
+      cycle = 0;
+      done_expected = 1'b0;
+    end
+    mode = SLEEP;
   endfunction
 
   always @(negedge rst_n) begin
@@ -126,10 +180,24 @@ module sequencer_bench;
     release_edges = 0;
     reset_time = $realtime;
     result_valid = 1'b0;
+    dout_expected = '0;
+    dout_known = 1'b1;
+    pd_meta_expected = 1'b1;
+    sync_pd_expected = 1'b1;
+    wake_armed = 1'b0;
   end
 
   always @(posedge clk) begin
+    logic sync_before;
     last_rise = $realtime;
+    gate_open = gate_enable();
+    sync_before = sync_pd_expected;
+    if (rst_n) begin
+      sync_pd_expected = pd_meta_expected;
+      pd_meta_expected = pd;
+    end
+    if (wake_armed && wake_edge < 0.0) wake_edge = $realtime;
+
     case (mode)
       RESET:
       if (rst_n) begin
@@ -137,12 +205,34 @@ module sequencer_bench;
         if (release_edges == 2) begin
           t_expected = '0;
           t_known = 1'b1;
-          start_sample_cycle();
+          if (sync_pd_expected) begin
+            cycle = 0;
+            done_expected = 1'b0;
+            mode = SLEEP;
+          end else begin
+            start_sample_cycle();
+          end
         end
       end
-      RUN: begin
+      RUN:
+      if (!gate_open) begin
+        mode = SLEEP;
+      end else if (sync_before) begin
+        park();
+      end else begin
         advance();
         if (cycle == 0) ->cycle_zero;
+      end
+      SLEEP:
+      if (gate_open) begin
+        if (sync_before) begin
+          t_expected = '0;
+          t_known = 1'b1;
+          done_expected = 1'b0;
+        end else begin
+          mode = RUN;
+          advance();
+        end
       end
       DISTURBED: begin
         disturbed_edges++;
@@ -186,9 +276,31 @@ module sequencer_bench;
       DISTURBED:
       if (disturbed_edges > 0)
         check(done === 1'b0, $sformatf("ring upset: done %b before one full conversion", done));
+      SLEEP: begin
+        check(sample === 1'b1, $sformatf("sleep: sample %b", sample));
+        check(conv === 1'b0, $sformatf("sleep: conv %b", conv));
+        check(st === '0, $sformatf("sleep: st %b", st));
+        if (t_known)
+          check(t === t_expected, $sformatf("sleep: t %b, expected %b", t, t_expected));
+        check(done === done_expected,
+              $sformatf("sleep: done %b, expected %b", done, done_expected));
+        if (dout_known)
+          check(dout === dout_expected, $sformatf("sleep: dout %0d, expected %0d", dout, dout_expected));
+      end
     endcase
     check(!$isunknown(dout), $sformatf("dout %b unknown", dout));
+
+    // Core clock
+    // Each half cycle must show the gate's expected level and at most the one edge into it.
+    core_expected = clk & gate_open;
+    check(core_clk === core_expected && core_edges == int'(core_expected != core_before),
+          $sformatf("%s: core_clk %b after %0d edges, expected %b after %0d", mode.name(),
+                    core_clk, core_edges, core_expected, int'(core_expected != core_before)));
+    core_before = core_expected;
+    core_edges = 0;
   end
+
+  always @(core_clk) core_edges++;
 
   // No output moves between rising edges, except on reset or an upset
   always @(sample or conv or st or t or done)
@@ -213,6 +325,32 @@ module sequencer_bench;
     if (done === 1'b1) begin
       done_rise = $realtime;
       pulse = 1'b1;
+    end
+
+  // Wake count
+  // A wake is counted from the first rising edge after pd falls to the rising edge of done
+  // for the first conversion sampled after the fall. It applies once the synchroniser has
+  // taken pd high, so a pulse that meets no rising edge leaves the ring running.
+  always @(negedge pd)
+    if (rst_n === 1'b1 && (pd_meta_expected || sync_pd_expected)) begin
+      wake_armed = 1'b1;
+      wake_fall = $realtime;
+      wake_edge = -1.0;
+    end
+
+  always @(posedge done)
+    if (done === 1'b1 && wake_armed) begin
+      realtime rise;
+      int count;
+      rise = $realtime;
+      #(SETTLE);
+      if (wake_armed && result_sample_edge > wake_fall) begin
+        wake_armed = 1'b0;
+        count = $rtoi((rise - wake_edge) / PERIOD + 0.5);
+        check(count == 11 || count == 12,
+              $sformatf("done %0d cycles after the first edge after pd fell, expected 11 or 12", count));
+        if (count == 11 || count == 12) wakes[count-11]++;
+      end
     end
 
   always @(negedge done) if (pulse) begin
@@ -308,9 +446,54 @@ module sequencer_bench;
     convert(centre(next_code));
   endtask
 
+  // Power-down
+  // Every pd edge falls in the middle of a clock phase. The wake input is applied half a
+  // cycle before the edge that ends the sample cycle, so a sample taken one edge early reads
+  // the input of the sleep instead.
+  localparam realtime HIGH_PHASE = PERIOD / 4;
+  localparam realtime LOW_PHASE = 3 * PERIOD / 4;
+
+  task automatic wake_input(input int code);
+    repeat (2) @(posedge clk);
+    #(HIGH_PHASE);
+    apply(centre(code));
+    required[code] = 1'b1;
+  endtask
+
+  task automatic sleep_from(input int at_cycle, input logic low_phase, input int sleep_edges,
+                            input int before_code, input int wake_code);
+    @(cycle_zero);
+    #(HIGH_PHASE);
+    apply(centre(before_code));
+    wait_cycle(at_cycle);
+    #(low_phase ? LOW_PHASE : HIGH_PHASE);
+    pd = 1'b1;
+    repeat (sleep_edges) @(posedge clk);
+    #(low_phase ? HIGH_PHASE : LOW_PHASE);
+    pd = 1'b0;
+    wake_input(wake_code);
+  endtask
+
+  // A pd pulse of one cycle that falls in cycle at_cycle, before the ring parks
+  task automatic pulse_into(input int at_cycle, input logic low_phase, input int before_code,
+                            input int wake_code);
+    @(cycle_zero);
+    #(HIGH_PHASE);
+    apply(centre(before_code));
+    wait_cycle((at_cycle + 9) % 10);
+    #(low_phase ? LOW_PHASE : HIGH_PHASE);
+    pd = 1'b1;
+    #(PERIOD);
+    pd = 1'b0;
+    wake_input(wake_code);
+  endtask
+
   int codes[16] = '{0, 1, 255, 256, 510, 511, 2, 127, 128, 383, 384, 509, 100, 170, 300, 431};
 
+  // Reset is asserted as an event, so that the clock gate's latch is cleared before the first edge.
   initial begin
+    #1;
+    rst_n = 1'b0;
     repeat (3) @(posedge clk);
     @(negedge clk) rst_n = 1'b1;
 
@@ -335,6 +518,109 @@ module sequencer_bench;
     reset_during(5, 30);
     reset_during(9, 31);
 
+    // pd raised in every state of the ring, a few cycles of sleep
+    for (int at_cycle = 0; at_cycle < 10; at_cycle++)
+      sleep_from(at_cycle, at_cycle % 2, 6, 40 + at_cycle, 200 + 20 * at_cycle);
+
+    // pd falling in every state of the ring
+    for (int at_cycle = 0; at_cycle < 10; at_cycle++)
+      pulse_into(at_cycle, (at_cycle + 1) % 2, 60 + at_cycle, 210 + 20 * at_cycle);
+
+    // Duty cycling, pd raised half a phase after done rises
+    convert(centre(80));
+    for (int round = 0; round < 3; round++) begin
+      @(cycle_zero);
+      #(HIGH_PHASE);
+      pd = 1'b1;
+      repeat (20) @(posedge clk);
+      #(LOW_PHASE);
+      pd = 1'b0;
+      wake_input(81 + round);
+    end
+
+    // Pulses shorter than a cycle: across a rising edge, across a falling edge, inside a phase
+    @(cycle_zero);
+    #(HIGH_PHASE);
+    apply(centre(90));
+    wait_cycle(3);
+    #(LOW_PHASE);
+    pd = 1'b1;
+    #(PERIOD / 2);
+    pd = 1'b0;
+    wake_input(91);
+    convert(centre(92));
+    wait_cycle(5);
+    #(HIGH_PHASE);
+    pd = 1'b1;
+    #(PERIOD / 2);
+    pd = 1'b0;
+    convert(centre(93));
+    wait_cycle(6);
+    #(PERIOD * 0.15);
+    pd = 1'b1;
+    #(PERIOD * 0.2);
+    pd = 1'b0;
+
+    // pd high through a reset and its release
+    @(cycle_zero);
+    #(HIGH_PHASE);
+    apply(centre(94));
+    wait_cycle(4);
+    #(HIGH_PHASE);
+    pd = 1'b1;
+    #(PERIOD / 2);
+    rst_n = 1'b0;
+    #(PERIOD * 2);
+    rst_n = 1'b1;
+    repeat (6) @(posedge clk);
+    #(HIGH_PHASE);
+    pd = 1'b0;
+    wake_input(95);
+
+    // Reset pulse in sleep
+    @(cycle_zero);
+    #(HIGH_PHASE);
+    pd = 1'b1;
+    repeat (6) @(posedge clk);
+    #(HIGH_PHASE);
+    reset_pulse();
+    repeat (6) @(posedge clk);
+    #(LOW_PHASE);
+    pd = 1'b0;
+    wake_input(96);
+
+    // pd falling during reset
+    @(cycle_zero);
+    #(HIGH_PHASE);
+    pd = 1'b1;
+    repeat (6) @(posedge clk);
+    #(LOW_PHASE);
+    rst_n = 1'b0;
+    #(PERIOD);
+    pd = 1'b0;
+    #(PERIOD);
+    rst_n = 1'b1;
+    convert(centre(97));
+
+    // rst_n released with pd high
+    @(cycle_zero);
+    #(HIGH_PHASE);
+    apply(centre(450));
+    wait_cycle(6);
+    #(HIGH_PHASE);
+    rst_n = 1'b0;
+    #(PERIOD / 2);
+    pd = 1'b1;
+    #(PERIOD);
+    rst_n = 1'b1;
+    repeat (8) @(posedge clk);
+    #(HIGH_PHASE);
+    pd = 1'b0;
+    wake_input(98);
+
+    // Long sleep
+    sleep_from(3, 1'b0, 60, 451, 99);
+
     // Last result
     @(cycle_zero);
     @(cycle_zero);
@@ -343,13 +629,15 @@ module sequencer_bench;
     foreach (required[code])
       if (required[code])
         check(verified[code], $sformatf("code %0d was never read correctly", code));
+    check(!wake_armed, "no done after the last wake");
+    $display("wakes after 11 cycles: %0d, after 12 cycles: %0d", wakes[0], wakes[1]);
     $display("checks made: %0d", checks);
     $display("failures = %0d", failures);
     $finish;
   end
 
   initial begin
-    #(PERIOD * 2000);
+    #(PERIOD * 5000);
     $fatal(1, "sequencer_bench: stimulus did not finish");
   end
 
