@@ -36,20 +36,29 @@ foreach {view sources} $views {
         puts stderr "$view: compile failed\n$message"
         exit 1
     }
-    if {[catch {exec vvp -n $image 2>@1} log]} {
-        puts stderr "$view: simulation failed\n$log"
-        exit 1
-    }
-    set channel [open [file join $work sequencer_reset_$view.log] w]
-    puts $channel $log
-    close $channel
 
-    if {![regexp {unknown output bits: (\d+) of (\d+)} $log -> count bits]} {
-        puts stderr "$view: no count in the simulation log\n$log"
-        exit 1
+    # Reset with pd low and with pd high
+    foreach pd {0 1} {
+        if {[catch {exec vvp -n $image +pd=$pd 2>@1} log]} {
+            puts stderr "$view, pd $pd: simulation failed\n$log"
+            exit 1
+        }
+        set channel [open [file join $work sequencer_reset_${view}_pd$pd.log] w]
+        puts $channel $log
+        close $channel
+
+        if {![regexp {unknown output bits: (\d+) of (\d+)} $log -> count bits]
+            || ![regexp {core_clk not low under reset: ([01])} $log -> core_clk_high]} {
+            puts stderr "$view, pd $pd: no count in the simulation log\n$log"
+            exit 1
+        }
+        if {$core_clk_high} {
+            puts stderr "$view, pd $pd: core_clk is not low under reset"
+            exit 1
+        }
+        puts stderr "$view, pd $pd: $count of $bits output bits unknown under reset, core_clk low"
+        incr total $count
     }
-    puts stderr "$view: $count of $bits output bits unknown under reset"
-    incr total $count
 }
 
 puts "unknown_outputs = $total"
