@@ -34,9 +34,27 @@ set_input_delay {*}$outside -clock_fall -min 0.0 [get_ports {q[*]}]
 # which the sampler delays by 25 ns or more (ff_hot). Every core line therefore settles
 # within 10 ns of the rising edge, and st and conv, which the core gates with the inverted
 # clock, are then steady long before the falling edge.
-set core_lines [get_ports {sample conv st[*] t[*] core_clk}]
+set core_lines [get_ports {sample conv st[*] t[*]}]
 set_output_delay {*}$outside -max [expr {$period - 10.0}] $core_lines
 set_output_delay {*}$outside -min 0.0 $core_lines
+
+# Core clock
+# core_clk is the gated clock forwarded to the core's clock buffer, where the SSI enables
+# and the comparator clock are taken as !clk_core & st_k and !clk_core & conv. Its rising
+# edge must close them before st and conv change, so the core lines are also timed from
+# core_clk's arrival at its port on the same edge. The core's clkbuf_2 on about 70 fF lags a
+# buf_2 on an st line by up to 0.37 ns at the slow view, so the lines must change no earlier
+# than 0.5 ns after core_clk, and still settle within 10 ns of it.
+set forwarded [list -clock clk -reference_pin [get_ports core_clk]]
+set_output_delay {*}$forwarded -max [expr {$period - 10.0}] -add_delay $core_lines
+set_output_delay {*}$forwarded -min -0.5 -add_delay $core_lines
+
+# Each edge of core_clk itself reaches the core within 10 ns of the registers' clock. Its
+# lead over the core lines is timed above, so its own port has no hold check.
+set_output_delay {*}$outside -rise -max [expr {$period - 10.0}] [get_ports core_clk]
+set_output_delay {*}$outside -clock_fall -fall -max [expr {$period - 10.0}] -add_delay \
+    [get_ports core_clk]
+set_false_path -hold -to [get_ports core_clk]
 
 # Converter outputs
 # dout is loaded on the edge that raises done and is sampled on the falling edge of done a
