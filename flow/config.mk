@@ -36,8 +36,14 @@ export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2
 # Without port buffers the tree builder balanced one leaf with a bufinv_16 as a dummy load, and
 # the power bench rose to 402.32 nW. These are the flow's own tree arguments with dummy loads
 # turned off.
+#
+# The tree is built on the gated clock alone. On clk the builder balanced the four synchroniser
+# flops against the gated flops with a chain of 11 delay buffers and a tree of 6 more, all of
+# which run through sleep, and Liberty power at tt put about 70 nW on them against the mode's
+# 20 nW. clk now drives the synchronisers and the clock gate directly, and hold repair delays
+# the synchronised reset and pd instead, which switch only at a reset or a pd edge.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
-  -buf_list {$(CTS_BUF_LIST)}
+  -clk_nets core_clk -buf_list {$(CTS_BUF_LIST)}
 
 # Timing repair
 # The flow's own repair after the clock tree is skipped, and post_cts.tcl repairs against the
