@@ -768,6 +768,51 @@ Cold static current of the sequencer
    None of our own cells uses pfet_01v8_hvt at W 0.42 with L from 0.5 to 0.54 um, and a new
    device size is checked at ss_cold before it is taken.
 
+Power-down logic
+   The first constraints of the power-down (commit 028280a) listed core_clk among the core
+   lines. The flow routed with no violations but read -4989.9 ns of setup slack and -1.14 ns of
+   hold slack at the slow view (scratch run flow_first_cut), both on the core_clk port. As a
+   data output it was timed from the falling edge of the clock to the next rising edge, and its
+   rising edge, which leaves the clock gate 1.1 ns ahead of the registers' mean clock arrival,
+   was held to that arrival. What the core needs is an order. The SSI enables and the
+   comparator clock, en_k = !clk_core & st_k and comp_clk = !clk_core & conv, close only once
+   the rising edge of core_clk has passed the core's clkbuf_2, so st and conv must change after
+   it. The core lines are therefore also timed from the arrival of core_clk at its port, taken
+   as the reference pin of their output delays. They must change no earlier than 0.5 ns after
+   it, which covers the 0.37 ns by which the core's clkbuf_2 on about 70 fF lags a buf_2 on an
+   st line at the slow view, and settle within 10 ns of it. Each edge of core_clk is bounded
+   to 10 ns from the registers' clock, its port has no hold check, and the constraints of the
+   other ports are as they were.
+
+   A generated clock on the core_clk port was tried first. check_setup still listed the port
+   as an unconstrained endpoint, and in the flow's own session, which loads both views, the
+   hold check took the generated clock's latency from the slow view and the data from the fast
+   one. The core lines read -1.32 ns of hold slack after the clock tree, hold repair inserted
+   102 buffers, and the step stopped at the resizer's buffer limit (scratch runs flow_try1 and
+   flowdbg, working tree of 028280a).
+
+   With the reference pin the stock tree timed clean, 7.227 ns of setup slack and 0.101 ns of
+   hold slack with no routing violations (scratch run flow_v2, commit 076857f). The tree
+   builder had, however, balanced the four synchroniser flops on the free-running clock against
+   the gated flops with a chain of 11 delay buffers, beside 6 more tree buffers on clk, and all
+   17 run through sleep. Liberty power at tt with the clock running put 71.7 nW on them, against
+   18.2 nW on the four synchroniser flops and 11.5 nW on the clock gate, while the whole mode
+   is budgeted at 20 nW. With -delay_buffer_derate 0 the builder still inserted 12 delay
+   buffers (scratch run varA). The tree is now built on the gated clock alone (-clk_nets
+   core_clk in flow/config.mk), so clk drives the four synchronisers and the gate's clock pin
+   directly. Hold repair instead delays the synchronised reset and pd, which switch only at a
+   reset or a pd edge, and eight core lines, which switch once or twice a conversion, with 12
+   buffers. The flow reads 6.503 ns of setup slack, 0.077 ns of hold slack at the fast view and
+   no routing violations, and the routed netlist has 96 cells against 105 (scratch run varB and
+   ``make routed`` at commit 69d8173).
+
+   In the sequencer bench core_clk read unknown through the first high phase, since rst_n
+   started low without an edge and the clock gate's latch kept an unknown enable until the first
+   rising edge. The bench now asserts rst_n 1 ns into the run. The planted ring fault applied
+   40 lines below its hunk's place after the power-down was added, and its line numbers were
+   brought up to date. With it the sequencer bench reads 16 failures, two for each of the eight
+   ring upsets.
+
 DAC array
 ---------
 
