@@ -107,7 +107,7 @@ module sequencer_bench;
 
   // Power-down reference
   // The synchroniser is modelled flop for flop, and the clock gate passes a rising edge only
-  // if its enable was high through the low phase before it.
+  // if its enable was high at the end of the low phase before it.
   logic       pd_meta_expected = 1'b1;
   logic       sync_pd_expected = 1'b1;
   logic       gate_open = 1'b0;
