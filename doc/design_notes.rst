@@ -780,7 +780,8 @@ Power-down logic
    it. The core lines are therefore also timed from the arrival of core_clk at its port, taken
    as the reference pin of their output delays. They must change no earlier than 0.5 ns after
    it, which covers the 0.37 ns by which the core's clkbuf_2 on about 70 fF lags a buf_2 on an
-   st line at the slow view, and settle within 10 ns of it. Each edge of core_clk is bounded
+   st line on 25 fF at the slow view (Liberty alone, scratch run bufs), and settle within 10 ns
+   of it. Each edge of core_clk is bounded
    to 10 ns from the registers' clock, its port has no hold check, and the constraints of the
    other ports are as they were.
 
@@ -805,6 +806,13 @@ Power-down logic
    buffers. The flow reads 6.503 ns of setup slack, 0.077 ns of hold slack at the fast view and
    no routing violations, and the routed netlist has 96 cells against 105 (scratch run varB and
    ``make routed`` at commit 69d8173).
+
+   A scratch copy of the sequencer's block bench at tt ran each routed netlist with pd raised
+   at 302.5 us and read the sequencer's supply from 340 to 390 us, where the ring is parked.
+   The netlist of the first constraints drew 56.41 nW there and 141.78 nW while converting
+   (scratch run gates_first_sleep_tt), and the netlist of 69d8173 13.52 nW and 97.72 nW
+   (gates_final_sleep_tt). Run without pd, the same bench on the new netlist read no errors
+   and three done pulses (gates_routed_tt).
 
    In the sequencer bench core_clk read unknown through the first high phase, since rst_n
    started low without an edge and the clock gate's latch kept an unknown enable until the first
