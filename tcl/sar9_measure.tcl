@@ -161,7 +161,8 @@ proc sar9::first_after {times after} {
 }
 
 # Conversions in a run: each result is read at done's falling edge, and its input is
-# the differential source voltage where sample fell before done rose.
+# the differential source voltage where sample fell before done rose. An abandoned
+# conversion never raises done and so gives no result.
 proc sar9::conversions {table supply {done done} {sample sample} {inputs {vin_p vin_n}} {bit_prefix dout}} {
     variable bits
     set times [column $table time]
@@ -196,10 +197,61 @@ proc sar9::conversions {table supply {done done} {sample sample} {inputs {vin_p 
         lassign $inputs positive negative
         set vdiff [expr {[value_at $times [column $table $positive] $sampled]
                          - [value_at $times [column $table $negative] $sampled]}]
-        lappend result [dict create sampled $sampled read $fall vdiff $vdiff \
+        lappend result [dict create sampled $sampled done $rise read $fall vdiff $vdiff \
             code [code_from_levels $levels $supply]]
     }
     return $result
+}
+
+# The wake from one pd pulse: whole clock cycles from the first rising edge of the clock after
+# pd falls to the rise of done for the first conversion after it. done must rise on a clock
+# edge. pd must fall at least a quarter of a cycle from any rising edge, since otherwise the
+# table cannot tell which edge the synchroniser took it on.
+proc sar9::wake {table supply {pd pd} {clock clk} {done done}} {
+    set times [column $table time]
+    set half [expr {0.5 * $supply}]
+
+    set falls [crossings $times [column $table $pd] $half fall]
+    if {[llength $falls] == 0} {
+        error "$pd never fell, so no wake was seen"
+    }
+    if {[llength $falls] > 1} {
+        error "$pd fell [llength $falls] times, expected once"
+    }
+    set fall [lindex $falls 0]
+
+    set edges [crossings $times [column $table $clock] $half rise]
+    set first [expr {[lsearch -bisect -real $edges $fall] + 1}]
+    if {$first + 1 >= [llength $edges]} {
+        error "$clock rose fewer than twice after $pd fell"
+    }
+    set period [expr {[lindex $edges [expr {$first + 1}]] - [lindex $edges $first]}]
+    set nearest [expr {[lindex $edges $first] - $fall}]
+    if {$first > 0} {
+        set nearest [expr {min($nearest, $fall - [lindex $edges [expr {$first - 1}]])}]
+    }
+    if {$nearest < 0.25 * $period} {
+        error [format "%s fell %.3f us from a rising edge of %s, too close to tell which edge\
+            took it" $pd [expr {$nearest * 1e6}] $clock]
+    }
+
+    set rise [first_after [crossings $times [column $table $done] $half rise] $fall]
+    if {$rise eq ""} {
+        error "$done never rose after $pd fell"
+    }
+    set edge [lsearch -bisect -real $edges $rise]
+    if {$edge < 0 || ($edge + 1 < [llength $edges]
+                      && [lindex $edges [expr {$edge + 1}]] - $rise < $rise - [lindex $edges $edge])} {
+        incr edge
+    }
+    set offset [expr {abs($rise - [lindex $edges $edge])}]
+    if {$offset > 0.25 * $period} {
+        error [format "%s rose %.3f us from the nearest rising edge of %s, not on an edge" \
+            $done [expr {$offset * 1e6}] $clock]
+    }
+
+    return [dict create fall $fall edge [lindex $edges $first] done $rise \
+        cycles [expr {$edge - $first}]]
 }
 
 # Trapezoidal integral between two times, with the end segments cut at the window

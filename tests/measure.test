@@ -273,6 +273,83 @@ test residues-no-next-sample {a conversion with no sample cycle after it fails} 
     sar9::last_residues $table [list [dict create sampled 109.5e-6]] 1.8
 } -returnCodes error -match glob -result {no sample cycle follows*}
 
+# wake after a pd pulse
+
+# A run on a 0.5 us grid whose clock rises at 5 + 10m us. pd is high from rise to fall, and done
+# rises for one cycle the given time after each listed edge m. Options change one thing.
+proc wake_run {args} {
+    set options [dict merge {rise 37.5 fall 72.5 done_edges {3 18 28} delay 1.0 end 300.0
+        clock_stops {}} $args]
+    set table [dict create time {} clk {} pd {} done {}]
+    for {set step 0} {$step <= 2 * [dict get $options end]} {incr step} {
+        set t [expr {$step / 2.0}]
+        set clock [expr {fmod($t, 10.0) >= 5.0 ? 1.8 : 0.0}]
+        if {[dict get $options clock_stops] ne "" && $t >= [dict get $options clock_stops]} {
+            set clock 0.0
+        }
+        set pd 0.0
+        foreach rise [dict get $options rise] fall [dict get $options fall] {
+            if {$t >= $rise && ($fall eq "" || $t < $fall)} {
+                set pd 1.8
+            }
+        }
+        set done 0.0
+        foreach edge [dict get $options done_edges] {
+            set start [expr {5.0 + 10.0 * $edge + [dict get $options delay]}]
+            if {$t >= $start && $t < $start + 10.0} {
+                set done 1.8
+            }
+        }
+        dict lappend table time [expr {$t * 1e-6}]
+        dict lappend table clk $clock
+        dict lappend table pd $pd
+        dict lappend table done $done
+    }
+    return $table
+}
+
+test wake-eleven {done on the eleventh edge after the first edge after pd falls} -body {
+    set wake [sar9::wake [wake_run] 1.8]
+    list [dict get $wake cycles] [format %.2f [expr {[dict get $wake edge] * 1e6}]] \
+        [format %.2f [expr {[dict get $wake done] * 1e6}]]
+} -result {11 74.75 185.75}
+
+test wake-twelve {done one edge later counts twelve} -body {
+    dict get [sar9::wake [wake_run done_edges {3 19 29}] 1.8] cycles
+} -result 12
+
+test wake-late-fall {a fall later in the same cycle counts from the same edge} -body {
+    dict get [sar9::wake [wake_run fall 67.5] 1.8] cycles
+} -result 11
+
+test wake-no-fall {pd that never falls fails} -body {
+    sar9::wake [wake_run fall {}] 1.8
+} -returnCodes error -result {pd never fell, so no wake was seen}
+
+test wake-two-pulses {two falls of pd fail} -body {
+    sar9::wake [wake_run rise {37.5 102.5} fall {72.5 112.5}] 1.8
+} -returnCodes error -result {pd fell 2 times, expected once}
+
+test wake-no-done {done that rises only before the fall fails} -body {
+    sar9::wake [wake_run done_edges {3}] 1.8
+} -returnCodes error -result {done never rose after pd fell}
+
+test wake-done-off-edge {done that rises mid-phase fails} -body {
+    sar9::wake [wake_run delay 4.0] 1.8
+} -returnCodes error -match glob -result {done rose 4.000 us from the nearest rising edge of clk*}
+
+test wake-fall-on-edge {pd that falls at a clock edge fails} -body {
+    sar9::wake [wake_run fall 74.5] 1.8
+} -returnCodes error -match glob -result {pd fell 0.* us from a rising edge of clk, too close*}
+
+test wake-clock-stopped {a clock that stops before pd falls fails} -body {
+    sar9::wake [wake_run clock_stops 70.0] 1.8
+} -returnCodes error -result {clk rose fewer than twice after pd fell}
+
+test wake-missing-pd {a table without pd fails} -body {
+    sar9::wake [dict remove [wake_run] pd] 1.8
+} -returnCodes error -match glob -result {no column pd *}
+
 test smallest-orders {the smallest value wins in any order} -body {
     list [sar9::smallest {0.7 2.4 3.1}] [sar9::smallest {3.1 2.4 0.7}] [sar9::smallest {2.4 0.7 3.1}]
 } -result {0.7 0.7 0.7}
