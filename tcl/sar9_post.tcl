@@ -55,8 +55,25 @@ proc dc_codes {} {
     return [report_dc_codes [run_table dc_codes.txt]]
 }
 
-# Prints the codes, the residues and the two figures of a dc_codes table, and returns the
-# conversions with each one's signed top-plate difference before decision 9 added as
+# The first conversion after the pd pulse, its code error and its count of cycles
+proc report_wake {table conversions errors} {
+    set wake [sar9::wake $table [sar9::setting SIGNOFF_VDD]]
+    set index [lsearch -exact -real [lmap conversion $conversions {dict get $conversion done}] \
+        [dict get $wake done]]
+    if {$index < 0} {
+        error [format "the first conversion after pd fell, done at %.2f us, was never read" \
+            [expr {[dict get $wake done] * 1e6}]]
+    }
+    puts [format "wake: pd fell at %.2f us, first clock edge %.2f us, conversion %d done at\
+        %.2f us, code %d" [expr {[dict get $wake fall] * 1e6}] [expr {[dict get $wake edge] * 1e6}] \
+        [expr {$index + 1}] [expr {[dict get $wake done] * 1e6}] \
+        [dict get [lindex $conversions $index] code]]
+    puts "wake_error_lsb = [expr {abs([lindex $errors $index])}]"
+    puts "wake_cycles = [dict get $wake cycles]"
+}
+
+# Prints the codes, the residues, the wake and the figures of a dc_codes table, and returns
+# the conversions with each one's signed top-plate difference before decision 9 added as
 # "difference".
 proc report_dc_codes {table} {
     set conversions [checked_conversions $table 8]
@@ -72,6 +89,7 @@ proc report_dc_codes {table} {
         puts [format "conversion %d: residue %.4f mV before decision 9" $index [expr {$residue * 1e3}]]
     }
     puts "max_error_lsb = [sar9::max_abs $errors]"
+    report_wake $table $conversions $errors
     puts "min_residue_mv = [format %.4f [expr {[sar9::smallest $residues] * 1e3}]]"
 
     return [lmap conversion $conversions difference $differences {

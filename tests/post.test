@@ -28,6 +28,41 @@ test dc-codes-exact {codes equal to the ideal ones give zero error} -body {
     list $status [regexp -line {^max_error_lsb = 0$} $output]
 } -result {0 1}
 
+test dc-wake-exact {the wake conversion at its ideal code, done on the eleventh edge} -body {
+    set folder [makeDirectory dc_wake_exact]
+    write_conversions [file join $folder dc_codes.txt] $ideal $inputs
+    lassign [run_post $folder dc_codes] status output
+    list $status [regexp -line {^wake_error_lsb = 0$} $output] \
+        [regexp -line {^wake_cycles = 11$} $output] \
+        [regexp -line {^wake: pd fell at 23.50 us, first clock edge 28.50 us, conversion 1 done at 139.50 us, code 30$} $output]
+} -result {0 1 1 1}
+
+test dc-wake-first {the wake error is the first conversion's, not the largest} -body {
+    set figures {}
+    foreach codes [list [lreplace $ideal 0 0 29] [lreplace $ideal 7 7 484]] name {first last} {
+        set folder [makeDirectory dc_wake_$name]
+        write_conversions [file join $folder dc_codes.txt] $codes $inputs
+        lassign [run_post $folder dc_codes] status output
+        regexp -line {^wake_error_lsb = (\d+)$} $output -> wake
+        regexp -line {^max_error_lsb = (\d+)$} $output -> largest
+        lappend figures $status $wake $largest
+    }
+    set figures
+} -result {0 1 1 0 0 3}
+
+test dc-wake-no-pd {a table without pd fails} -body {
+    set folder [makeDirectory dc_wake_no_pd]
+    write_conversions [file join $folder dc_codes.txt] $ideal $inputs {} pd
+    lassign [run_post $folder dc_codes] status output
+    list $status [string match {*no column pd*} $output] [regexp -line {^wake_} $output]
+} -result {1 1 0}
+
+test dc-wake-no-clock {a table without the clock fails} -body {
+    set folder [makeDirectory dc_wake_no_clock]
+    write_conversions [file join $folder dc_codes.txt] $ideal $inputs {} clk
+    run_post $folder dc_codes
+} -match glob -result {1 {*no column clk*}}
+
 test dc-codes-one-off {one code 2 LSB low is the largest error} -body {
     set folder [makeDirectory dc_low]
     write_conversions [file join $folder dc_codes.txt] [lreplace $ideal 6 6 414] $inputs

@@ -64,12 +64,38 @@ proc drop_columns {table dropped} {
     return [list $kept $kept_rows]
 }
 
+# Puts 40 us of sleep ahead of a conversion table and adds the clock and pd. The clock rises at
+# 8.5 + 10m us and pd is high from 2.5 to 23.5 us, so the first clock edge after the fall is at
+# 28.5 us, the first sample cycle lasts until 49.5 us, and done for the first conversion rises
+# at 139.5 us, 1 us after the eleventh edge.
+proc with_wake {table} {
+    lassign $table names rows
+    set lead 40
+    set first [lindex $rows 0]
+    set woken {}
+    for {set step 0} {$step < $lead} {incr step} {
+        lappend woken [lreplace $first 0 0 [expr {$step * 1e-6}]]
+    }
+    foreach row $rows {
+        lappend woken [lreplace $row 0 0 [expr {[lindex $row 0] + $lead * 1e-6}]]
+    }
+    set rows {}
+    foreach row $woken {
+        set step [expr {round([lindex $row 0] * 1e6)}]
+        set clock [expr {($step + 1) % 10 < 5 ? 1.8 : 0.0}]
+        set pd [expr {$step >= 3 && $step <= 23 ? 1.8 : 0.0}]
+        lappend rows [linsert $row 1 $clock $pd]
+    }
+    return [list [linsert $names 1 clk pd] $rows]
+}
+
 # A dc_codes table, with a 2 mV residue in every conversion unless residues are given
 proc write_conversions {path codes inputs {residues {}} {dropped {}}} {
     if {[llength $residues] == 0} {
         set residues [lrepeat [llength $codes] 2e-3]
     }
-    write_table $path {*}[drop_columns [conversion_table $codes $inputs $residues] $dropped]
+    write_table $path {*}[drop_columns [with_wake [conversion_table $codes $inputs $residues]] \
+        $dropped]
 }
 
 # A power table: the conversions, 100 nA drawn from 1.8 V and 50 nA from 1.2 V
