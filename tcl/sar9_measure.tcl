@@ -205,8 +205,9 @@ proc sar9::conversions {table supply {done done} {sample sample} {inputs {vin_p 
 
 # The wake from one pd pulse: whole clock cycles from the first rising edge of the clock after
 # pd falls to the rise of done for the first conversion after it. done must rise on a clock
-# edge. pd must fall at least a quarter of a cycle from any rising edge, since otherwise the
-# table cannot tell which edge the synchroniser took it on.
+# edge. pd must fall at least a tenth of a cycle from any rising edge, since otherwise the
+# table cannot tell which edge the synchroniser took it on. A fall in the middle of a phase lies
+# a quarter of a cycle from the nearest rising edge.
 proc sar9::wake {table supply {pd pd} {clock clk} {done done}} {
     set times [column $table time]
     set half [expr {0.5 * $supply}]
@@ -230,7 +231,7 @@ proc sar9::wake {table supply {pd pd} {clock clk} {done done}} {
     if {$first > 0} {
         set nearest [expr {min($nearest, $fall - [lindex $edges [expr {$first - 1}]])}]
     }
-    if {$nearest < 0.25 * $period} {
+    if {$nearest < 0.1 * $period} {
         error [format "%s fell %.3f us from a rising edge of %s, too close to tell which edge\
             took it" $pd [expr {$nearest * 1e6}] $clock]
     }

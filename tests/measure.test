@@ -318,9 +318,10 @@ test wake-twelve {done one edge later counts twelve} -body {
     dict get [sar9::wake [wake_run done_edges {3 19 29}] 1.8] cycles
 } -result 12
 
-test wake-late-fall {a fall later in the same cycle counts from the same edge} -body {
-    dict get [sar9::wake [wake_run fall 67.5] 1.8] cycles
-} -result 11
+test wake-mid-phase-falls {falls in the middle of either phase count from the same edge} -body {
+    list [dict get [sar9::wake [wake_run fall 67.5] 1.8] cycles] \
+        [dict get [sar9::wake [wake_run fall 72.5] 1.8] cycles]
+} -result {11 11}
 
 test wake-no-fall {pd that never falls fails} -body {
     sar9::wake [wake_run fall {}] 1.8
