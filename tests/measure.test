@@ -323,6 +323,14 @@ test wake-mid-phase-falls {falls in the middle of either phase count from the sa
         [dict get [sar9::wake [wake_run fall 72.5] 1.8] cycles]
 } -result {11 11}
 
+# clk, pd and done of a dc_codes run at tt, kept only on the rows around their edges
+test wake-dc-codes-run {the bench's own pulse counts eleven cycles} -body {
+    set wake [sar9::wake [sar9::read_table [file join $cases wake_dc_codes_tt.txt]] 1.8]
+    list [dict get $wake cycles] [format %.2f [expr {[dict get $wake fall] * 1e6}]] \
+        [format %.2f [expr {[dict get $wake edge] * 1e6}]] \
+        [format %.2f [expr {[dict get $wake done] * 1e6}]]
+} -result {11 72.55 75.05 185.05}
+
 test wake-no-fall {pd that never falls fails} -body {
     sar9::wake [wake_run fall {}] 1.8
 } -returnCodes error -result {pd never fell, so no wake was seen}
