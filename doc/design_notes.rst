@@ -449,6 +449,64 @@ Static current
    (p_power_tt_fix) and 382.29 nW with these cells as well (p_power_tt_hvt), each with its
    four codes exact, against 381.95 nW before.
 
+Wake conversion
+   dc_codes puts a pd pulse ahead of its eight conversions. pd rises at 37.5 us, in cycle 1 of
+   a conversion of the code 223 input, and the ring abandons that conversion at 65 us with
+   done low and parks in its sampling state. The clock gate closes at 70 us. pd falls at
+   72.5 us, so the first rising edge after the fall is at 75 us, the ring leaves its sampling
+   state at 95 us, and the conversion of the code 290 input, the first of the eight, raises
+   done at 185 us, 11 cycles after 75 us. The eight conversions and their input steps start
+   6 cycles later than before. The post prints the first conversion's code error as
+   wake_error_lsb and the count as wake_cycles. It fails where pd does not fall exactly once,
+   where done does not rise on a clock edge after the fall, or where pd falls within a tenth of
+   a cycle of a rising edge.
+
+   ========  ==========  ===========  ===========  ==========  ==================  =====  ============
+   Corner    Wake error  Wake cycles  Code error   Model       Residue difference  CPU    Run folder
+   ========  ==========  ===========  ===========  ==========  ==================  =====  ============
+   tt        0 LSB       11           0 LSB        0 LSB       0.0203 mV           637 s  dc_tt
+   ss_cold   0 LSB       11           0 LSB        0 LSB       0.0130 mV           644 s  dc_ss_cold_2
+   ff_hot    0 LSB       11           0 LSB        0 LSB       0.0418 mV           667 s  dc_ff_hot
+   ========  ==========  ===========  ===========  ==========  ==================  =====  ============
+
+   The code error is the largest of the eight, the model column the largest difference
+   between the model's codes and the transistors', and the residue difference the largest
+   difference of the top-plate difference before decision 9 (max_residue_diff_mv). The tt and
+   ff_hot runs are of commit 3f8a9d0 and the ss_cold run of commit 1be61fa, which changed
+   only the post. The CPU time is that of the whole command, model block decks included, with
+   other runs sharing the machine.
+
+   The first ss_cold run (dc_ss_cold) stopped in the post with "pd fell 2.500 us from a rising
+   edge of clk". The count then asked for a quarter of a cycle between the fall and the
+   nearest rising edge, and a fall in the middle of a phase lies exactly a quarter of a cycle
+   from it, so rounding let it pass at tt and ff_hot and refused it at ss_cold. The bound is
+   now a tenth of a cycle, and a test puts the fall in the middle of each phase.
+
+   A copy of the deck that stopped at 200 us and saved the sequencer lines, the register bits
+   and the comparator clock (trial_tt, tt) shows the sequence as planned. The abandoned
+   conversion held -147.5 mV and took decisions 0, 1 and 1 at 40, 50 and 60 us, as code 223
+   needs. As sampling began at the park, top_n dipped to -134 mV for about 50 ns, which is the
+   open undershoot of the Sampler part below, and smaller than the -494 mV of top_p at the
+   sample start after the wake conversion. Through the sleep both top plates sat on ground,
+   conv, st1 to st3 and the comparator clock stayed low, and core_clk left out the edges at
+   75 and 85 us. Bits 8 to 6 kept the abandoned decisions through the sleep, and the wake
+   conversion overwrote them with 1, 0 and 0.
+
+   The deck without the pulse on the same design (base_old_ff_hot, ff_hot) gave every residue
+   before decision 9 within 0.5 uV of dc_ff_hot, the wake conversion's included (-2.3823 mV
+   without the pulse and -2.3818 mV with it), so the 30 us sample through the sleep leaves no
+   trace in the conversion. Its code 509 residue is 2.2334 mV in both runs, against 2.2424 mV
+   in the CI run of commit 607bb32. The rise of max_residue_diff_mv at ff_hot from 0.033 to
+   0.042 mV therefore came with a design change after that commit and not with the pulse. We
+   did not find which change.
+
+   Copies of the deck without and with the pulse that stopped where the first of the eight
+   conversions leaves its sample cycle, at 35 and 95 us (head_old and head_new, tt), took
+   13.5 and 38.3 s of CPU and 2,658 and 12,419 transient iterations. The pulse therefore adds
+   about 25 s to each run, about 4 %, and about 3.3 minutes of CPU over the eight dc_codes runs
+   of CI. The whole deck at ff_hot accepted 37,685 time points with the pulse and 35,696
+   without it.
+
 Sampler
 -------
 
