@@ -474,7 +474,9 @@ Wake conversion
    difference of the top-plate difference before decision 9 (max_residue_diff_mv). The tt and
    ff_hot runs are of commit 3f8a9d0 and the ss_cold run of commit 1be61fa, which changed
    only the post. The CPU time is that of the whole command, model block decks included, with
-   other runs sharing the machine.
+   other runs sharing the machine. Mismatch samples 1 and 2 at tt (dc_tt_samples, commit
+   7e888de) converted all eight inputs exactly, with a wake error of 0 LSB and 11 wake cycles
+   in each. Samples 3 to 5 were not run.
 
    The first ss_cold run (dc_ss_cold) stopped in the post with "pd fell 2.500 us from a rising
    edge of clk". The count then asked for a quarter of a cycle between the fall and the
