@@ -473,7 +473,8 @@ Wake conversion
    between the model's codes and the transistors', and the residue difference the largest
    difference of the top-plate difference before decision 9 (max_residue_diff_mv). The tt and
    ff_hot runs are of commit 3f8a9d0 and the ss_cold run of commit 1be61fa, which changed
-   only the post. The CPU time is that of the whole command, model block decks included, with
+   only the post. Every run of this note, the scratch copies below included, is on the
+   circuits and sequencer of commit 028280a. The CPU time is that of the whole command, model block decks included, with
    other runs sharing the machine. Mismatch samples 1 and 2 at tt (dc_tt_samples, commit
    7e888de) converted all eight inputs exactly, with a wake error of 0 LSB and 11 wake cycles
    in each. Samples 3 to 5 were not run.
