@@ -474,10 +474,10 @@ Wake conversion
    difference of the top-plate difference before decision 9 (max_residue_diff_mv). The tt and
    ff_hot runs are of commit 3f8a9d0 and the ss_cold run of commit 1be61fa, which changed
    only the post. Every run of this note, the scratch copies below included, is on the
-   circuits and sequencer of commit 028280a. The CPU time is that of the whole command, model block decks included, with
-   other runs sharing the machine. Mismatch samples 1 and 2 at tt (dc_tt_samples, commit
-   7e888de) converted all eight inputs exactly, with a wake error of 0 LSB and 11 wake cycles
-   in each. Samples 3 to 5 were not run.
+   circuits and sequencer of commit 028280a. The CPU time is that of the whole command, model
+   block decks included, with other runs sharing the machine. Mismatch samples 1 and 2 at tt
+   (dc_tt_samples, commit 7e888de) converted all eight inputs exactly, with a wake error of
+   0 LSB and 11 wake cycles in each. Samples 3 to 5 were not run.
 
    The first ss_cold run (dc_ss_cold) stopped in the post with "pd fell 2.500 us from a rising
    edge of clk". The count then asked for a quarter of a cycle between the fall and the
@@ -498,7 +498,7 @@ Wake conversion
    The deck without the pulse on the same design (base_old_ff_hot, ff_hot) gave every residue
    before decision 9 within 0.5 uV of dc_ff_hot, the wake conversion's included (-2.3823 mV
    without the pulse and -2.3818 mV with it), so the 30 us sample through the sleep leaves no
-   trace in the conversion. Its code 509 residue is 2.2334 mV in both runs, against 2.2424 mV
+   trace in the conversion. The code 509 residue is 2.2334 mV in both runs, against 2.2424 mV
    in the CI run of commit 607bb32. The rise of max_residue_diff_mv at ff_hot from 0.033 to
    0.042 mV therefore came with a design change after that commit and not with the pulse. We
    did not find which change.
