@@ -8,11 +8,15 @@ DROOP_LABEL ?= ff_hot, commit $(COMMIT)
 MODEL_SAMPLE ?= $(BUILD)/signoff/sheet_model/spec/model/ss_cold_sample_1
 MODEL_LABEL ?= ss_cold, $(notdir $(MODEL_SAMPLE)), commit $(COMMIT)
 
+WAKE_RUN ?= $(BUILD)/signoff/sheet_dc_codes
+WAKE_LABEL ?= tt, commit $(COMMIT)
+
 DROOP_DATA := $(DROOP_RUN)/spec/droop/ff_hot/droop.txt
+WAKE_DATA := $(WAKE_RUN)/spec/dc_codes/tt/dc_codes.txt
 
-.PHONY: plots plot-droop plot-model
+.PHONY: plots plot-droop plot-model plot-wake
 
-plots: plot-droop plot-model
+plots: plot-droop plot-model plot-wake
 
 plot-droop: doc/droop_ff_hot.png
 
@@ -30,3 +34,12 @@ doc/model_spectrum_ss_cold.png: doc/plots/spectrum.gp $(MODEL_SAMPLE)/spectrum.t
 
 doc/model_linearity_ss_cold.png: doc/plots/linearity.gp $(MODEL_SAMPLE)/linearity.txt
 	$(GNUPLOT) -e "data='$(MODEL_SAMPLE)/linearity.txt'; output='$@'; run='$(MODEL_SAMPLE)'; label='$(MODEL_LABEL)'" $<
+
+# The dc_codes run takes about 11 minutes.
+plot-wake: doc/wake_tt.png
+
+$(WAKE_DATA): | all
+	signoff sim signoff/sar9.toml dc_codes --corner tt --samples 0 --out $(WAKE_RUN)
+
+doc/wake_tt.png: doc/plots/wake.gp $(WAKE_DATA)
+	$(GNUPLOT) -e "data='$(WAKE_DATA)'; output='$@'; run='$(WAKE_RUN)'; label='$(WAKE_LABEL)'" $<

@@ -21,13 +21,15 @@ Block diagram
    vref, ground ---------------------------^                                                         |
                                select = t_k & q_k (n side), t_k & qb_k (p side)   [sampler] top reset
                                            ^                                                         |
-   clk --[en_k = !clk & st_k]--[SSI register, 9 D-latches]<-- dec <--[StrongARM, NOR SR latch]<------+
-     |                               | q[8:0]                          ^ comp_clk = !clk & conv
-     +--[sequencer]-- sample, conv, st[9:1], t[8:1] --[20 kit buffers]--> core
+   core_clk --[en_k = !clk & st_k]--[SSI register, 9 D-latches]<-- dec <--[StrongARM, NOR SR latch]<-+
+     ^                                 | q[8:0]                        ^ comp_clk = !clk & conv
+     |                                 v
+   clk, pd --[sequencer, clock gate]-- sample, conv, st[9:1], t[8:1] --[20 kit buffers]--> core
               dout[8:0], done --> outputs
 
 The top-level subcircuit is ``sar9`` in ``spice/sar9.spice``. It holds the gate netlist of the
-sequencer and the analog core ``sar9_core``.
+sequencer and the analog core ``sar9_core``. The core's clock, core_clk, is the sequencer's
+clock after its kit clock gate, so the core stops with the sequencer in power-down.
 
 Ports
 -----
@@ -60,6 +62,10 @@ Ports
      - input
      - CMOS
      - Active low, asserted asynchronously and released through two flops
+   * - pd
+     - input
+     - CMOS
+     - Power-down, high to sleep, asynchronous and taken through two flops
    * - dout[8:0]
      - output
      - CMOS
@@ -186,6 +192,82 @@ reach the input and released before they leave it. The t lines stay high through
 clear at the start of cycle 1, so a group leaves the input bus for vref without passing through
 ground. The first cycle after rst_n is released is a full sample cycle, and done stays low
 after a partial conversion.
+
+Power-down
+----------
+
+pd stops the converter between conversions, for rates below 10 kS/s. It is asynchronous and
+enters through two flops on clk. Once it is taken, the next rising edge returns the ring to
+cycle 0 from whatever cycle it was in, and the conversion in progress is abandoned without
+done. The kit clock gate (sky130_fd_sc_hd__dlclkp_1) then stops the clock of the sequencer's
+other flops and of the core in the low phase after that edge. If that edge ends a conversion,
+done rises on it as usual, and the gate closes one cycle later, after done has fallen. In sleep
+only the two pd flops, the two flops of the reset synchroniser and the gate's own latch are
+clocked.
+
+When pd is raised mid-phase, the ring parks on the third rising edge after it. The usual way
+to duty-cycle is to raise pd once done has risen, which lets the ring run two cycles of the
+next conversion before it parks, and to read dout when done falls as usual. A pd pulse that
+meets no rising edge of clk is ignored.
+
+.. list-table:: State in sleep
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Block
+     - State
+   * - Sequencer
+     - sample high, conv and st[9:1] low, done low, dout held. t[8:1] keeps the groups of the
+       abandoned conversion. rst_n still clears dout, and the clock stays stopped through it
+   * - Core clock
+     - core_clk low, so every SSI enable and comp_clk are low
+   * - Comparator
+     - In reset. The NOR SR latch holds the last decision
+   * - Register
+     - Closed, holding the bits of the last or the abandoned conversion
+   * - Sampler
+     - Both top plates held on ground by the reset switches
+   * - Muxes, T-switches and DAC
+     - Every bottom plate on its input bus, and both T-switches on
+   * - Reference
+     - No group on vref, only leakage
+
+No node of the core floats. Each input stays connected to its side of the array, 256 units of
+20.3 fF and the bus, through its T-switch, so after the first few microseconds of sleep it
+draws only leakage, and a source that changes during sleep charges that capacitance.
+
+When pd falls, the first rising edge of clk after the fall starts the count. The second flop
+takes the fall one edge later, the gate opens in the low phase after it, and the ring leaves
+cycle 0 on the next edge. The input is thus sampled through the whole sleep and taken at the
+rising edge two cycles after the first, and done for that first conversion rises N = 11
+cycles after the first rising edge. Where the first flop misses a fall that comes close
+before an edge, it is N + 1 = 12 cycles.
+
+.. list-table:: Wake timing, counted from the first rising edge of clk after pd falls
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Edge
+     - Event
+   * - 0
+     - The first flop takes pd low
+   * - 1
+     - The second flop takes it, and the clock gate opens in the low phase that follows
+   * - 2
+     - sample falls and the first conversion starts
+   * - 11
+     - done rises for that conversion, and dout carries its code
+   * - 12
+     - done falls, and the next conversion starts unless pd is high again
+
+The dc_codes bench raises pd in cycle 1 of a conversion and lowers it mid-phase six cycles
+later, and its first conversion after the wake is one of its eight codes. The plot below is its
+run at tt. The abandoned conversion's first three decisions show on the top plates, which
+return to ground when the ring parks and stay there through the sleep. The d_cosim sequencer
+of this bench drives the core's clock buffer from clk, so the plot shows clk rather than
+core_clk.
+
+.. image:: wake_tt.png
 
 Performance
 -----------
