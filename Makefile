@@ -7,7 +7,7 @@ BUILD := build
 LEAF_CELLS := ssi ssi_latch ssi_mux4 tswitch sampler comparator
 NETLISTS := $(LEAF_CELLS:%=$(BUILD)/cells/%.spice) $(BUILD)/cells/dac_array.spice
 
-.PHONY: all netlists test dc ripple-phases static-power power-corners clean
+.PHONY: all netlists test dc ripple-phases static-power power-corners duty-power clean
 
 all: netlists rtl synth routed layout
 
@@ -75,6 +75,11 @@ power-corner-%: all
 	  > $(BUILD)/power_$*.log 2>&1
 	cat $(BUILD)/power_$*.log
 	grep -q '^power $*: total_nw=' $(BUILD)/power_$*.log
+
+# One conversion a millisecond with pd high between conversions, about an hour at tt, outside CI
+duty-power: all
+	signoff sim benches/duty_power.toml duty_power --corner tt --out $(BUILD)/signoff/duty_power \
+	  > $(BUILD)/duty_power.log 2>&1; status=$$?; cat $(BUILD)/duty_power.log; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -1,4 +1,4 @@
-* SAR9 power: four conversions of the whole converter with the routed gate-level sequencer
+* SAR9 power: four conversions of the whole converter with the routed gate-level sequencer, then sleep
 * At the default reltol of 1e-3 the solver error rivals the last residue of 2 mV.
 .option reltol=1e-4
 * A trtol of 10 in place of 7 saves run time and moved no result (design notes, "Power bench
@@ -24,22 +24,25 @@ rreset reset_source rst_n 50
 
 * Conversion n samples from 25 + 100n us. Each input steps 50 us later, in the hold, and
 * settles through the 1 kohm source well before the next sample cycle.
-* Codes 286 30 416 160 481 95 351 225, alternating in sign, about a 0.6 V common mode.
+* Codes 286 30 416 160 481, alternating in sign, about a 0.6 V common mode.
 * The four conversions of the power window take codes 30 416 160 481.
 vin_p vin_p 0 pwl(0 0.671484375
 + 75u 0.671484375 75.1u 0.071484375 175u 0.071484375 175.1u 0.976171875
-+ 275u 0.976171875 275.1u 0.376171875 375u 0.376171875 375.1u 1.128515625
-+ 475u 1.128515625 475.1u 0.223828125 575u 0.223828125 575.1u 0.823828125
-+ 675u 0.823828125 675.1u 0.528515625)
++ 275u 0.976171875 275.1u 0.376171875 375u 0.376171875 375.1u 1.128515625)
 vin_n vin_n 0 pwl(0 0.528515625
 + 75u 0.528515625 75.1u 1.128515625 175u 1.128515625 175.1u 0.223828125
-+ 275u 0.223828125 275.1u 0.823828125 375u 0.823828125 375.1u 0.071484375
-+ 475u 0.071484375 475.1u 0.976171875 575u 0.976171875 575.1u 0.376171875
-+ 675u 0.376171875 675.1u 0.671484375)
++ 275u 0.223828125 275.1u 0.823828125 375u 0.823828125 375.1u 0.071484375)
+* Power-down
+* pd rises mid-phase 2.5 us after done rises at 525 us. done falls at 535 us, the ring parks at
+* 555 us and the clock gate closes before 565 us.
+vpd pd_source 0 pwl(0 0 527.5u 0 527.502u {vdd})
+rpd pd_source pd 50
+
 rin_p vin_p vinp 1k
 rin_n vin_n vinn 1k
 
-xdut vinp vinn vref clk rst_n dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done vdd 0 sar9
+xdut vinp vinn vref clk rst_n pd dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done
++ vdd 0 sar9
 
 * outputs each load one gate input and a short wire
 cdout8 dout8 0 5f
@@ -54,19 +57,23 @@ cdout0 dout0 0 5f
 cdone done 0 5f
 
 * sample stays high through reset, so the window runs from its first rise, at 125 us, to the
-* fifth, at 525 us. The last conversion in it is read when done falls at 535 us.
+* fifth, at 525 us. The last conversion in it is read when done falls at 535 us. Sleep is read
+* over the four cycles from 575 us.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xdut.seq_sample vdd vref_source vsupply#branch vreference#branch vin_p vin_n
-+ dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done
+save xdut.seq_sample xdut.core_clk clk pd vdd vref_source vsupply#branch vreference#branch
++ xdut.xcore.top_p xdut.xcore.top_n vin_p vin_n dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done
 * Without a maximum step ngspice caps steps at the 100 ns print step. Between clock edges the
 * core only leaks and settles, so steps may grow to 1 us there.
-tran 100n 540u 0 1u
+tran 100n 616u 0 1u
 let sample = xdut.seq_sample
+let core_clk = xdut.core_clk
+let top_p = xdut.xcore.top_p
+let top_n = xdut.xcore.top_n
 let vdd_source = vdd
 wrdata power.txt sample vdd_source vsupply#branch vref_source vreference#branch vin_p vin_n
-+ dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done
++ dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done core_clk clk pd top_p top_n
 .endc
 .end

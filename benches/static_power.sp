@@ -43,7 +43,9 @@ vin_n vin_n 0 0.528515625
 rin_p vin_p vinp 1k
 rin_n vin_n vinn 1k
 
-xdut vinp vinn vref clk rst_n dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done vdd 0 sar9
+* pd tied low
+xdut vinp vinn vref clk rst_n 0 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done
++ vdd 0 sar9
 
 cdout8 dout8 0 5f
 cdout7 dout7 0 5f

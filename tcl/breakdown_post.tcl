@@ -190,7 +190,7 @@ proc breakdown::check_sum {parts total} {
 proc breakdown::report {sources_path} {
     variable rail_voltages
     set sources [read_sources $sources_path]
-    set window [power]
+    set window [power_window [run_table power.txt]]
     set from [dict get $window from]
     set to [dict get $window to]
     set total [dict get $window watts]

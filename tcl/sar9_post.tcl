@@ -1,5 +1,6 @@
 # Figures of the SAR9 transistor benches from the tables their decks write
 source [file join [file dirname [info script]] sar9_measure.tcl]
+source [file join [file dirname [info script]] power_down.tcl]
 
 proc run_table {file} {
     return [sar9::read_table [file join [sar9::setting SIGNOFF_DIR] $file]]
@@ -126,11 +127,26 @@ proc droop {} {
     puts "droop_mv = [format %.4f [expr {$droop * 1e3}]]"
 }
 
+# Codes more than 1 LSB from their ideal codes fail the run.
+proc check_codes {conversions vref} {
+    set wrong {}
+    set index 0
+    foreach conversion $conversions error [code_errors $conversions $vref] {
+        incr index
+        if {abs($error) > 1} {
+            set code [dict get $conversion code]
+            lappend wrong "conversion $index gave $code for [expr {$code - $error}]"
+        }
+    }
+    if {[llength $wrong] > 0} {
+        error "codes more than 1 LSB from their ideal codes: [join $wrong {, }]"
+    }
+}
+
 # Four whole conversions, from one rising edge of sample to the fourth after it. The power
 # counts only if the converter converted, so each conversion sampled in the window must give
 # its ideal code within 1 LSB. Returns the window and the power, for the breakdown.
-proc power {} {
-    set table [run_table power.txt]
+proc power_window {table} {
     set rises [sample_edges $table rise]
     if {[llength $rises] < 5} {
         error "[llength $rises] sample cycles began, five are needed for four conversions"
@@ -150,23 +166,133 @@ proc power {} {
     }
     set vref [sar9::setting SIGNOFF_VREF]
     report_conversions $window $vref
-    set wrong {}
-    set index 0
-    foreach conversion $window error [code_errors $window $vref] {
-        incr index
-        if {abs($error) > 1} {
-            set code [dict get $conversion code]
-            lappend wrong "conversion $index gave $code for [expr {$code - $error}]"
-        }
-    }
-    if {[llength $wrong] > 0} {
-        error "codes more than 1 LSB from their ideal codes: [join $wrong {, }]"
-    }
+    check_codes $window $vref
 
     set watts [sar9::average_power $table {vdd_source vsupply#branch vref_source vreference#branch} \
         $from $to]
     puts "total_nw = [format %.2f [expr {$watts * 1e9}]]"
-    return [dict create from $from to $to watts $watts]
+    return [dict create from $from to $to watts $watts conversions $window]
+}
+
+# After the window, pd rises just after done and the ring parks. The three cycles from done's
+# fall to the closed gate and four cycles of sleep, one cycle after the gate closed, give the
+# power at one conversion a millisecond.
+proc power {} {
+    set table [run_table power.txt]
+    set supply [sar9::setting SIGNOFF_VDD]
+    set figures [power_window $table]
+    set from [dict get $figures from]
+    set to [dict get $figures to]
+    set conversion_energy [expr {[dict get $figures watts] * ($to - $from) / 4}]
+
+    set pd_rise [power_down::pd_rise $table $supply]
+    set sleep [power_down::sleep_window $table $supply $pd_rise 1 4]
+    set first [dict get $sleep first]
+    set closed [dict get $sleep closed]
+    set clock_period [expr {($closed - $first) / 3.0}]
+    set last [lindex [dict get $figures conversions] end]
+    if {abs([dict get $last read] - $first) > 0.1 * $clock_period} {
+        error [format "done fell at %.3f us, not with the first clock edge after pd, at %.3f us" \
+            [expr {[dict get $last read] * 1e6}] [expr {$first * 1e6}]]
+    }
+    power_down::check_parked $table $closed [dict get $sleep to] $supply [dict get $last code]
+
+    set rails {vdd_source vsupply#branch vref_source vreference#branch}
+    set wind_down_energy [expr {[sar9::average_power $table $rails $first $closed] * ($closed - $first)}]
+    set sleep_figures [power_down::sleep_figures $table $sleep]
+    set sleep_power [dict get $sleep_figures power]
+    puts [format "sleep from %.0f to %.0f us, halves %.3f and %.3f nW" \
+        [expr {[dict get $sleep from] * 1e6}] [expr {[dict get $sleep to] * 1e6}] \
+        {*}[lmap half [dict get $sleep_figures halves] {expr {$half * 1e9}}]]
+    set duty [power_down::duty_power $conversion_energy $wind_down_energy $sleep_power 1e-3 $clock_period]
+
+    puts [format "conversion_pj = %.3f" [expr {$conversion_energy * 1e12}]]
+    puts [format "wind_down_pj = %.3f" [expr {$wind_down_energy * 1e12}]]
+    puts [format "sleep_nw = %.3f" [expr {$sleep_power * 1e9}]]
+    puts [format "duty_nw = %.3f" [expr {$duty * 1e9}]]
+    return $figures
+}
+
+# Sleep two cycles after the clock gate closed, four whole cycles with the clock running. The
+# conversion that pd abandoned must raise no done and leave dout as reset left it. The two
+# halves of the window must agree within 5 %, or the rails have not settled.
+proc sleep_power {} {
+    set table [run_table sleep_power.txt]
+    set supply [sar9::setting SIGNOFF_VDD]
+
+    set pd_rise [power_down::pd_rise $table $supply]
+    set falls [sample_edges $table fall]
+    if {[llength $falls] == 0 || [lindex $falls 0] > $pd_rise} {
+        error "no conversion began before pd rose"
+    }
+    set done_rises [sar9::crossings [sar9::column $table time] [sar9::column $table done] \
+        [expr {0.5 * $supply}] rise]
+    if {[llength $done_rises] > 0} {
+        error [format "done rose at %.3f us for an abandoned conversion" [expr {[lindex $done_rises 0] * 1e6}]]
+    }
+
+    set sleep [power_down::sleep_window $table $supply $pd_rise 2 4]
+    power_down::check_parked $table [dict get $sleep closed] [dict get $sleep to] $supply 0
+
+    set figures [power_down::sleep_figures $table $sleep]
+    set power [dict get $figures power]
+    lassign [dict get $figures halves] first second
+    if {abs($first - $second) > 0.05 * abs($power)} {
+        error [format "sleep: %.4g and %.4g nW in the two halves, not settled" \
+            [expr {$first * 1e9}] [expr {$second * 1e9}]]
+    }
+    set times [sar9::column $table time]
+    set from [dict get $sleep from]
+    set to [dict get $sleep to]
+    puts [format "sleep from %.0f to %.0f us, halves %.3f and %.3f nW" [expr {$from * 1e6}] \
+        [expr {$to * 1e6}] [expr {$first * 1e9}] [expr {$second * 1e9}]]
+    foreach {name current} {supply vsupply#branch reference vreference#branch} {
+        set delivered [lmap value [sar9::column $table $current] {expr {-$value}}]
+        puts [format "%s_na = %.4f" $name \
+            [expr {[sar9::integral $times $delivered $from $to] / ($to - $from) * 1e9}]]
+    }
+    puts [format "sleep_nw = %.4f" [expr {$power * 1e9}]]
+}
+
+# One conversion a millisecond: the period runs from the first done rise to the second, and
+# the sleep between them must show the parked ring.
+proc duty_power {} {
+    set table [run_table duty_power.txt]
+    set supply [sar9::setting SIGNOFF_VDD]
+    set conversions [checked_conversions $table 2]
+    check_codes $conversions [sar9::setting SIGNOFF_VREF]
+
+    set done_rises [sar9::crossings [sar9::column $table time] [sar9::column $table done] \
+        [expr {0.5 * $supply}] rise]
+    lassign $done_rises from to
+    if {abs($to - $from - 1e-3) > 1e-5} {
+        error [format "done rose %.3f us apart, not one millisecond" [expr {($to - $from) * 1e6}]]
+    }
+
+    set pd_rises [power_down::rises $table pd $supply]
+    if {[llength $pd_rises] == 0 || [lindex $pd_rises 0] > $to} {
+        error "pd did not rise after the first conversion"
+    }
+    set pd_falls [sar9::crossings [sar9::column $table time] [sar9::column $table pd] \
+        [expr {0.5 * $supply}] fall]
+    set wake [sar9::first_after $pd_falls [lindex $pd_rises 0]]
+    if {$wake eq ""} {
+        error "pd never fell for the second conversion"
+    }
+    set clock_period [expr {($to - $from) / 100.0}]
+    set cycles [expr {int(($wake - [lindex $pd_rises 0]) / $clock_period) - 6}]
+    set sleep [power_down::sleep_window $table $supply [lindex $pd_rises 0] 1 $cycles]
+    power_down::check_parked $table [dict get $sleep closed] [dict get $sleep to] $supply \
+        [dict get [lindex $conversions 0] code]
+
+    set rails {vdd_source vsupply#branch vref_source vreference#branch}
+    set sleep_power [dict get [power_down::sleep_figures $table $sleep] power]
+    puts [format "sleep from %.0f to %.0f us: %.3f nW" [expr {[dict get $sleep from] * 1e6}] \
+        [expr {[dict get $sleep to] * 1e6}] [expr {$sleep_power * 1e9}]]
+    set watts [sar9::average_power $table $rails $from $to]
+    puts [format "period from %.3f to %.3f us" [expr {$from * 1e6}] [expr {$to * 1e6}]]
+    puts [format "sleep_nw = %.3f" [expr {$sleep_power * 1e9}]]
+    puts [format "duty_nw = %.3f" [expr {$watts * 1e9}]]
 }
 
 # A level read from the table, which must lie within 10 % of a rail
@@ -292,7 +418,7 @@ proc static_power {} {
 
 # Run as a post script, or sourced by the dc_codes command bench
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set benches {dc_codes ripple ripple_phases droop power static_power}
+    set benches {dc_codes ripple ripple_phases droop power static_power sleep_power duty_power}
     set bench [lindex $argv 0]
     if {$bench ni $benches} {
         puts stderr "usage: sar9_post.tcl [join $benches |]"

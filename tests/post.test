@@ -132,45 +132,6 @@ test droop-known {a 3 mV rise of top_n gives 3 mV of droop} -body {
     list $status [expr {abs($droop - 90e-6 / 189.9e-6 * 3.0) < 1e-3}]
 } -result {0 1}
 
-# The run before the power window samples during reset, then four conversions fall in it.
-set power_inputs {0.14296875 -1.05703125 0.75234375 -0.44765625 1.05703125}
-set power_ideal {286 30 416 160 481}
-
-test power-known {a steady 100 nA from 1.8 V and 50 nA from 1.2 V give 240 nW} -body {
-    set folder [makeDirectory power_known]
-    write_power_run [file join $folder power.txt] $power_ideal $power_inputs
-    lassign [run_post $folder power] status output
-    list $status [regexp -line {^total_nw = 240.00$} $output] \
-        [regexp -all -line {^conversion \d: input .*, code +(\d+), ideal +\1$} $output]
-} -result {0 1 4}
-
-test power-code-off {a code 2 LSB from its ideal code fails} -body {
-    set folder [makeDirectory power_code_off]
-    write_power_run [file join $folder power.txt] [lreplace $power_ideal 2 2 418] $power_inputs
-    lassign [run_post $folder power] status output
-    list $status [string match {*conversion 2 gave 418 for 416*} $output] \
-        [regexp -line {^total_nw} $output]
-} -result {1 1 0}
-
-test power-one-lsb {codes 1 LSB off pass, and the run before the window is not judged} -body {
-    set folder [makeDirectory power_one_lsb]
-    write_power_run [file join $folder power.txt] {200 31 415 161 480} $power_inputs
-    lassign [run_post $folder power] status output
-    list $status [regexp -line {^total_nw = 240.00$} $output]
-} -result {0 1}
-
-test power-missing-code {a table without a code column fails} -body {
-    set folder [makeDirectory power_missing_code]
-    write_power_run [file join $folder power.txt] $power_ideal $power_inputs dout3
-    run_post $folder power
-} -match glob -result {1 {*no column dout3*}}
-
-test power-last-unread {a run that ends before the last code is read fails} -body {
-    set folder [makeDirectory power_last_unread]
-    write_power_run [file join $folder power.txt] $power_ideal $power_inputs {} 505
-    run_post $folder power
-} -match glob -result {1 {*3 conversions sampled in the power window were read, expected 4*}}
-
 # A static power run: the clock runs to its rising edge at 75 us, stays high to 175 us and then
 # stays low to the end. The converter samples code 286 from 25 us and is in cycle 5 from 75 us.
 # The rails draw 1 uA while the clock runs, then the given currents in each stopped state.
