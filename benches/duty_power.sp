@@ -26,9 +26,11 @@ vpd pd_source 0 pwl(0 {vdd} 102.5u {vdd} 102.502u 0 217.5u 0 217.502u {vdd}
 + 1102.5u {vdd} 1102.502u 0 1217.5u 0 1217.502u {vdd})
 rpd pd_source pd 50
 
-* Codes 30, then 416 from an input that steps in the sleep at 600 us
-vin_p vin_p 0 pwl(0 0.071484375 600u 0.071484375 600.1u 0.976171875)
-vin_n vin_n 0 pwl(0 1.128515625 600u 1.128515625 600.1u 0.223828125)
+* Codes 30, then 416 from an input that moves in the sleep from 600 to 650 us
+* A 100 ns step coupled 78 mV onto top_p through the array while the reset switches held it, so
+* the input ramps.
+vin_p vin_p 0 pwl(0 0.071484375 600u 0.071484375 650u 0.976171875)
+vin_n vin_n 0 pwl(0 1.128515625 600u 1.128515625 650u 0.223828125)
 rin_p vin_p vinp 1k
 rin_n vin_n vinn 1k
 

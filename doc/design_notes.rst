@@ -449,6 +449,106 @@ Static current
    (p_power_tt_fix) and 382.29 nW with these cells as well (p_power_tt_hvt), each with its
    four codes exact, against 381.95 nW before.
 
+Power-down power
+   The power bench raises pd mid-phase 2.5 us after done rises at the end of its window. done
+   falls at the next edge, the ring runs cycles 1 and 2 of the abandoned conversion, parks at
+   the third edge, and the clock gate holds back the fourth. The post checks that the ring
+   parked (sample high, done and core_clk low, dout holding the last code, the top plates on
+   ground) and reads the energy per conversion from the window, the three cycles from done's
+   fall to the closed gate, and four whole cycles of sleep from one cycle after the gate
+   closed. The power at one conversion a millisecond is then
+
+       P = (E_conversion + E_wind_down + P_sleep (1 ms - 13 cycles)) / 1 ms.
+
+   The sleep bench abandons a conversion in cycle 3 and reads four whole cycles of sleep
+   from the second cycle after the gate closed. ``make duty-power`` runs one conversion a
+   millisecond and averages the rails from one rise of done to the next. All figures below
+   come from the routed sequencer of commit 028280a, whose timing was not yet closed
+   (setup and hold slack negative in its flow log), in scratch run folders.
+
+   =================================================  =======  ==========  =====================
+   Figure                                             Corner   Value       Run folder
+   =================================================  =======  ==========  =====================
+   power row, four conversions                        tt       345.46 nW   power_tt_1
+   energy per conversion                              tt       34.55 pJ    power_tt_1
+   three cycles from done's fall to the closed gate   tt       13.63 pJ    power_tt_1
+   sleep, power bench                                 tt       57.07 nW    power_tt_1
+   power at 1 kS/s, computed                          tt       97.82 nW    power_tt_1
+   sleep, sleep bench                                 tt       57.04 nW    sleep_power_tt_1
+   sleep, sleep bench                                 ss_cold  41.77 nW    sleep_power_ss_cold_1
+   sleep, sleep bench                                 ff_hot   313.99 nW   sleep_power_ff_hot_1
+   power at 1 kS/s, one conversion a millisecond      tt       98.51 nW    duty_literal_tt_3
+   =================================================  =======  ==========  =====================
+
+   The two sleep figures at tt agree within 0.03 nW, and the literal run lies 0.69 nW (0.7 %)
+   above the computed figure, with both its codes exact and 57.25 nW over its 815 us of
+   sleep. In it pd fell at 1102.5 us, core_clk rose again at 1125 us and done at 1215 us, 11
+   cycles after the first edge that followed the fall.
+
+   Sleep misses the sleep_power row's 20 nW by 37 nW, and the power at 1 kS/s misses the
+   duty_power row's 60 nW by 38 nW. A copy of the routed netlist in which each group of
+   cells draws through its own 0 V source (sleep_split_tt) split the sleep at tt as follows.
+
+   ==========================================================  ========
+   Part                                                        Sleep
+   ==========================================================  ========
+   chain of 12 clkbuf_2 from clk to the synchroniser tree      29.19 nW
+   synchroniser clock tree, 3 clkbuf_2                         8.51 nW
+   clock tree in front of the gate, 2 clkbuf_2                 5.25 nW
+   four synchroniser flops (reset and pd)                      7.12 nW
+   clock gate cell                                             1.36 nW
+   other sequencer cells, gated trees                          2.35 nW
+   core and its kit buffers                                    3.23 nW
+   reference                                                   0.04 nW
+   total                                                       57.05 nW
+   ==========================================================  ========
+
+   Without the 17 buffers on the free-running clock the rest comes to about 14 nW, in line
+   with the plan's 17 nW. The chain is the flow's, added in front of the synchroniser flops'
+   clock, and the flow's timing was still open, so sleep is to be taken again on the closed
+   flow. The same buffers switch on every cycle while converting. The power row read
+   345.46 nW against 295.10 nW in the CI run of commit 607bb32, and ``make power-breakdown``
+   (build/signoff/power_breakdown, tt) put 142.36 nW of its 346.16 nW in the routed
+   sequencer, against 90.43 nW before, with every other part within 1.2 nW of its earlier
+   figure.
+
+   With pd tied low the static power bench (``make static-power``) read 5.48 nW at tt and
+   99.45 nW at ff_hot, against 5.00 and 95.54 nW before. At ss_cold its post stopped:
+   decision 3 read 1 where code 286 needs 0. A copy that saved the register's nodes
+   (static_probe_ss_cold) shows latch 3 written 0 at 60.0014 us and holding it, then its
+   output rising from 0 to 1.46 V in one 1.4 ns step at 70.045 us, 45 ns after the clock fell
+   for decision 4, with en3 at 0 V and dec steady at 0 V throughout.
+   Latch 4 took decision 4 correctly. The cause was not found, and the power bench was not
+   run at ss_cold.
+
+   At ff_hot most of sleep is leakage. The rails drew 1.20 pJ in each low half cycle of
+   sleep, which holds one falling clock edge (about 0.1 pJ at tt) and 5 us of leakage, so the
+   converter leaks about 210 nW in its sampling state. The static power bench, which stops
+   the clock in cycle 5, read 95.54 nW at ff_hot on the design of commit 0b593d9. The
+   difference was not split by block.
+
+   The waveforms of power_tt_1 show done falling at 535 us, core_clk's last rise at 555 us
+   with sample, and no core_clk edge after 560 us. The top plates are reset to ground at
+   555 us with a dip of 91 mV on top_n for about 100 ns, then stay within 1 uV of ground. Each
+   sleep cycle draws 0.571 pJ to within 0.1 %, 0.446 pJ of it in the high half. Between
+   edges the supply source's current rings by about 17 uA from step to step, the trapezoidal
+   rule's ringing, which integrates to nothing, and every window of the posts starts and ends
+   on a clock edge, where the steps are short.
+
+   In the first literal run (duty_literal_tt_2) the second conversion's input stepped by
+   0.9 V in 100 ns in the middle of the sleep, and the top plates followed it to +0.42 V and
+   -0.40 V before the reset switches pulled them back within about 0.5 us. The post stopped
+   there, so the input now ramps over 50 us, and the top plates then moved by at most
+   1.13 mV (duty_literal_tt_3). Without that check the first run read 98.52 nW.
+
+   The 7.6 cycles that the power bench gained cost 2.7 minutes of CPU: 1,289 s for the run
+   to 616 us against 1,127 s for the same deck stopped at 540 us (power_540_tt). The sleep
+   bench took 275, 242 and 227 s at tt, ss_cold and ff_hot, and the literal run 1,878 s.
+
+   With the core's clock buffer fed from clk (the planted fault core_clock_ungated) the sleep
+   bench read 82.01 nW at tt (fault_sleep_tt), 24.97 nW more, all of it in the high half of
+   each cycle.
+
 Sampler
 -------
 

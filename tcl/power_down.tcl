@@ -1,21 +1,18 @@
 # Power-down figures of the SAR9 benches
 source [file join [file dirname [info script]] sar9_measure.tcl]
 
-namespace eval power_down {
-    # Ten cycles of the conversion, then the three in which the ring runs on and parks
-    variable running_cycles 13
-}
+namespace eval power_down {}
 
 # Average power of a converter that runs one conversion a period and sleeps for the rest of it.
 # The conversion energy covers its ten running cycles and the wind-down energy the three that
-# follow until the clock gate closes. Energies in J, powers in W, times in s.
+# follow until the clock gate closes, 13 cycles in all. Energies in J, powers in W, times in s.
 proc power_down::duty_power {conversion_energy wind_down_energy sleep_power period clock_period
                               {running_cycles 13}} {
     foreach {name value} [list "conversion energy" $conversion_energy \
                               "wind-down energy" $wind_down_energy "sleep power" $sleep_power \
                               period $period "clock period" $clock_period] {
-        if {![string is double -strict $value] || [catch {expr {$value + 0.0}}]
-            || [string is double -strict $value] && abs($value) == Inf} {
+        if {![string is double -strict $value] || [catch {expr {abs($value)}} magnitude]
+            || $magnitude == Inf} {
             error "$name is not a number: $value"
         }
         if {$value < 0} {
@@ -40,14 +37,6 @@ proc power_down::duty_power {conversion_energy wind_down_energy sleep_power peri
 proc power_down::rises {table name supply} {
     return [sar9::crossings [sar9::column $table time] [sar9::column $table $name] \
         [expr {0.5 * $supply}] rise]
-}
-
-proc power_down::index_of {times at} {
-    set index [lsearch -exact -real $times $at]
-    if {$index < 0} {
-        error "no edge at $at"
-    }
-    return $index
 }
 
 # The only rise of pd in a run
