@@ -76,7 +76,7 @@ power-corner-%: all
 	cat $(BUILD)/power_$*.log
 	grep -q '^power $*: total_nw=' $(BUILD)/power_$*.log
 
-# One conversion a millisecond with pd high between conversions, about half an hour at tt, outside CI
+# One conversion a millisecond with pd high between them, about half an hour at tt, outside CI
 duty-power: all
 	signoff sim benches/duty_power.toml duty_power --corner tt --out $(BUILD)/signoff/duty_power \
 	  > $(BUILD)/duty_power.log 2>&1; status=$$?; cat $(BUILD)/duty_power.log; exit $$status
