@@ -10,13 +10,16 @@ MODEL_LABEL ?= ss_cold, $(notdir $(MODEL_SAMPLE)), commit $(COMMIT)
 
 WAKE_RUN ?= $(BUILD)/signoff/sheet_dc_codes
 WAKE_LABEL ?= tt, commit $(COMMIT)
+POWER_RUN ?= $(BUILD)/signoff/sheet_power_tt
+POWER_LABEL ?= tt, commit $(COMMIT)
 
 DROOP_DATA := $(DROOP_RUN)/spec/droop/ff_hot/droop.txt
 WAKE_DATA := $(WAKE_RUN)/spec/dc_codes/tt/dc_codes.txt
+POWER_LOG := $(POWER_RUN)/spec/power/tt/post.log
 
-.PHONY: plots plot-droop plot-model plot-wake
+.PHONY: plots plot-droop plot-model plot-wake plot-duty
 
-plots: plot-droop plot-model plot-wake
+plots: plot-droop plot-model plot-wake plot-duty
 
 plot-droop: doc/droop_ff_hot.png
 
@@ -43,3 +46,15 @@ $(WAKE_DATA): | all
 
 doc/wake_tt.png: doc/plots/wake.gp $(WAKE_DATA)
 	$(GNUPLOT) -e "data='$(WAKE_DATA)'; output='$@'; run='$(WAKE_RUN)'; label='$(WAKE_LABEL)'" $<
+
+# The power run takes about 22 minutes.
+plot-duty: doc/duty_power_tt.png
+
+$(POWER_LOG): | all
+	signoff sim signoff/sar9.toml power --corner tt --out $(POWER_RUN)
+
+$(BUILD)/duty_curve.txt: tcl/duty_curve.tcl tcl/power_down.tcl $(POWER_LOG)
+	tclsh tcl/duty_curve.tcl $(POWER_LOG) $@
+
+doc/duty_power_tt.png: doc/plots/duty.gp $(BUILD)/duty_curve.txt
+	$(GNUPLOT) -e "data='$(BUILD)/duty_curve.txt'; output='$@'; run='$(POWER_RUN)'; label='$(POWER_LABEL)'" $<
