@@ -610,6 +610,70 @@ Power-down power
    bench read 82.01 nW at tt (fault_sleep_tt), 24.97 nW more, all of it in the high half of
    each cycle.
 
+Sleep leakage at ff_hot
+   In sleep the ring sits in its sampling state, so sample_d holds the A input of every mux
+   and the ON input of both T-switches high. At ff_hot the sleep bench reads 263.27 nW, and
+   four fifths of it is the muxes' leakage. We split the rails by block on scratch copies of
+   the upper levels in which every instance draws through its own 0 V source, as
+   ``make power-breakdown`` types them out, with the sleep deck and the static power deck in
+   place of the power deck. The sleep copies average the bench's four cycles from 95 to
+   135 us, and the static copy the last 50 us of its clock-low state, in the hold of cycle 5.
+   Each copy also read the drain current of every transistor in the core's own cells at the
+   end of its run. All three runs are of the design of commit 1264192, in scratch run folders,
+   and in each the parts add up to the rails within 0.001 %.
+
+   =====================  =============  =========  =============
+   Group                  Sleep, ff_hot  Sleep, tt  Hold, ff_hot
+   =====================  =============  =========  =============
+   routed sequencer       40.16 nW       11.60 nW   14.19 nW
+   18 muxes               210.33 nW      2.04 nW    77.69 nW
+   T-switches             7.77 nW        0.08 nW    0.06 nW
+   kit buffers            2.56 nW        0.34 nW    2.59 nW
+   register               1.50 nW        0.48 nW    1.57 nW
+   switch-control SSIs    0.58 nW        0.21 nW    0.56 nW
+   comparator             0.28 nW        0.07 nW    0.32 nW
+   sampler                0.03 nW        0.02 nW    0.08 nW
+   reference              0.06 nW        0.04 nW    0.54 nW
+   all                    263.27 nW      14.87 nW   97.58 nW
+   run folder             split_ff_hot   split_tt   static_ff_hot
+   =====================  =============  =========  =============
+
+   The sleep copy at ff_hot read the same 263.27 nW as the sleep bench, 132.94 nA from the
+   supply and 0.047 nA from the reference. Its waveforms show the ring parked at 65 us with
+   sample high, the last rise of core_clk at 65 us, done and dout low, and both top plates
+   within 70 nV of ground through the window.
+
+   Each mux drew 5.90 nA in sleep, the same with its select low or high (11.68 and 11.70 nW).
+   With A high, MP1 of the A inverter is off with AB on ground. With the select low, BB is
+   high, so MP3 is off between BB and REF_ON, which MN4 holds low, and MP9 is off between
+   NOR_MID, on the supply through MP8, and GROUND_SUPPLY, which MN12 holds low. With the
+   select high, MP2 of the B inverter is off with BB on ground, and GROUND_SUPPLY is high, so
+   MP5 is off between it and GROUND_ON, which MN7 holds low. Either way three minimum-length
+   pfet_01v8 stand off with the whole supply across them, and each passed 1.95 to 1.97 nA. In
+   the hold A is low, which turns MP1, MP3 and MP5 on, and each mux has one such device off.
+   That is MP4 of the REF_OFF inverter in a group on vref (2.23 nA, with 0.23 nA through the
+   stacked MP8 and MP9) and MP2 in a group on ground (2.01 nA). Each T-switch leaks through
+   MP1 of its ON inverter, off with ONB on ground, 1.95 nA, while in the hold it is on.
+
+   The routed sequencer drew 7.1 nA between clock edges in sleep, as in the hold (7.2 nA). The
+   other 13.2 nA came with the edges of the free-running clock, about 132 fC a cycle against
+   48 fC at tt. The sequencer was not split by cell. Sleep thus leaks 83.9 nA more than the
+   hold: 67.0 nA in the muxes, 3.9 nA in the T-switches and 13.1 nA in the sequencer's clock
+   edges. At tt the three mux devices pass 13 to 19 pA each, and the sequencer's 11.60 nW is
+   most of the 14.87 nW of sleep.
+
+   No level of the t lines helps, since either select level leaves three devices off, so
+   clearing t as the ring parks would save nothing. Parking in a hold state would leave one
+   device off in each mux and none in the T-switches, about 71 nA or 140 nW less at ff_hot,
+   but the top plates would then float through the sleep, which the plan rules out. What
+   remains is a cell change, pfet_01v8_hvt for MP1, MP2, MP3, MP5 and MP9 of the mux and for
+   MP1 of the T-switch. At 13 pA for such a device at ff_hot (see "Static current") it would
+   save about 109 nA, or 215 nW, and leave about 48 nW of sleep at ff_hot, most of it the
+   sequencer. It is not free. MP1 and MP2 set the edges of AB and BB, which drive the bus
+   switches and the REF_ON SSI, and on an earlier mux the swap of all its minimum PMOS but MP4
+   raised the overlap charge from vref to ground at a reset from 2923 to 3237 fC. It was not
+   tried here.
+
 Sampler
 -------
 
