@@ -1,6 +1,7 @@
 * SAR9 at 1 kS/s: one conversion a millisecond, asleep between, with the routed sequencer
 .option reltol=1e-4
-.option trtol=10
+* The default trtol stays, as in the power bench (design notes, "Register bits lost to the
+* truncation tolerance").
 .include $ROOT/spice/sar9.spice
 .include $ROOT/spice/sar9_core.spice
 .include $ROOT/spice/sar_register.spice

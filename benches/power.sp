@@ -1,9 +1,9 @@
 * SAR9 power: four conversions of the whole converter with the routed gate-level sequencer, then sleep
 * At the default reltol of 1e-3 the solver error rivals the last residue of 2 mV.
 .option reltol=1e-4
-* A trtol of 10 in place of 7 saves run time and moved no result (design notes, "Power bench
-* run time").
-.option trtol=10
+* The default trtol stays. At 10 the run took 15 % less time, but at ss_cold two closed register
+* latches flipped in one time step during decision 9 (design notes, "Register bits lost to the
+* truncation tolerance").
 .include $ROOT/spice/sar9.spice
 .include $ROOT/spice/sar9_core.spice
 .include $ROOT/spice/sar_register.spice

@@ -470,11 +470,11 @@ The converter draws from its supply and its reference. Every figure here comes f
 converter at transistor level, with the extracted DAC array, the leaf cells as schematics and
 the sequencer as the flow routed it, in kit cells. Running power is the average over four
 whole conversions of the power bench at 10 kS/s, from the first rise of sample to the fifth.
-Static power comes from the static-power bench, which stops the clock in cycle 5 of a
-conversion, first high and then low, and reads the rails once they have settled. The larger
-of the two states is given, and the two differ by at most 2.1 %. The running power at tt is the CI
-run's power row, and the other figures come from the runs power at ss_cold and ff_hot,
-static power and power by block, listed under Runs below.
+Sleep power comes from the sleep bench, which raises pd in cycle 1 of a conversion and reads
+the rails over four whole cycles of sleep with the clock running. Static power comes from the
+static-power bench, which stops the clock in cycle 5 of a conversion, first high and then low,
+and reads the rails once they have settled. The larger of the two states is given, and the
+two differ by at most 2.1 %. The runs are listed under Runs below.
 
 .. list-table::
    :header-rows: 1
@@ -482,31 +482,73 @@ static power and power by block, listed under Runs below.
    * - Corner
      - Running power at 10 kS/s
      - Energy per conversion
+     - Sleep power, clock running
      - Static power, clock stopped
      - Static supply current
    * - tt, 1.8 V, 27 C
-     - 295.10 nW
-     - 29.5 pJ
-     - 5.00 nW
-     - 2.73 nA
+     - @TT_POWER@ nW
+     - @TT_ENERGY@ pJ
+     - @TT_SLEEP@ nW
+     - 5.42 nW
+     - 2.96 nA
    * - ss_cold, 1.62 V, -20 C
-     - 237.29 nW
-     - 23.7 pJ
-     - 3.01 nW
-     - 1.80 nA
+     - @SS_POWER@ nW
+     - @SS_ENERGY@ pJ
+     - @SS_SLEEP@ nW
+     - 3.30 nW
+     - 1.98 nA
    * - ff_hot, 1.98 V, 70 C
-     - 490.60 nW
-     - 49.1 pJ
-     - 95.54 nW
-     - 47.98 nA
+     - 513.93 nW
+     - 51.4 pJ
+     - @FF_SLEEP@ nW
+     - 97.58 nW
+     - 49.05 nA
 
 The specification's power limit of 400 nW holds at tt. At ff_hot the running power is higher
-because the logic switches faster and with more charge at 1.98 V, and about 95 nW of it is
+because the logic switches faster and with more charge at 1.98 V, and about 98 nW of it is
 leakage. A run with each block's supply through its own 0 V source, made before the mux's
 last change, put about 36 nA of it in the 18 muxes, whose minimum-length PMOS inverters stay
 standard-threshold, and 6 nA in the routed sequencer. The register, the SSI selects
 and the sampler were moved to high-threshold PMOS, which took the static power at ff_hot from
-336 nW to 95 nW (design notes, "Static current").
+336 nW to 95 nW (design notes, "Static current"). The power-down added about 12 nW to the
+running power at tt, in the pd synchroniser, the clock gate and the hold buffers of the routed
+sequencer.
+
+Power-down and duty cycling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In sleep at tt the four synchroniser flops and the gate's latch draw about 9 nW on the
+free-running clock, and the rest is leakage. At ff_hot leakage dominates. A run with each
+block's supply through its own source put 210 nW of the 263 nW in the 18 muxes, where
+sample_d holds three minimum-length standard-threshold PMOS of each mux off with the whole
+supply across them (design notes, "Sleep leakage at ff_hot"). In the hold state of a
+conversion the same muxes leak through one such device each, which is why sleep leaks more than
+the static power at that corner.
+
+The power bench raises pd 2.5 us after done rises at the end of its window, the usual way to
+duty-cycle, and runs on into sleep. From that run at tt, one conversion takes
+@TT_ENERGY_PRECISE@ pJ, the three cycles from the fall of done to the closed gate take
+@TT_WIND@ pJ, and sleep draws @TT_BENCH_SLEEP@ nW. With one conversion every period T and pd
+high for the rest of it, the average power is
+
+    P = (E_conversion + E_wind_down + P_sleep (T - 13 clock cycles)) / T,
+
+which at 1 kS/s gives @TT_DUTY@ nW, the duty_power row of our own (at most 60 nW). The literal
+run of one conversion a millisecond, ``make duty-power``, read 56.87 nW over a whole period
+with both its codes exact, 1.1 % above the computed figure. The plot below takes the same
+formula from 10 S/s up to 7.7 kS/s, where the 13 running cycles fill the period, and marks the
+running power at 10 kS/s. It is computed from the measured energies and sleep power, not
+simulated at each rate. Below about 100 S/s the average is within a few nanowatts of the sleep
+power.
+
+.. image:: duty_power_tt.png
+
+The two cycles that the duty-cycling move spends on the next conversion can be saved. A pd
+raised in the middle of cycle 7 is taken by the edge that ends the conversion, or by the one
+after it, so the conversion ends with its done and the ring parks with it. Raised in cycle 6,
+it can abandon the conversion in progress, and raised after cycle 7 it lets the ring start the
+next conversion for one or two cycles. The sequencer bench raises pd in every cycle of the ring and checks done and dout
+in each case, but the energy of this timing was not simulated.
 
 Power by block
 ~~~~~~~~~~~~~~
@@ -557,8 +599,12 @@ The Walden figure of merit is
 
 where P is the running power at tt and fs is 10 kS/s. The SNDR is the model's at ss_cold, so
 the figure combines the typical corner's power with the slow corner's SNDR. With the lowest
-SNDR of the five seeds, 55.30 dB, ENOB is 8.89 bits and the figure of merit is 62.1 fJ a
-conversion step. The best seed, 55.43 dB, gives 61.1 fJ.
+SNDR of the five seeds, 55.30 dB, ENOB is 8.89 bits and the figure of merit is @FOM@ fJ a
+conversion step. The best seed, 55.43 dB, gives @FOM_BEST@ fJ.
+
+Duty-cycled at 1 kS/s, with the @TT_DUTY@ nW of the duty_power row and the same lowest SNDR,
+the figure of merit is @FOM_DUTY@ fJ a conversion step. It is about twice the running figure,
+because sleep and the three cycles of wind-down cost about as much as the conversion itself.
 
 Area
 ----

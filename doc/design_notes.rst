@@ -778,6 +778,29 @@ Block bench measures
    state, so delay measures start after the first write (``td=2.5u``). Overlap charges of
    a few fC moved by up to 3 fC with the step size until ``trtol=1`` was set.
 
+Register bits lost to the truncation tolerance
+   ``make static-power`` at ff_hot on the design with the power-down (commit b96aeb0) stopped
+   in its post, because decision 2 read 1 where code 286 needs 0. A scratch copy that saved
+   the register's nodes (trtol_loose, ff_hot) shows the decision line rising for decision 5,
+   45 ns after the clock fell, from 0 to 0.58 V in one time step, and in that same step the
+   storage node QI of the closed latch 2 went from 0 to 0.98 V with en2 at 0 V. Latches 3 and
+   4, also closed and holding 0, flipped with it to within a microvolt of the same level.
+   Both static and sleep decks carried ``.option trtol=10``. The same copy with the default
+   trtol (trtol_tight) held every latch, converted code 286 exactly and took 207 s of CPU
+   against 212 s, so the loose tolerance bought nothing there. A real latch does not move
+   1 V in one step through its gate overlap, so the flip is taken as an integration error,
+   which answers for this case the question of the design review on bits that let go
+   together. On the routed sequencer of commit 028280a the same bench had stopped at ss_cold
+   on latch 3, which did not recur on the closed flow's netlist.
+
+   The power bench, which also ran at trtol 10, then failed at ss_cold (``make power-corners``
+   on b96aeb0): conversion 3 read 481 for code 160. Its top plates followed a correct
+   conversion down to a residue of -2.2 mV before decision 9, and then jumped by -1.25 V during
+   decision 9 as bits 8 and 6 went from 0 to 1. A scratch copy with the default trtol
+   converted every code exactly at ss_cold (ptight_ss_cold, 244.91 nW) and read 306.41 nW at
+   tt against 306.74 nW (ptight_tt), in 1,086 s of CPU against 925 s. The static, sleep and
+   power decks now all keep the default trtol, and the power bench's 17 % is paid in CI.
+
 Sequencer
 ---------
 

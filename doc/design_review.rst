@@ -272,6 +272,61 @@ The others stay with the blocks that they concern.
      - ``make static-power`` and ``make power-corners`` at the three corners, reported in the
        datasheet's Power section.
 
+Review of the power-down plan
+-----------------------------
+
+One fresh reviewer read the specification and the plan's Power-down section before the mode
+was built, and worked through its cases by hand. The rows below say how the built mode meets
+each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - pd raised as done rises, the usual duty-cycling move, took effect with the ring in
+       state 2 when the clock gate was driven by pd alone. The core's inverted clock stayed
+       high, the comparator kept evaluating, the top plates floated on a sample that aged
+       through the sleep, and done rose three cycles early at wake.
+     - serious
+     - The synchronised pd sends the ring to state 0 at the next edge and abandons the
+       conversion without done. The gate's enable falls only once the ring sits alone in
+       state 0 with done low, so the core's clock stops low and the top plates sit on ground.
+       The reset synchroniser stays on the free-running clock.
+     - Row sequencer_bench, which drives pd in every state of the ring, on the edge where
+       done rises and with rst_n, and checks every output and core_clk on every half cycle.
+       Row sequencer_reset with pd low and high. The power bench's post checks the parked
+       state through its sleep.
+   * - Sleep came to about 17 nW against a 10 nW budget, and one conversion a millisecond to
+       about 54 nW against 50 nW, once the synchroniser flops and the gate cell were counted.
+     - serious
+     - The rows of our own are set from that sum, at most 20 nW for sleep_power and 60 nW
+       for duty_power at tt. The flow's clock tree is built on the gated clock alone, since
+       the stock tree put 17 buffers on the free-running clock that drew 43 nW in sleep
+       (design notes, "Power-down logic" and "Power-down power").
+     - Rows sleep_power, sleep_power_corners (printed at ss_cold and ff_hot) and duty_power,
+       and the planted fault core_clock_ungated, which the sleep_power row catches.
+   * - A literal run of one conversion a millisecond on the routed sequencer would alone
+       outlast CI's aim.
+     - serious
+     - The power bench's own run gains a few cycles of sleep after its window, and the
+       duty_power figure is computed from its energy per conversion, the three cycles that
+       park the ring and its sleep power. The literal run is ``make duty-power``, which took
+       about half an hour, and the wake conversion is taken from a pd pulse ahead of the
+       first conversion of dc_codes.
+     - Row duty_power, ``make duty-power`` (result in the README) and the tests of the
+       computation in ``tests/power_down.test``.
+   * - The synchroniser takes pd's fall at the next rising edge or one later, so an exact
+       wake count fails at one corner or another.
+     - minor
+     - The count starts at the first rising edge after pd falls and is N = 11 or N + 1 = 12,
+       as the datasheet states. The benches put pd's edges in the middle of a clock phase.
+     - Rows wake_cycles and wake_code from dc_codes at every corner, and the sequencer
+       bench's count over its wakes.
+
 Review of the CI-time work
 --------------------------
 
@@ -305,6 +360,17 @@ clone ran ``.ci/run`` with the lock beside it.
        the order of ``signoff/sar9.toml`` sets the start order or could save time. Only fewer
        or cheaper long runs can bring CI under its aim.
      - The pending row ci_time and the README's bench-time table.
+   * - With xtrtol 7 the ripple deck at ss_cold read code 3 for 255, because bits 7 to 2
+       let go together 25 ns into decision 8, at a node that was not found. It may be an
+       integration error, or a glitch on a shared line that a chip could also see.
+     - question
+     - The static power bench at ff_hot, with trtol 10, flipped three closed latches in the
+       one time step in which the decision line rose by 0.58 V, at the latches' storage node
+       QI with their enables at 0 V. With the default trtol the same deck held them and took
+       no longer, so the static and sleep decks keep the default (design notes, "Register
+       bits lost to the truncation tolerance"). The hold margin against a glitch on the
+       enable and decision lines at ss_cold is to be shown when the SSI cells are drawn.
+     - ``make static-power`` at the three corners. The margin is not shown yet.
 
 Review of the kick remedy
 -------------------------
