@@ -234,7 +234,10 @@ meets no rising edge of clk is ignored.
 
 No node of the core floats. Each input stays connected to its side of the array, 256 units of
 20.3 fF and the bus, through its T-switch, so after the first few microseconds of sleep it
-draws only leakage, and a source that changes during sleep charges that capacitance.
+draws only leakage, and a source that changes during sleep charges that capacitance. A fast
+step also moves the top plates until the reset switches pull them back. In a trial of the
+literal duty-cycled run, an input step of 0.9 V in 100 ns during sleep took the top plates to
++0.42 and -0.40 V for about half a microsecond (design notes, "Power-down power").
 
 When pd falls, the first rising edge of clk after the fall starts the count. The second flop
 takes the fall one edge later, the gate opens in the low phase after it, and the ring leaves

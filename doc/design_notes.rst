@@ -610,6 +610,17 @@ Power-down power
    bench read 82.01 nW at tt (fault_sleep_tt), 24.97 nW more, all of it in the high half of
    each cycle.
 
+   Taken again on the closed flow's netlist (commit 69d8173's flow, design files of commit
+   b96aeb0, run folders under build/signoff), the sleep bench read 14.86, 9.03 and 263.27 nW
+   at tt, ss_cold and ff_hot, and the power bench 306.74 nW running, 30.67 pJ a conversion,
+   12.61 pJ of wind-down, 14.89 nW of sleep and 56.24 nW at 1 kS/s (sheet_power_tt). The
+   literal run read 56.87 nW (``make duty-power``), and the faulted sleep bench 39.98 nW at
+   tt, 25.1 nW above the clean one (a scratch copy with the patch applied). Both sleep
+   figures at tt agree within 0.03 nW, and the split in "Sleep leakage at ff_hot" puts
+   11.6 nW of the 14.9 nW in the routed sequencer. The decks then lost their trtol of 10
+   (see "Register bits lost to the truncation tolerance"), which moved the sleep figures by
+   less than 0.1 nW and the power row by 0.3 nW. The CI figures are in the README.
+
 Sleep leakage at ff_hot
    In sleep the ring sits in its sampling state, so sample_d holds the A input of every mux
    and the ON input of both T-switches high. At ff_hot the sleep bench reads 263.27 nW, and
