@@ -2,7 +2,7 @@ SAR9 datasheet
 ==============
 
 SAR9 is a 9-bit differential successive-approximation ADC for SKY130, delivered as hard IP for
-a wearable biosignal chip. It converts at 10 kS/s from a 100 kHz clock and draws 295 nW from
+a wearable biosignal chip. It converts at 10 kS/s from a 100 kHz clock and draws 306 nW from
 its 1.8 V supply and its 1.2 V reference at the typical corner. Full scale is ±1.2 V
 differential, so one LSB is 4.6875 mV. The input is sampled on the bottom plates of a
 binary-weighted array of 256 MIM units a side, which is switched monotonically between ground
@@ -312,10 +312,26 @@ under Runs below.
      - CI
    * - Power from supply and reference at 10 kS/s
      - 400 nW
-     - 295.10
+     - 306.41
      -
      -
-     - 104.90 nW
+     - 93.59 nW
+     - extracted, routed gate-level sequencer
+     - CI
+   * - Power in sleep, clock running (nW, own row)
+     - 20 at tt
+     - 14.93
+     - 9.03
+     - 263.13
+     - 5.07 nW at tt
+     - extracted, routed gate-level sequencer
+     - CI
+   * - Power at 1 kS/s with pd between conversions (nW, own row)
+     - 60
+     - 56.26
+     -
+     -
+     - 3.74 nW
      - extracted, routed gate-level sequencer
      - CI
    * - Differential droop over the 90 us hold near full scale
@@ -360,8 +376,8 @@ under Runs below.
      - CI
    * - Comparator kick on the top plates (mV, own row)
      - 0.5
-     - 0.145
-     - 0.108
+     - 0.143
+     - 0.107
      - 0.275
      - 0.22
      - extracted
@@ -414,6 +430,22 @@ under Runs below.
      - 1 LSB
      - model, and extracted in the same dc_codes run
      - CI
+   * - Code error of the first conversion after pd falls (LSB, own row)
+     - 1
+     - 0
+     - 0
+     - 0
+     - 1 LSB
+     - extracted
+     - CI
+   * - Cycles from the first rising edge after pd falls to done (own row)
+     - 11 or 12
+     - 11
+     - 11
+     - 11
+     -
+     - extracted, sequencer in Icarus
+     - CI
    * - Sequencer bench failures, reset test unknown outputs
      - 0
      - 0, 0
@@ -424,10 +456,10 @@ under Runs below.
      - CI
    * - Sequencer flow: route violations, worst setup and hold slack
      - 0, 0 ns, 0 ns
-     - 0, 8.170 ns, 0.143 ns
+     - 0, 6.503 ns, 0.077 ns
      -
      -
-     - 8.170 ns setup, 0.143 ns hold
+     - 6.503 ns setup, 0.077 ns hold
      - flow
      - CI
 
@@ -446,8 +478,12 @@ The rows marked as our own are not in the specification. The kick row holds the 
 drawn array, and the ordered-codes row catches a last capacitor that never moves, which the
 code rows alone would pass. The second kick row holds the kick at the crossing of the supply
 range where the bottom-plate switches once parted most. In the mismatch run one seed converted
-all eight inputs 1 LSB low and one six of them 1 LSB high, as an input offset of a few
-millivolts does, and the other three converted them exactly.
+all eight inputs 1 LSB low, one seven of them 1 LSB high and one a single input 1 LSB low, as
+an input offset of a few millivolts does, and the other two converted them exactly. The wake
+conversion, the first of the eight, carries the same offset, and read 1 LSB off in the first
+two of those seeds. The sleep row holds the plan's budget for the mode at tt and is printed
+at the other corners, where leakage dominates at ff_hot (see Power). The duty-cycled row is
+computed from the power bench's own run, as the Power section explains.
 
 The droop run below was made again for its waveform and printed the same 0.0128 mV as CI.
 The first 4 us of the trace carry the simulator's point-to-point ringing of about 1 uV while
@@ -458,7 +494,9 @@ which the difference falls smoothly.
    :width: 640px
 
 The model's spectrum below is that of the seed with the lowest SNDR (sample 5 at ss_cold), and
-its linearity that of the seed with the largest DNL (sample 3), both from the CI run.
+its linearity that of the seed with the largest DNL (sample 3), both from the CI run of commit
+607bb32. The CI run of commit 0c4c5a1 gave the same lowest SNDR and largest DNL, from the
+same two seeds.
 
 .. image:: model_spectrum_ss_cold.png
    :width: 640px
@@ -489,21 +527,21 @@ two differ by at most 2.1 %. The runs are listed under Runs below.
      - Static power, clock stopped
      - Static supply current
    * - tt, 1.8 V, 27 C
-     - @TT_POWER@ nW
-     - @TT_ENERGY@ pJ
-     - @TT_SLEEP@ nW
+     - 306.41 nW
+     - 30.6 pJ
+     - 14.93 nW
      - 5.42 nW
      - 2.96 nA
    * - ss_cold, 1.62 V, -20 C
      - @SS_POWER@ nW
      - @SS_ENERGY@ pJ
-     - @SS_SLEEP@ nW
+     - 9.03 nW
      - 3.30 nW
      - 1.98 nA
    * - ff_hot, 1.98 V, 70 C
      - 513.93 nW
      - 51.4 pJ
-     - @FF_SLEEP@ nW
+     - 263.13 nW
      - 97.58 nW
      - 49.05 nA
 
@@ -530,13 +568,13 @@ the static power at that corner.
 
 The power bench raises pd 2.5 us after done rises at the end of its window, the usual way to
 duty-cycle, and runs on into sleep. From that run at tt, one conversion takes
-@TT_ENERGY_PRECISE@ pJ, the three cycles from the fall of done to the closed gate take
-@TT_WIND@ pJ, and sleep draws @TT_BENCH_SLEEP@ nW. With one conversion every period T and pd
+30.64 pJ, the three cycles from the fall of done to the closed gate take
+12.61 pJ, and sleep draws 14.96 nW. With one conversion every period T and pd
 high for the rest of it, the average power is
 
     P = (E_conversion + E_wind_down + P_sleep (T - 13 clock cycles)) / T,
 
-which at 1 kS/s gives @TT_DUTY@ nW, the duty_power row of our own (at most 60 nW). The literal
+which at 1 kS/s gives 56.26 nW, the duty_power row of our own (at most 60 nW). The literal
 run of one conversion a millisecond, ``make duty-power``, read 56.87 nW over a whole period
 with both its codes exact, 1.1 % above the computed figure. The plot below takes the same
 formula from 10 S/s up to 7.7 kS/s, where the 13 running cycles fill the period, and marks the
@@ -602,12 +640,12 @@ The Walden figure of merit is
 
 where P is the running power at tt and fs is 10 kS/s. The SNDR is the model's at ss_cold, so
 the figure combines the typical corner's power with the slow corner's SNDR. With the lowest
-SNDR of the five seeds, 55.30 dB, ENOB is 8.89 bits and the figure of merit is @FOM@ fJ a
-conversion step. The best seed, 55.43 dB, gives @FOM_BEST@ fJ.
+SNDR of the five seeds, 55.30 dB, ENOB is 8.89 bits and the figure of merit is 64.4 fJ a
+conversion step. The best seed, 55.43 dB, gives 63.5 fJ.
 
-Duty-cycled at 1 kS/s, with the @TT_DUTY@ nW of the duty_power row and the same lowest SNDR,
-the figure of merit is @FOM_DUTY@ fJ a conversion step. It is about twice the running figure,
-because sleep and the three cycles of wind-down cost about as much as the conversion itself.
+Duty-cycled at 1 kS/s, with the 56.26 nW of the duty_power row and the same lowest SNDR,
+the figure of merit is 118.3 fJ a conversion step. It is about twice the running figure,
+because sleep and the three cycles of wind-down cost nearly as much as the conversion itself.
 
 Area
 ----
@@ -670,9 +708,10 @@ leave room for wells, taps and wiring.
      - 19068
      -
 
-The sequencer is placed and routed by the flow bench at 30 % utilisation in a die of
-3395 um², of which the cells take 1086 um² and fill the rest. With it the converter comes to
-about 22500 um².
+The sequencer is placed and routed by the flow bench at 30 % utilisation in a core of
+3416 um², of which the cells take 1315 um² and fill the rest (the flow of the CI run of commit
+0c4c5a1). The power-down's synchronisers, clock gate and hold buffers added about 230 um² of
+cells. With it the converter comes to about 22500 um².
 
 The array takes 90 % of the core. The estimates only say that the rest of the core is small
 beside it, and they stand until the core is drawn.
@@ -775,7 +814,7 @@ Runs
      - ``.ci/run`` on a clean clone, which runs ``signoff run signoff/sar9.toml`` and
        ``signoff run signoff/dac_array.toml`` at tt, ss_cold and ff_hot, five mismatch seeds
        at tt for the code rows, and five and one without mismatch at ss_cold for the model rows
-     - commit 607bb32
+     - commit 0c4c5a1
    * - input_common_mode
      - ``signoff sim signoff/sar9.toml input_common_mode --corner tt --out
        build/signoff/sheet_input_common_mode``
@@ -791,16 +830,22 @@ Runs
      - design files of commit 607bb32
    * - power at ss_cold and ff_hot
      - ``make power-corners``
-     - design files of commit 0b593d9
+     - design files of commit 0c4c5a1
    * - static power
      - ``make static-power``
-     - design files of commit 0b593d9
+     - design files of commit 0c4c5a1
    * - power by block
      - ``make power-breakdown``
-     - design files of commit 0b593d9
+     - design files of commit 0c4c5a1
+   * - one conversion a millisecond
+     - ``make duty-power``
+     - design files of commit 0c4c5a1
+   * - wake and duty-cycle pictures
+     - ``make plot-wake plot-duty``, on copies of the CI run's dc_codes and power folders at tt
+     - commit 0c4c5a1
    * - area
      - ``make all``, then ``tclsh tcl/device_area.tcl``
      - design files of commit 0b593d9
 
-The plots need gnuplot (Debian package gnuplot-nox). ``make plots`` draws all three, and the
-droop plot runs its own droop simulation when its run folder is missing.
+The plots need gnuplot (Debian package gnuplot-nox). ``make plots`` draws all five, and the
+droop, wake and duty-cycle plots run their own simulation when their run folder is missing.

@@ -37,11 +37,11 @@ Shares
      - row droop
    * - Comparator turn-on kick on the top plates
      - 0.5 mV (0.1 LSB)
-     - 0.145, 0.108 and 0.275 mV at tt, ss_cold and ff_hot, 0.164 mV at ss_cold and 1.98 V
+     - 0.143, 0.107 and 0.275 mV at tt, ss_cold and ff_hot, 0.164 mV at ss_cold and 1.98 V
      - rows kick and kick_high_supply
    * - Settling, reference and charge injection
      - 0.1 LSB
-     - model and transistors agree within 0.033 mV (0.007 LSB) at every corner
+     - model and transistors agree within 0.042 mV (0.009 LSB) at every corner
      - residues of the dc_codes runs, below
    * - Comparator noise
      - 0.6 mV rms (row limit 1.0 mV)
@@ -64,7 +64,8 @@ Residues without mismatch
 With no mismatch, the smallest residue before decision 9 over the eight dc_codes inputs shows
 what the deterministic errors leave of the 2.28 mV. The first three rows come from the
 dc_codes runs of the clean-clone CI run of commit 607bb32, and the last from
-``make crossing-dc-codes`` on the same design, all on the extracted array.
+``make crossing-dc-codes`` on the same design, all on the extracted array. The CI run of
+commit 0c4c5a1 gave the same smallest residue at each of the three corners, to 0.01 mV.
 
 .. list-table::
    :header-rows: 1
@@ -95,11 +96,11 @@ to 0.17 LSB) toward mid-scale at ff_hot, and the smallest residue there was 1.51
 509 (CI run of commit 44c9db3). The loss was already in the held charge before the first
 decision, so it arose while sampling, and it went away at the same corner with a 1.62 V
 supply. It left with the bottom_switch slices: the model's residues did not change, and the
-transistors now agree with them within 0.033 mV at every input and corner. No run isolated
+transistors now agree with them within 0.042 mV at every input and corner. No run isolated
 which of the slices' currents caused it.
 
 The figures in the table of shares without their own run named come from the CI run of
-commit 607bb32, except the comparator offset and the DAC mismatch, which have their own runs
+commit 0c4c5a1, except the comparator offset and the DAC mismatch, which have their own runs
 below.
 
 
@@ -133,7 +134,7 @@ Comparator offset
    modes. With the tail of L 1, the same seeds gave a sigma of 2.21 and 1.60 mV, means of
    +1.55 and +1.35 mV and a spread of 2.65 mV rms about zero at 2 mV, just over the budget.
    The pair's mismatch dominates the code error in the mismatch row. Three sigma at the 2 mV
-   common mode is 6.6 mV, 1.4 LSB, against the row's 2 LSB, and in the CI run of 607bb32 two
+   common mode is 6.6 mV, 1.4 LSB, against the row's 2 LSB, and in the CI run of 0c4c5a1 three
    of the five dc_codes samples converted inputs 1 LSB off.
 
 Breakdown

@@ -252,6 +252,10 @@ table gives that run beside the CI run of commit 57a43ed, before the power work.
      - 0.187 mV
      - 0.770 mV
 
+The CI run of commit 0c4c5a1, whose dc_codes deck puts a pd pulse ahead of the eight
+conversions, read at most 0.020, 0.013 and 0.042 mV over the eight inputs at tt, ss_cold and
+ff_hot, with every code the transistors' own.
+
 In the run of 57a43ed the transistors held less than the model at the code 2 and code 509
 centres, 2.03 against 2.29 mV at tt and 1.51 against 2.28 mV at ff_hot for code 509, so they
 lost held charge near the ends of the range, which the model does not carry. The model's

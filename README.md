@@ -34,7 +34,7 @@ the switch state.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 607bb32, which
+The figures below come from one run of `.ci/run` on a clean clone of commit 0c4c5a1, which
 ran `signoff run` on both configurations and ended SIGNOFF PASS on each. The commits after it
 change documents, plots and the pending list only. In every transistor row the DAC unit array is the
 drawn one, extracted with capacitance only, and the other blocks are their schematics (leaf
@@ -46,13 +46,13 @@ array). The margin is the limit less the worst figure, in the row's unit.
 | function_tt: largest code error, eight DC inputs | 1 LSB | 0 | | | 1 LSB | dc_codes, extracted DAC |
 | codes: the same at every corner | 1 LSB | 0 | 0 | 0 | 1 LSB | dc_codes, extracted DAC |
 | codes_mismatch: five fixed seeds, untrimmed | 2 LSB | 1 (0 in three samples) | | | 1 LSB | dc_codes, extracted DAC |
-| power: supply and reference at 10 kS/s | 400 nW | 295.10 | | | 104.90 nW | power, extracted DAC, routed gate-level sequencer |
+| power: supply and reference at 10 kS/s | 400 nW | 306.41 | | | 93.59 nW | power, extracted DAC, routed gate-level sequencer |
 | droop: 90 us hold near full scale | 2 mV | | | 0.0128 | 1.99 mV | droop, extracted DAC |
 | ripple_code: largest code shift | 1 LSB | 0 | 0 | 0 | 1 LSB | ripple, extracted DAC |
 | ripple_mean: shift of the mean of four codes | 0.5 LSB | 0 | 0 | 0 | 0.5 LSB | ripple, extracted DAC |
 | ripple_successive: clean codes 254 to 257 in order | at least 1 | 1 | 1 | 1 | 0 (a yes or no figure) | ripple, extracted DAC |
 | comparator_noise: input-referred, .noise estimate | 1.0 mV rms | 0.157 | 0.140 | 0.187 | 0.81 mV rms | comparator_noise, schematic |
-| kick: differential top-plate kick | 0.5 mV | 0.145 | 0.108 | 0.275 | 0.22 mV | kick, extracted DAC |
+| kick: differential top-plate kick | 0.5 mV | 0.143 | 0.107 | 0.275 | 0.22 mV | kick, extracted DAC |
 | kick_high_supply: the same at ss, -20 C, 1.98 V | 0.5 mV | | 0.164 | | 0.34 mV | kick, extracted DAC |
 | group_weights (dac_array): differential group weight error | 0.1 LSB | 0.0151 | 0.0128 | 0.0180 | 0.082 LSB | dac_array_weights, extracted array alone |
 | sndr: -0.5 dBFS sine, 1024 points, five seeds | 52 dB | | 55.30 (lowest) | | 3.30 dB | model, block parameters from the extracted DAC |
@@ -60,13 +60,19 @@ array). The margin is the limit less the worst figure, in the row's unit.
 | sndr_no_mismatch: the same record without mismatch | 52 dB | | 55.32 | | 3.32 dB | model |
 | dnl_stretch: largest DNL, five seeds | 0.5 LSB | | 0.346 | | 0.15 LSB | model |
 | model_agreement: model against transistor codes | 1 LSB | 0 | 0 | 0 | 1 LSB | dc_codes, the model on the same inputs, extracted DAC |
+| wake_code: first conversion after pd falls | 1 LSB | 0 | 0 | 0 | 1 LSB | dc_codes, extracted DAC |
+| wake_cycles: first rising edge after pd falls to done | 11 to 12 | 11 | 11 | 11 | | dc_codes, sequencer in Icarus |
+| sleep_power: supply and reference in sleep, clock running | 20 nW at tt | 14.93 | | | 5.07 nW | sleep_power, extracted DAC, routed gate-level sequencer |
+| sleep_power_corners: the same, printed only | 20 nW | | 9.03 | 263.13 | missed at ff_hot | sleep_power |
+| duty_power: one conversion a millisecond, pd high between | 60 nW | 56.26 | | | 3.74 nW | power, computed from its energy per conversion, wind-down and sleep |
 | sequencer_bench: mismatched checks | 0 | 0 | | | | RTL in the ideal model |
 | sequencer_reset: unknown outputs after reset | 0 | 0 | | | | RTL and gate netlist |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 8.170, 0.143 | | | 8.170 ns, 0.143 ns | OpenROAD flow, kit's slow and fast views |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 6.503, 0.077 | | | 6.503 ns, 0.077 ns | OpenROAD flow, kit's slow and fast views |
 
-In the mismatch row, sample 4 converted all eight inputs 1 LSB low and sample 5 six of them
-1 LSB high, which is what an input offset of a few millivolts gives, and the other three
-converted them exactly.
+In the mismatch row, sample 4 converted all eight inputs 1 LSB low, sample 5 seven of them
+1 LSB high and sample 3 one of them 1 LSB low, which is what an input offset of a few
+millivolts gives, and the other two converted them exactly. The first of the eight is the
+wake conversion, which read 1 LSB off in samples 4 and 5 with the rest of their codes.
 
 The model rows run the real-number model (`rtl/sar9_model.sv`, described in
 `doc/model.rst`) with parameters from block simulations at the same corner and seed. The
@@ -82,20 +88,34 @@ model's block decks and the model on the same eight inputs, which gives the mode
 row from the same run. At the mismatch samples it runs the transistors alone, because the
 block decks draw their own mismatch and not the converter's. Beside the codes it prints the
 largest difference between the model's and the transistors' top-plate difference before
-decision 9. It read 0.020, 0.021 and 0.033 mV at tt, ss_cold and ff_hot. Before the power
+decision 9. It read 0.020, 0.013 and 0.042 mV at tt, ss_cold and ff_hot. Before the power
 work it read up to 0.77 mV at the code 2 and code 509 inputs, where the transistors lost held
 charge while sampling, and that loss left with the bottom_switch slices (`doc/model.rst`). The sequencer rows come from an Icarus bench that checks every output on every
 cycle around the model, a reset test on the RTL and on the gate netlist, and the kit's stock
 OpenROAD flow, timed at the kit's ss, 1.60 V, -40 C and ff, 1.95 V, -40 C views with a 5 %
 derate. The datasheet is `doc/datasheet.rst`.
 The smallest residue before decision 9, which dc_codes prints beside the code error, ranged
-from 2.03 to 2.23 mV over the five samples.
+from 2.03 to 2.24 mV over the five samples.
 
 The kick row is our own. It holds the differential top-plate kick during the comparator's
 integration in decisions 8 and 9 of the code 2 and code 509 conversions to the error
 budget's share of 0.1 LSB (`doc/error_budget.rst`). The row kick_high_supply holds the same
 figure at ss, -20 C and 1.98 V, the crossing of the supply range where the bottom-plate
 switches once parted most.
+
+The power-down mode stops the converter between conversions. pd is taken through two flops
+on the free-running clock, the ring is sent back to its sampling state, and the kit clock gate
+(sky130_fd_sc_hd__dlclkp_1) then stops the clock of the sequencer's other flops and of the
+core. The rows sleep_power, duty_power, wake_code and wake_cycles are our own, set from the
+plan's budget for the mode. The sleep bench raises pd during a conversion and reads four
+cycles of sleep with the clock running, at every corner. The power bench raises pd after its
+window, as a duty-cycling user would once done rises, and its post computes the power at one
+conversion a millisecond from the run's energy per conversion (30.64 pJ), the three cycles
+until the gate closes (12.61 pJ) and its own sleep figure (14.96 nW). The dc_codes bench puts
+a pd pulse ahead of its eight conversions, so that the first of them is the wake conversion.
+At ff_hot sleep reads 263 nW, most of it leakage in the muxes, and the stretch row that prints
+it stands in `signoff/pending`. The datasheet gives the states in sleep, the wake timing and
+the power against conversion rate.
 
 The drawn array (`layout/dac_array.tcl`, picture in `doc/dac_array_layout.png`) is 154.6 by
 111.4 um, two interleaved 256-unit arrays of 3 by 3 um cap_mim_m3_1 units in a ring of
@@ -184,40 +204,42 @@ builds everything, runs the tests and both sign-off runs, and prints `signoff/pe
 
 ## Bench times
 
-The whole `.ci/run` of commit 607bb32 took 28 minutes on 8 cores, against the 30-minute aim.
+The whole `.ci/run` of commit 0c4c5a1 took 29 minutes on 8 cores, against the 30-minute aim.
 The build and the tests took a minute, `signoff run signoff/dac_array.toml` under a minute,
-and `signoff run signoff/sar9.toml` 27 minutes, of which 24.6 went to the rows and 2.5 to the
-three planted faults. The processes that CI waited for used 167 CPU minutes, and the bench
-runs 169 minutes of wall time. Two earlier clean-clone runs of the design before the power
-work, of commits 57a43ed and 78df0b1, took 29.4 and 33.7 minutes for the same figures, so
+and `signoff run signoff/sar9.toml` 27 minutes, of which 25.6 went to the rows and 2.4 to the
+four planted faults. The processes that CI waited for used 164 CPU minutes, and the bench
+runs 168 minutes of wall time. The run of commit 607bb32, before the power-down, took 28
+minutes, and two earlier clean-clone runs took 29.4 and 33.7 minutes for the same figures, so
 the host's speed varies from day to day by more than the margin to the aim, as the pending
 row ci_time records. CI prints the wall time of every run from its run folder
 (`tcl/run_times.tcl`), and the table below is taken from it. Only the writing of documents ran
-beside the run of 607bb32.
+beside the run of 0c4c5a1.
 
-| Bench | Runs | One run, 607bb32 | One run, 57a43ed | Where the time goes |
+| Bench | Runs | One run, 0c4c5a1 | One run, 607bb32 | Where the time goes |
 |---|---|---|---|---|
-| dc_codes | 8 (3 corners, 5 seeds) | 9.7 to 11.7 min | 12.5 to 14.6 min | 840 us of about 860 transistors, 512 MIM units and the extracted array's wiring, with the sequencer in Icarus, at reltol 1e-4. At each corner the model's block decks and the model then take about 1.5 min |
-| ripple | 3 | 12.7 to 14.5 min | 12.8 to 13.0 min | as dc_codes, plus 2 ns supply edges every 485 ns in the rippled half |
-| power | 1 | 14.8 min | 13.7 min | the routed gate-level sequencer at transistor level, with a clock corner every 200 ps through each edge |
-| kick | 4 (3 corners and ss_cold at 1.98 V) | 2.0 to 2.9 min | 2.1 to 2.6 min | 225 us, as dc_codes |
-| model | 6 (ss_cold, 5 seeds and no mismatch) | 2.2 to 2.4 min | 1.4 to 1.5 min | the trip search, three transients of 20 us at reltol 1e-5, and the model in Icarus |
-| flow | 1 | 1.2 min | 0.9 min | the stock OpenROAD flow on one thread, and OpenSTA at each corner |
-| droop | 1 | 0.4 min | 0.4 min | 110 us with no conversion |
+| dc_codes | 8 (3 corners, 5 seeds) | 8.5 to 10.9 min | 9.7 to 11.7 min | 900 us of about 860 transistors, 512 MIM units and the extracted array's wiring, with the sequencer in Icarus, at reltol 1e-4, six cycles of them for the pd pulse. At each corner the model's block decks and the model then take about 1.5 min |
+| ripple | 3 | 11.0 to 11.3 min | 12.7 to 14.5 min | as dc_codes, plus 2 ns supply edges every 485 ns in the rippled half |
+| power | 1 | 17.1 min | 14.8 min | the routed gate-level sequencer at transistor level, with a clock corner every 200 ps through each edge, now at the default trtol and with eight cycles of sleep after the window |
+| sleep_power | 3 | 3.0 to 3.1 min | | 136 us of the converter with the routed sequencer, most of it asleep |
+| kick | 4 (3 corners and ss_cold at 1.98 V) | 1.7 to 2.2 min | 2.0 to 2.9 min | 225 us, as dc_codes |
+| model | 6 (ss_cold, 5 seeds and no mismatch) | 2.2 to 2.3 min | 2.2 to 2.4 min | the trip search, three transients of 20 us at reltol 1e-5, and the model in Icarus |
+| flow | 1 | 1.3 min | 1.2 min | the stock OpenROAD flow on one thread, and OpenSTA at each corner |
+| droop | 1 | 0.3 min | 0.4 min | 110 us with no conversion |
 | comparator_noise, sequencer_bench, sequencer_reset | 3, 1, 1 | seconds | seconds | |
-| planted faults | 3 | 2.9 min in all | 1.5 min in all | one model run at ss_cold (comparator_input_length), one droop run at ff_hot (reset_switch_lvt) and the sequencer bench (ring_state0_from_last), side by side |
-| all runs | | 169 run minutes | 180 run minutes | |
+| planted faults | 4 | 2.4 min in all | 2.9 min in all | one sleep run at tt (core_clock_ungated), one model run at ss_cold (comparator_input_length), one droop run at ff_hot (reset_switch_lvt) and the sequencer bench (ring_state0_from_last), side by side |
+| all runs | | 168 run minutes | 169 run minutes | |
 
-The power work took the 156 transistors of the slices out of the converter and added 72 to
-the muxes, and the dc_codes runs took about a fifth less time than in the run of 57a43ed,
-though how much of that is the machine's was not measured. The model runs took longer, since the slower comparator tail lengthens each
-decision of the trip search. The new row kick_high_supply adds one kick run of 2.7 minutes,
-which runs beside the ripple runs in the second wave and did not lengthen the row phase.
+The power-down added about 20 run minutes: the pd pulse of dc_codes (about 25 s of CPU a run,
+measured on the deck's first 95 us), the three sleep runs, the sleep fault and the power
+bench's sleep and default trtol, which together took the power run from 14.8 to 17.1 minutes
+(2.7 minutes of CPU for the sleep and 2.7 for the trtol, each measured at tt on its own). The
+other runs were faster than in the run of 607bb32 on the same deck, which is the machine's,
+so the total stayed at 168 run minutes.
 
 signoff starts runs in the order of the rows, and the rows of the locked limits come before
 our own whatever the order of `signoff/sar9.toml`, so the eight dc_codes runs of the first
 three rows fill the cores for the first 10 to 12 minutes. The power and ripple runs start only
-then, and the power run ends the row phase 24.6 minutes in. Twelve runs of 10 to 15 minutes
+then, and the power run ends the row phase 25.6 minutes in. Twelve runs of 10 to 15 minutes
 need two waves on 8 cores in any order, so about 25 to 30 minutes is the floor of this set.
 The aim is therefore met in some runs and not in others, only fewer or cheaper long runs can
 bring CI reliably under it, and every run that later work adds must be paid for elsewhere.
@@ -229,7 +251,8 @@ transient at each common mode in place of nine staircase transients, which cut e
 from 7 to 1.5 minutes (`doc/model.rst`). The comparator fault now fails a row that one model
 run gives, where it reran the five model samples one after another. The decks let the time
 step grow to 1 us in the holds, and the power deck also has no clock corners after the falling
-edge and a trtol of 10. The profile of the conversion and of the power run, and every solver
+edge. It also ran at a trtol of 10 until closed register latches flipped under it at ss_cold
+(design notes, "Register bits lost to the truncation tolerance"). The profile of the conversion and of the power run, and every solver
 lever tried with its time and its change of the figures, are in `doc/design_notes.rst` under
 "Conversion run time" and "Power bench run time". The lever that would have halved the
 conversion benches, ngspice's default trtol in place of the 1 that it sets once an XSPICE
