@@ -197,13 +197,15 @@ Power-down
 ----------
 
 pd stops the converter between conversions, for rates below 10 kS/s. It is asynchronous and
-enters through two flops on clk. Once it is taken, the next rising edge returns the ring to
-cycle 0 from whatever cycle it was in, and the conversion in progress is abandoned without
+enters through two flops on clk. Once the second flop has taken it, the next rising edge
+returns the ring to cycle 0 from whatever cycle it was in, and the conversion in progress is abandoned without
 done. The kit clock gate (sky130_fd_sc_hd__dlclkp_1) then stops the clock of the sequencer's
 other flops and of the core in the low phase after that edge. If that edge ends a conversion,
 done rises on it as usual, and the gate closes one cycle later, after done has fallen. In sleep
 only the two pd flops, the two flops of the reset synchroniser and the gate's own latch are
-clocked.
+clocked. rst_n sets the pd flops, so the clock stays stopped through a reset. After the
+release the converter starts with a full sample cycle from the second edge, as before, but
+only if pd is low by then.
 
 When pd is raised mid-phase, the ring parks on the third rising edge after it. The usual way
 to duty-cycle is to raise pd once done has risen, which lets the ring run two cycles of the
@@ -261,9 +263,9 @@ before an edge, it is N + 1 = 12 cycles.
    * - 11
      - done rises for that conversion, and dout carries its code
    * - 12
-     - done falls, and the next conversion starts unless pd is high again
+     - done falls, and the next conversion starts unless pd has been taken high again
 
-The dc_codes bench raises pd in cycle 1 of a conversion and lowers it mid-phase six cycles
+The dc_codes bench raises pd in cycle 1 of a conversion and lowers it mid-phase 35 us
 later, and its first conversion after the wake is one of its eight codes. The plot below is its
 run at tt. The abandoned conversion's first three decisions show on the top plates, which
 return to ground when the ring parks and stay there through the sleep. The d_cosim sequencer

@@ -195,11 +195,12 @@ builds everything, runs the tests and both sign-off runs, and prints `signoff/pe
 | `make ripple-phases` | the ripple bench with edges on decisions 1 and 8, one run a corner |
 | `make static-power` | the static power bench at tt, ss_cold and ff_hot, one run a corner |
 | `make power-corners` | the power bench at ss_cold and ff_hot, one run a corner |
+| `make duty-power` | one conversion a millisecond with pd high between, at tt, about 20 minutes (outside CI) |
 | `make crossings` | the block benches at the crossings of the corners |
 | `make crossing-dc-codes` | dc_codes at ff, 70 C and 1.62 V, with the model on the same inputs |
 | `make routed` | the sequencer through the OpenROAD flow and its routed netlist in SPICE (part of `make all`) |
 | `make sequencer-bench`, `make sequencer-reset`, `make flow` | the sequencer's bench, reset test and flow, each printing its figures |
-| `make plots` | the datasheet's droop, spectrum and linearity plots, with gnuplot (outside `all`) |
+| `make plots` | the datasheet's droop, spectrum, linearity, wake and duty-cycle plots, with gnuplot (outside `all`) |
 | `make power-breakdown` | the power deck with each block's supply through its own 0 V source, each block's share of the power at tt (outside CI) |
 
 ## Bench times
@@ -273,7 +274,7 @@ Each bench's `minutes` in `signoff/sar9.toml` is at least 1.8 times its time in 
 | `rtl/sar9_model.sv` | real-number model of the whole converter, around the sequencer RTL |
 | `synth/` | Yosys script and the converter of a gate netlist to kit-cell SPICE |
 | `flow/` | the sequencer's OpenROAD configuration, constraints and flow script |
-| `benches/` | ngspice decks of the specification's rows, the shared bench clock, the crossings configuration, and block benches in `benches/blocks/`, the model's block decks and testbench in `benches/model/`, and the sequencer's benches in `benches/logic/` |
+| `benches/` | ngspice decks of the specification's rows and of our own, the shared bench clock, the crossings, power-breakdown and duty-power configurations, and block benches in `benches/blocks/`, the model's block decks and testbench in `benches/model/`, and the sequencer's benches in `benches/logic/` |
 | `tcl/` | measurements that turn the decks' tables into figures, the spectrum and linearity measurements, the model, dc_codes and sequencer bench commands, and the run-time report that CI prints |
 | `tests/` | tests of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
