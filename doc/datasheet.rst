@@ -535,14 +535,14 @@ two differ by at most 2.1 %. The runs are listed under Runs below.
      - 5.42 nW
      - 2.96 nA
    * - ss_cold, 1.62 V, -20 C
-     - @SS_POWER@ nW
-     - @SS_ENERGY@ pJ
+     - 244.91 nW
+     - 24.5 pJ
      - 9.03 nW
      - 3.30 nW
      - 1.98 nA
    * - ff_hot, 1.98 V, 70 C
-     - 513.93 nW
-     - 51.4 pJ
+     - 512.28 nW
+     - 51.2 pJ
      - 263.13 nW
      - 97.58 nW
      - 49.05 nA
@@ -553,9 +553,8 @@ leakage. A run with each block's supply through its own 0 V source, made before 
 last change, put about 36 nA of it in the 18 muxes, whose minimum-length PMOS inverters stay
 standard-threshold, and 6 nA in the routed sequencer. The register, the SSI selects
 and the sampler were moved to high-threshold PMOS, which took the static power at ff_hot from
-336 nW to 95 nW (design notes, "Static current"). The power-down added about 12 nW to the
-running power at tt, in the pd synchroniser, the clock gate and the hold buffers of the routed
-sequencer.
+336 nW to 95 nW (design notes, "Static current"). The power-down added 11.3 nW to the
+running power at tt, nearly all of it in the routed sequencer (see Power by block).
 
 Power-down and duty cycling
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -577,8 +576,9 @@ high for the rest of it, the average power is
     P = (E_conversion + E_wind_down + P_sleep (T - 13 clock cycles)) / T,
 
 which at 1 kS/s gives 56.26 nW, the duty_power row of our own (at most 60 nW). The literal
-run of one conversion a millisecond, ``make duty-power``, read 56.87 nW over a whole period
-with both its codes exact, 1.1 % above the computed figure. The plot below takes the same
+run of one conversion a millisecond, ``make duty-power``, read 56.37 nW over a whole period
+with both its codes exact, 0.2 % above the computed figure. The power bench at ss_cold and
+ff_hot gives 43.32 and 300.16 nW by the same formula. The plot below takes the same
 formula from 10 S/s up to 7.7 kS/s, where the 13 running cycles fill the period, and marks the
 running power at 10 kS/s. It is computed from the measured energies and sleep power, not
 simulated at each rate. Below about 100 S/s the average is within a few nanowatts of the sleep
@@ -598,8 +598,8 @@ Power by block
 
 The breakdown bench runs the power deck on copies of the upper levels in which every block
 draws from vdd, and every mux from vref, through its own 0 V source, and it checks that the
-parts add up to the rails' power. At tt it read 295.84 nW from the rails, and the parts add
-up to 295.85 nW.
+parts add up to the rails' power. At tt it read 305.04 nW from the rails, and the parts add
+up to 305.05 nW. The rails read 1.4 nW below the power row's run, which has no such sources.
 
 .. list-table::
    :header-rows: 1
@@ -607,29 +607,31 @@ up to 295.85 nW.
    * - Part
      - Power at tt
    * - Reference (DAC switching)
-     - 58.16 nW
+     - 58.39 nW
    * - Routed sequencer
-     - 90.43 nW
+     - 101.01 nW
    * - Comparator
-     - 70.91 nW
+     - 69.82 nW
    * - Kit buffers of the 19 sequencer lines and the clock
-     - 44.64 nW
+     - 44.58 nW
    * - Muxes
-     - 14.10 nW
+     - 14.20 nW
    * - Switch-control SSIs
-     - 0.55 nW
+     - 0.48 nW
    * - Register (nine SSI latches, enables and comp_clk)
-     - 8.01 nW
+     - 7.47 nW
    * - Sampler
-     - 8.22 nW
+     - 8.25 nW
    * - T-switches
      - 0.83 nW
    * - Total
-     - 295.85 nW
+     - 305.05 nW
 
 The extracted array needs about 55 nW of reference power for the power bench's four codes.
 Its units alone need 34 nW, and the coupling between the bottom plates of one side adds most
-of the rest. The reference draws 58 nW, so little charge is lost in the switches. Before
+of the rest. The reference draws 58 nW, so little charge is lost in the switches. The routed
+sequencer draws 10.6 nW more than before the power-down, for the pd synchroniser, the clock
+gate and the flow's timing repair around them. Before
 the power work it drew 133 nW, most of it in the bottom-plate slices as sampling ended
 (design notes, "Where the power goes").
 

@@ -315,7 +315,7 @@ each finding.
      - The power bench's own run gains a few cycles of sleep after its window, and the
        duty_power figure is computed from its energy per conversion, the three cycles that
        park the ring and its sleep power. The literal run is ``make duty-power``, which took
-       about half an hour, and the wake conversion is taken from a pd pulse ahead of the
+       about 18 minutes, and the wake conversion is taken from a pd pulse ahead of the
        first conversion of dc_codes.
      - Row duty_power, ``make duty-power`` (result in the README) and the tests of the
        computation in ``tests/power_down.test``.

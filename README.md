@@ -139,22 +139,28 @@ were made with `make -j3 ripple-phases`, beside other runs of ours on the same m
 | ss_cold | 0 LSB | 0 LSB | yes | 43 min |
 | ff_hot | 0 LSB | 0 LSB | yes | 39 min |
 
-The power figures beside the power row were made on the design files of commit 0b593d9.
+The power figures beside the power row were made on the design files of commit 0c4c5a1.
 The static power bench stops the clock in cycle 5 of a conversion, first high and then low,
 and reads the supply and the reference once they have settled (`make static-power`, one run
 a corner of about 3 CPU minutes). static_nw is the larger of the two states. The power bench
-at the other corners (`make power-corners`, about 15 minutes a run) converted the four codes
-of its window exactly at each. `make power-breakdown` gives each block's share at tt, and its
-parts add up to 295.85 nW against the rails' 295.84 nW in the same run. The breakdown is in
-the datasheet's Power section.
+at the other corners (`make power-corners`, about 20 minutes a run) converted the four codes
+of its window exactly at each, and its post gives the duty-cycled figure there too.
+`make power-breakdown` gives each block's share at tt, and its parts add up to 305.05 nW
+against the rails' 305.04 nW in the same run. The breakdown is in the datasheet's Power
+section.
 
-| Corner | Running power | Static, clock high | Static, clock low | static_nw |
-|---|---|---|---|---|
-| tt | the power row | 5.00 nW (2.73 nA, 0.07 nA) | 4.89 nW (2.67 nA, 0.07 nA) | 5.00 nW |
-| ss_cold | 237.29 nW | 3.01 nW (1.80 nA, 0.07 nA) | 2.96 nW (1.77 nA, 0.07 nA) | 3.01 nW |
-| ff_hot | 490.60 nW | 95.39 nW (47.98 nA, 0.33 nA) | 95.54 nW (47.98 nA, 0.45 nA) | 95.54 nW |
+| Corner | Running power | Power at 1 kS/s | Static, clock high | Static, clock low | static_nw |
+|---|---|---|---|---|---|
+| tt | the power row | the duty_power row | 5.42 nW (2.96 nA, 0.07 nA) | 5.31 nW (2.90 nA, 0.07 nA) | 5.42 nW |
+| ss_cold | 244.91 nW | 43.32 nW | 3.30 nW (1.98 nA, 0.07 nA) | 3.24 nW (1.95 nA, 0.07 nA) | 3.30 nW |
+| ff_hot | 512.28 nW | 300.16 nW | 97.51 nW (49.05 nA, 0.33 nA) | 97.58 nW (49.01 nA, 0.45 nA) | 97.58 nW |
 
 The currents in brackets are the supply's and the reference's.
+
+The literal run of one conversion a millisecond (`make duty-power`, 18 minutes at tt) woke the
+converter twice with pd's edges mid-phase, checked both codes (30 and 416, exact) and read
+56.37 nW over the period from one rise of done to the next, against 56.26 nW computed by the
+duty_power row. Its sleep read 14.99 nW over 815 us, against 14.93 nW from the sleep bench.
 
 Each block's shortest bench was also run at the crossings of the specification's ranges
 (`make crossings`, again on commit 0b593d9's design), and every block passed what its bench
