@@ -28,8 +28,8 @@ vpd pd_source 0 pwl(0 {vdd} 102.5u {vdd} 102.502u 0 217.5u 0 217.502u {vdd}
 rpd pd_source pd 50
 
 * Codes 30, then 416 from an input that moves in the sleep from 600 to 650 us
-* A 100 ns step coupled 78 mV onto top_p through the array while the reset switches held it, so
-* the input ramps.
+* A step of 0.9 V in 100 ns moved the top plates to +0.42 and -0.40 V through the array before
+* the reset switches pulled them back, so the input ramps.
 vin_p vin_p 0 pwl(0 0.071484375 600u 0.071484375 650u 0.976171875)
 vin_n vin_n 0 pwl(0 1.128515625 600u 1.128515625 650u 0.223828125)
 rin_p vin_p vinp 1k
