@@ -36,7 +36,7 @@ the switch state.
 
 The figures below come from one run of `.ci/run` on a clean clone of commit 0c4c5a1, which
 ran `signoff run` on both configurations and ended SIGNOFF PASS on each. The commits after it
-change documents, plots and the pending list only. In every transistor row the DAC unit array is the
+change documents, comments, plots and the pending list only. In every transistor row the DAC unit array is the
 drawn one, extracted with capacitance only, and the other blocks are their schematics (leaf
 cells netlisted by xschem, upper levels in SPICE with estimated wire loads outside the
 array). The margin is the limit less the worst figure, in the row's unit.
