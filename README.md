@@ -130,14 +130,14 @@ The rows that are still open, and the parts that are not built yet, are listed i
 
 The ripple bench puts its edges on decisions 4 and 9. A second bench, ripple_phases, puts
 them on decision 1 and on decision 8, each in both polarities, with twenty conversions a run,
-so it runs outside CI as `make ripple-phases`. Its runs on the design files of commit 607bb32
+so it runs outside CI as `make ripple-phases`. Its runs on the design files of commit 0c4c5a1
 were made with `make -j3 ripple-phases`, beside other runs of ours on the same machine.
 
 | Corner | Largest code shift | Mean shift | Clean codes in order | Wall time |
 |---|---|---|---|---|
-| tt | 0 LSB | 0 LSB | yes | 40 min |
-| ss_cold | 0 LSB | 0 LSB | yes | 43 min |
-| ff_hot | 0 LSB | 0 LSB | yes | 39 min |
+| tt | 0 LSB | 0 LSB | yes | 32 min |
+| ss_cold | 0 LSB | 0 LSB | yes | 32 min |
+| ff_hot | 0 LSB | 0 LSB | yes | 30 min |
 
 The power figures beside the power row were made on the design files of commit 0c4c5a1.
 The static power bench stops the clock in cycle 5 of a conversion, first high and then low,
