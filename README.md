@@ -19,9 +19,9 @@ as a common-centroid array in Magic, and every row that uses it runs on its extr
                                    │ sel = t_k & q_k (n), t_k & qb_k (p)                          ├─[sampler] reset to ground
                          [ssi switch control]                                                     │
                                    ▲ q_k, qb_k                                                    ▼
- clk ──[en_k = !clk & st_k]──[ssi_latch x9]◄── dec ◄──[comparator: PMOS StrongARM + NOR SR]
-   │                                                   ▲ comp_clk = !clk & conv
-   └──[sar_sequencer, sky130_fd_sc_hd]── sample, conv, st[9:1], t[8:1] ──[19 kit buffers]──► core
+ core_clk ──[en_k = !clk & st_k]──[ssi_latch x9]◄── dec ◄──[comparator: PMOS StrongARM + NOR SR]
+   ▲                                                        ▲ comp_clk = !clk & conv
+ clk, pd ──[sar_sequencer, clock gate]── sample, conv, st[9:1], t[8:1] ──[19 kit buffers]──► core
                        ▲ q[8:0]          dout[8:0], done ──► outputs
 ```
 
