@@ -1,8 +1,7 @@
 * SAR9 sleep power: the whole converter with the routed gate-level sequencer, parked by pd
 .option reltol=1e-4
-* The default trtol stays. At 10, three closed register latches flipped in one time step as
-* the decision line rose at ff_hot, and the run took no less time (design notes, "Register
-* bits lost to the truncation tolerance").
+* The default trtol stays, as in the static and power benches (design notes, "Register bits
+* lost to the truncation tolerance").
 .include $ROOT/spice/sar9.spice
 .include $ROOT/spice/sar9_core.spice
 .include $ROOT/spice/sar_register.spice
