@@ -559,8 +559,9 @@ running power at tt, nearly all of it in the routed sequencer (see Power by bloc
 Power-down and duty cycling
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In sleep at tt the four synchroniser flops and the gate's latch draw about 9 nW on the
-free-running clock, and the rest is leakage. At ff_hot leakage dominates. A run with each
+In sleep at tt the routed sequencer draws 11.6 nW of the 14.9 nW, most of it at the edges of
+the free-running clock in the four synchroniser flops and the gate, and the core leaks the
+rest. At ff_hot leakage dominates. A run with each
 block's supply through its own source put 210 nW of the 263 nW in the 18 muxes, where
 sample_d holds three minimum-length standard-threshold PMOS of each mux off with the whole
 supply across them (design notes, "Sleep leakage at ff_hot"). In the hold state of a
