@@ -327,7 +327,7 @@ Power margin
 
    The kick deck was then run at the crossings of the specification's ranges. At ss, -20 C
    and 1.98 V it read 0.709 mV, over the kick row's 0.5 mV (scratch folder
-   lead/kick_ss_cold_vdd=1.98, design of commit 216438d), and at ff, 70 C and 1.62 V it read
+   kick_ss_cold_vdd=1.98, design of commit 216438d), and at ff, 70 C and 1.62 V it read
    0.213 mV. The vref PMOS sat in an n-well on vdd, so at a high supply its body effect raised
    its threshold while the ground NMOS grew stronger with its gate drive, and the two paths no
    longer matched. A tail of L 4 alone brought that case only to 0.553 mV (folder tail4). We
@@ -342,7 +342,7 @@ Power margin
    Trial (folder)                  Power, tt  tt     ss_cold  ff_hot  ss, -20 C,      ff, 70 C,
                                                                       1.98 V          1.62 V
    ==============================  =========  =====  =======  ======  ==============  ============
-   well on vdd, L 3 (ns_t3, lead)  298.53     0.131  0.150    0.248   0.709           0.213
+   well on vdd, L 3 (ns_t3)        298.53     0.131  0.150    0.248   0.709           0.213
    well on vdd, L 4 (tail4)                                           0.553
    well on vref, L 3 (well)                   0.176  0.119    0.353   0.186
    well on vref, NOR, L 3                                             0.186
@@ -1045,7 +1045,7 @@ Power-down logic
    other ports are as they were.
 
    A generated clock on the core_clk port was tried first. check_setup still listed the port
-   as an unconstrained endpoint, and in the flow's own session, which loads both views, the
+   as an unconstrained endpoint, and in the flow's own OpenROAD run, which loads both views, the
    hold check took the generated clock's latency from the slow view and the data from the fast
    one. The core lines read -1.32 ns of hold slack after the clock tree, hold repair inserted
    102 buffers, and the step stopped at the resizer's buffer limit (scratch runs flow_try1 and
