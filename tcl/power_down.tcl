@@ -144,14 +144,3 @@ proc power_down::check_parked {table from to supply code} {
         }
     }
 }
-
-# Sleep power over the window, and over each half of it
-proc power_down::sleep_figures {table window} {
-    set rails {vdd_source vsupply#branch vref_source vreference#branch}
-    set from [dict get $window from]
-    set to [dict get $window to]
-    set middle [expr {0.5 * ($from + $to)}]
-    return [dict create power [sar9::average_power $table $rails $from $to] \
-        halves [list [sar9::average_power $table $rails $from $middle] \
-                    [sar9::average_power $table $rails $middle $to]]]
-}

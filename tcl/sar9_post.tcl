@@ -217,7 +217,7 @@ proc power {} {
 
     set rails {vdd_source vsupply#branch vref_source vreference#branch}
     set wind_down_energy [expr {[sar9::average_power $table $rails $first $closed] * ($closed - $first)}]
-    set sleep_figures [power_down::sleep_figures $table $sleep]
+    set sleep_figures [rail_figures $table [dict get $sleep from] [dict get $sleep to]]
     set sleep_power [dict get $sleep_figures power]
     puts [format "sleep from %.0f to %.0f us, halves %.3f and %.3f nW" \
         [expr {[dict get $sleep from] * 1e6}] [expr {[dict get $sleep to] * 1e6}] \
@@ -243,8 +243,7 @@ proc sleep_power {} {
     if {[llength $falls] == 0 || [lindex $falls 0] > $pd_rise} {
         error "no conversion began before pd rose"
     }
-    set done_rises [sar9::crossings [sar9::column $table time] [sar9::column $table done] \
-        [expr {0.5 * $supply}] rise]
+    set done_rises [power_down::rises $table done $supply]
     if {[llength $done_rises] > 0} {
         error [format "done rose at %.3f us for an abandoned conversion" [expr {[lindex $done_rises 0] * 1e6}]]
     }
@@ -252,22 +251,19 @@ proc sleep_power {} {
     set sleep [power_down::sleep_window $table $supply $pd_rise 2 4]
     power_down::check_parked $table [dict get $sleep closed] [dict get $sleep to] $supply 0
 
-    set figures [power_down::sleep_figures $table $sleep]
+    set from [dict get $sleep from]
+    set to [dict get $sleep to]
+    set figures [rail_figures $table $from $to]
     set power [dict get $figures power]
     lassign [dict get $figures halves] first second
     if {abs($first - $second) > 0.05 * abs($power)} {
         error [format "sleep: %.4g and %.4g nW in the two halves, not settled" \
             [expr {$first * 1e9}] [expr {$second * 1e9}]]
     }
-    set times [sar9::column $table time]
-    set from [dict get $sleep from]
-    set to [dict get $sleep to]
     puts [format "sleep from %.0f to %.0f us, halves %.3f and %.3f nW" [expr {$from * 1e6}] \
         [expr {$to * 1e6}] [expr {$first * 1e9}] [expr {$second * 1e9}]]
-    foreach {name current} {supply vsupply#branch reference vreference#branch} {
-        set delivered [lmap value [sar9::column $table $current] {expr {-$value}}]
-        puts [format "%s_na = %.4f" $name \
-            [expr {[sar9::integral $times $delivered $from $to] / ($to - $from) * 1e9}]]
+    foreach name {supply reference} {
+        puts [format "%s_na = %.4f" $name [expr {[dict get $figures $name] * 1e9}]]
     }
     puts [format "sleep_nw = %.4f" [expr {$power * 1e9}]]
 }
@@ -280,8 +276,7 @@ proc duty_power {} {
     set conversions [checked_conversions $table 2]
     check_codes $conversions [sar9::setting SIGNOFF_VREF]
 
-    set done_rises [sar9::crossings [sar9::column $table time] [sar9::column $table done] \
-        [expr {0.5 * $supply}] rise]
+    set done_rises [power_down::rises $table done $supply]
     lassign $done_rises from to
     if {abs($to - $from - 1e-3) > 1e-5} {
         error [format "done rose %.3f us apart, not one millisecond" [expr {($to - $from) * 1e6}]]
@@ -304,7 +299,7 @@ proc duty_power {} {
         [dict get [lindex $conversions 0] code]
 
     set rails {vdd_source vsupply#branch vref_source vreference#branch}
-    set sleep_power [dict get [power_down::sleep_figures $table $sleep] power]
+    set sleep_power [dict get [rail_figures $table [dict get $sleep from] [dict get $sleep to]] power]
     puts [format "sleep from %.0f to %.0f us: %.3f nW" [expr {[dict get $sleep from] * 1e6}] \
         [expr {[dict get $sleep to] * 1e6}] [expr {$sleep_power * 1e9}]]
     set watts [sar9::average_power $table $rails $from $to]
@@ -369,7 +364,7 @@ proc check_stopped_state {table window supply decided_extra} {
 }
 
 # Average supply and reference currents and power over a window, and the power of each half
-proc static_figures {table from to} {
+proc rail_figures {table from to} {
     set times [sar9::column $table time]
     set figures [dict create]
     foreach {name current} {supply vsupply#branch reference vreference#branch} {
@@ -417,7 +412,7 @@ proc static_power {} {
     foreach state {high low} extra {0 1} {
         set window [dict get $windows $state]
         set cycle [check_stopped_state $table $window $supply $extra]
-        set figures [static_figures $table {*}$window]
+        set figures [rail_figures $table {*}$window]
         set power [dict get $figures power]
         lassign [dict get $figures halves] first second
         if {abs($first - $second) > 0.02 * abs($power)} {
