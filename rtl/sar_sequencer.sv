@@ -63,7 +63,7 @@ module sar_sequencer (
   // Clock gate
   // The enable falls only once the ring sits alone in the sampling state with done low, so a
   // done raised by the edge that parks the ring still lasts its whole cycle.
-  assign parked = sample & ~|st & ~done;
+  assign parked = clean_sample & ~done;
   assign clock_enable = ~(sync_pd & parked);
 
   sky130_fd_sc_hd__dlclkp_1 clock_gate (
