@@ -35,8 +35,11 @@ the switch state.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit 0c4c5a1, which
-ran `signoff run` on both configurations and ended SIGNOFF PASS on each. The commits after it
-change documents, comments, plots and the pending list only. In every transistor row the DAC unit array is the
+ran `signoff run` on both configurations and ended SIGNOFF PASS on each. A second clean-clone
+run, of commit d10aef1, came after the power posts were made to share one window average
+with the static bench and one line of the sequencer was rewritten with its gate and routed
+netlists unchanged. It ended SIGNOFF PASS on both configurations in 28 minutes with every
+figure the same. The commits after d10aef1 change documents and the pending list only. In every transistor row the DAC unit array is the
 drawn one, extracted with capacitance only, and the other blocks are their schematics (leaf
 cells netlisted by xschem, upper levels in SPICE with estimated wire loads outside the
 array). The margin is the limit less the worst figure, in the row's unit.
