@@ -1,20 +1,24 @@
-# DAC array layout
+# Drawn layouts, one Magic script a cell
 
 PDK_ROOT ?= /opt/pdk
 BUILD ?= build
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
+LAYOUT_CELLS := dac_array
+
 .PHONY: layout layout-png
 
-layout: $(BUILD)/layout/dac_array.mag
+layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.mag)
 
-# The script writes the .mag and the .gds together
-$(BUILD)/layout/dac_array.mag $(BUILD)/layout/dac_array.gds &: layout/dac_array.tcl
+# Each script writes its .mag and .gds together
+$(BUILD)/layout/%.mag $(BUILD)/layout/%.gds &: layout/%.tcl
 	@mkdir -p $(@D)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac_array.tcl > $(BUILD)/layout/dac_array.log 2>&1
-	@test -s $(BUILD)/layout/dac_array.mag && test -s $(BUILD)/layout/dac_array.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/$*.log 2>&1
+	@test -s $(BUILD)/layout/$*.mag && test -s $(BUILD)/layout/$*.gds
 
-# Picture for the documentation, outside all
-layout-png: $(BUILD)/layout/dac_array.gds layout/render_png.py
-	$(PYTHON_EXE) layout/render_png.py $< doc/dac_array_layout.png
+# Pictures for the documentation, outside all
+layout-png: $(LAYOUT_CELLS:%=doc/%_layout.png)
+
+doc/%_layout.png: $(BUILD)/layout/%.gds layout/render_png.py
+	$(PYTHON_EXE) layout/render_png.py $< $@

@@ -9,16 +9,17 @@ import klayout.lay as lay
 
 WIDTH = 900
 HEIGHT = 660
-NOTE = b"Comment\x00Generated from the DAC array layout by layout/render_png.py (make layout-png)"
 
 
-def add_text_chunk(png):
+def add_text_chunk(png, cell):
+    note = f"Comment\x00Generated from the {cell} layout by layout/render_png.py (make layout-png)"
+    note = note.encode()
     with open(png, "rb") as f:
         data = f.read()
 
     # The text chunk goes right after the 8-byte signature and the 25-byte IHDR chunk
-    chunk = struct.pack(">I", len(NOTE)) + b"tEXt" + NOTE
-    chunk += struct.pack(">I", zlib.crc32(b"tEXt" + NOTE) & 0xFFFFFFFF)
+    chunk = struct.pack(">I", len(note)) + b"tEXt" + note
+    chunk += struct.pack(">I", zlib.crc32(b"tEXt" + note) & 0xFFFFFFFF)
     with open(png, "wb") as f:
         f.write(data[:33] + chunk + data[33:])
 
@@ -37,7 +38,7 @@ def main():
     view.max_hier()
     view.zoom_fit()
     view.save_image(png, WIDTH, HEIGHT)
-    add_text_chunk(png)
+    add_text_chunk(png, os.path.splitext(os.path.basename(gds))[0])
 
 
 if __name__ == "__main__":

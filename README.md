@@ -200,7 +200,7 @@ builds everything, runs the tests and both sign-off runs, and prints `signoff/pe
 | Target | What it does |
 |---|---|
 | `make layout` | draws the DAC array (part of `make all`) |
-| `make layout-png` | renders `doc/dac_array_layout.png` from the drawn array |
+| `make layout-png` | renders `doc/CELL_layout.png` for each drawn cell |
 | `make ripple-phases` | the ripple bench with edges on decisions 1 and 8, one run a corner |
 | `make static-power` | the static power bench at tt, ss_cold and ff_hot, one run a corner |
 | `make power-corners` | the power bench at ss_cold and ff_hot, one run a corner |
