@@ -95,9 +95,20 @@ Before the power work, the two inputs nearest the ends of the range lost 0.7 to 
 to 0.17 LSB) toward mid-scale at ff_hot, and the smallest residue there was 1.51 mV at code
 509 (CI run of commit 44c9db3). The loss was already in the held charge before the first
 decision, so it arose while sampling, and it went away at the same corner with a 1.62 V
-supply. It left with the bottom_switch slices: the model's residues did not change, and the
-transistors now agree with them within 0.042 mV at every input and corner. No run isolated
-which of the slices' currents caused it.
+supply. It left with the bottom_switch slices, and the model's residues did not change.
+
+One kick run at ff_hot on each design, with probes added around the end of sampling, found the
+mechanism. On the design files of commit 5754dda, the last with the slices, the bus and the
+bottom plates sat within 1 uV of the input just before the reset opened, but as sample_d fell
+the top plate whose input sat near 1.19 V dipped to -0.73 V (top_n in the code 2
+conversion, top_p in the code 509 one). The reset had just opened, so that plate floated, and its reset switches' drain
+junctions conducted until it came back. The held difference before decision 1 already read
+0.65 and 0.73 mV less than on the design files of commit 9acd274, where the lowest top plate
+at the end of sampling read -0.021 V and the transistors agree with the model within
+0.042 mV at every input and corner. The bottom plates were not probed through the dip, so
+which of the slices' paths pulled the plate down is not known. A top plate that stays above
+ground while it floats keeps its charge, and the row on the lowest top plate covers the end
+of sampling as well as its start.
 
 The figures in the table of shares without their own run named come from the CI run of
 commit 0c4c5a1, except the comparator offset and the DAC mismatch, which have their own runs

@@ -260,5 +260,7 @@ In the run of 57a43ed the transistors held less than the model at the code 2 and
 centres, 2.03 against 2.29 mV at tt and 1.51 against 2.28 mV at ff_hot for code 509, so they
 lost held charge near the ends of the range, which the model does not carry. The model's
 residues are the same in both runs (2.2851 mV at tt for code 509), and the transistors now
-hold 2.2678 mV there, so the loss left the transistors with the bottom_switch slices. No run
-isolated which of the slices' currents caused it.
+hold 2.2678 mV there, so the loss left the transistors with the bottom_switch slices. A kick run
+with probes at ff_hot found the cause: as sample_d fell, the sliced groups pulled the floating
+top plate of the side whose input sat near 1.19 V down to -0.73 V, and its reset switches'
+drain junctions drained charge from it (``doc/error_budget.rst``).
