@@ -12,12 +12,12 @@ T {output gate} 780 -820 0 0 0.3 0.3 {}
 T {middle node to ground when off} 580 -400 0 0 0.3 0.3 {}
 T {min W, logic only} -40 -660 0 0 0.2 0.2 {}
 T {min W, logic only} -40 -460 0 0 0.2 0.2 {}
-T {lvt, W 3: both gates in series stay
-under 8 k over 0 to 1.2 V at ss_cold} 360 -660 0 0 0.2 0.2 {}
-T {lvt at its min L 0.35, W 6: conducts
+T {lvt, W 6: both gates in series peak near
+2.9 k at 0.85 V at ss_cold, under the 3.5 k row} 360 -660 0 0 0.2 0.2 {}
+T {lvt at its min L 0.35, W 15: conducts
 near 0.8 V, where the NMOS is off} 360 -460 0 0 0.2 0.2 {}
-T {lvt, W 3, as the input gate} 760 -660 0 0 0.2 0.2 {}
-T {lvt, W 6, as the input gate} 760 -460 0 0 0.2 0.2 {}
+T {lvt, W 6, as the input gate} 760 -660 0 0 0.2 0.2 {}
+T {lvt, W 15, as the input gate} 760 -460 0 0 0.2 0.2 {}
 T {min W, carries only leakage} 560 -260 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -380 -760 0 0 {name=p1 lab=IN}
 C {devices/iopin.sym} -380 -720 0 0 {name=p2 lab=OUT}
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 20 -470 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 -500 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -700 0 0 {name=MN2
 L=0.15
-W=3
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -80,7 +80,7 @@ C {devices/lab_pin.sym} 420 -670 0 1 {name=l11 sig_type=std_logic lab=MID}
 C {devices/lab_pin.sym} 420 -700 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -500 0 0 {name=MP2
 L=0.35
-W=6
+W=15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 420 -470 0 1 {name=l15 sig_type=std_logic lab=MID}
 C {devices/lab_pin.sym} 420 -500 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -700 0 0 {name=MN3
 L=0.15
-W=3
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 820 -670 0 1 {name=l19 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 820 -700 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -500 0 0 {name=MP3
 L=0.35
-W=6
+W=15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
