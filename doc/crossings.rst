@@ -813,8 +813,8 @@ The ssi_latch's lowest held high is 0.13 V below the supply at 1.62 V (1.488 V a
 ``ss_cold_low_supply``), 30 mV above 90% of the supply, the level that the bench checks at
 its ten times. It is the same at ss_cold, so the crossings add nothing to it.
 
-The tswitch's held bus moves by 2.5 mV at ``ff_hot_low_supply``, as at ff_hot, against the
-bench's 5 mV. The bus is not connected to the bottom plates during the hold, so this does
+The tswitch's held bus moves by 3.2 mV at ``ff_hot_low_supply``, as at ff_hot, against the
+bench's 5 mV (2.5 mV before its gates were widened). The bus is not connected to the bottom plates during the hold, so this does
 not reach the converter's codes.
 
 Runs after the power work
@@ -864,3 +864,10 @@ the vref and ground paths match. With the vref PMOS's well on vdd it read 0.709 
 -20 C and 1.98 V, over the kick row's 0.5 mV, and the well was moved to vref. The design notes
 ("Power margin") give the runs, and the present design reads at most 0.275 mV, at ff_hot.
 That crossing is now the row kick_high_supply of ``signoff/sar9.toml``.
+
+The T-switch's gates were then widened to NMOS W 6 and PMOS W 15 for its on-resistance row
+(design notes, "T-switch widened for its on-resistance row"). Its bench was run again at the
+nine crossings on the design files of commit 70519e5 (run crossings_tswitch) and counted no
+error at any of them.
+Its largest on-resistance was 2.93 kohm at ``ss_cold_low_supply``, the same as at ss_cold, and
+its slowest settling 107 ns, there too.

@@ -776,6 +776,87 @@ Transmission-gate dead zone at ss_cold
    about 3 pA/um at tt and 100 pA/um at ff_hot for the NMOS, which only loads the driven
    bottom-plate side.
 
+T-switch widened for its on-resistance row
+   The T-switch's row is its on-resistance at the input level where it peaks, at ss_cold,
+   at most 3.5 kohm, which with the 1 kohm source and the mux keeps the bus within 0.1 LSB of
+   a full-scale 5 kHz sine into 5.4 pF. With gates of NMOS W 3 and PMOS W 6 the schematic read
+   7.91 kohm in the block bench at ss_cold (run block_ss_cold_sch, commit 9acd274). A sweep of
+   the two widths on a scratch copy of the switch, input 0 to 1.2 V in 10 mV steps at
+   ss_cold (run sizing), gave these peaks:
+
+   ===========  ===========  ===========
+   NMOS W (um)  PMOS W (um)  Peak (kohm)
+   ===========  ===========  ===========
+   3            6            7.86
+   6            6            6.15
+   3            12           4.68
+   6            12           3.47
+   6            15           2.91
+   6            18           2.53
+   9            18           2.29
+   ===========  ===========  ===========
+
+   Above about 0.9 V the PMOS carries the switch alone, so the PMOS width sets the peak,
+   and a wider NMOS helps less, mostly by moving the peak up the range. We took NMOS W 6
+   and PMOS W 15, the narrowest pair in the sweep with some margin under the row. The ON inverter stays at its
+   minimum size. A scratch bench that drove ON from a buf_1 at 10 kS/s with the input at
+   0.6 V read 1.26 nW per switch at tt against 0.70 nW at the old sizes (run sizing), so the
+   two switches cost about 1.1 nW more from the supply. The power bench on the extracted
+   switch read 308.52 nW at tt against 306.41 nW before, and 56.70 nW of duty power against
+   56.26 nW (run power_tt, commit 70519e5).
+
+   On the extracted switch the block bench counted no errors at any corner (runs
+   block_CORNER_extracted, commit 70519e5):
+
+   ========  ===========  ===========  ==============  =========
+   Corner    Peak (kohm)  Settle (ns)  Injection (mV)  Hold (mV)
+   ========  ===========  ===========  ==============  =========
+   tt        1.03         79           3.0             0.05
+   ss_cold   2.89         124          1.7             0.002
+   ff_hot    0.60         55           4.0             3.2
+   ========  ===========  ===========  ==============  =========
+
+   Settling halved against the old sizes at ss_cold (256 ns). The injection is the bus's step
+   as ON falls, which the muxes leave behind as they take the bottom plates to vref. The hold
+   change at ff_hot is the held bus leaking into the grounded middle node through the wider
+   off gates, within the bench's one-LSB check.
+
+Drawn T-switch
+   ``layout/tswitch.tcl`` paints the switch as one row of columns: the ON inverter at the
+   left, then the input gate, the grounding device and the output gate, with the input
+   strap at the left end of the gates and the bus strap at the right end. Each gate's NMOS
+   sits under its PMOS, and a metal 2 strap joins the two strips of one net. The middle node
+   crosses the grounding device on metal 2, and the ON and ONB lines run between the NMOS and
+   PMOS rows on metal 1. The kit keeps every PMOS diffusion within 15 um of an n-tap (LU.3),
+   which the tap row above the 15 um PMOS alone missed, so an n-tap column runs down the well
+   between the two PMOS. The cell is 8.0 by 24.1 um (193.16 um2), and
+   ``doc/tswitch_layout.png`` shows it.
+
+   ``signoff run signoff/tswitch.toml`` passed DRC in both decks and LVS, and its row read
+   2.89 kohm at 0.86 V at ss_cold (commit 70519e5). The on-resistance of the extracted switch
+   against the input level at ss_cold, from a copy of that run's deck (run rtable), has one
+   peak:
+
+   =========  ======  ======  ======  ======  ======  ======  ======  ======  ======
+   Input (V)  0       0.4     0.6     0.7     0.8     0.85    0.9     1.0     1.2
+   R (kohm)   0.24    0.38    0.64    1.07    2.28    2.87    2.70    1.81    1.03
+   =========  ======  ======  ======  ======  ======  ======  ======  ======  ======
+
+   The NMOS fades from about 0.6 V and the PMOS takes over from about 0.9 V. At tt the
+   peak is 1.03 kohm at 1.1 V and at ff_hot 0.60 kohm at 1.2 V (runs ron_tt, ron_ff_hot),
+   since a higher supply drives the NMOS gate harder and it conducts further up the range.
+
+   With the extracted switch named in the converter's configuration, dc_codes at tt converted
+   the eight inputs and the wake conversion exactly, with the smallest residue before decision
+   9 at 2.13 mV and the model within 0.020 mV of the transistors (run dc_codes_tt, commit
+   70519e5). Ripple at tt shifted no code and gave four successive clean codes (run
+   ripple_tt). A copy of the dc_codes deck cut to 200 us that saved the buses (run bus_look,
+   tt) shows each bus within 0.06 mV of its input 0.5 us after sample_d rises, and within
+   0.21 mV after the step from 0.52 to 1.19 V on bus_n at 185 us, and both buses on their
+   inputs to within 1 uV well before sample_d falls. The wider switch steps the bottom
+   plates a little faster as sampling starts, and top_p dipped to -0.508 V at 185 us against
+   -0.493 V in the same deck with the old schematic switch (run bus_look, 10 ns grid).
+
 Soft supplies from SSI outputs
    The thesis's design II latch and its 4-1 mux both feed an SSI output (en_k, or the mux
    select B) into another SSI as its soft supply. Both were rebuilt with in-cell inverters
