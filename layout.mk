@@ -5,7 +5,7 @@ BUILD ?= build
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-LAYOUT_CELLS := dac_array
+LAYOUT_CELLS := dac_array comparator
 
 .PHONY: layout layout-png
 
