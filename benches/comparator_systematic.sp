@@ -66,12 +66,15 @@ btrial trial 0 v = v(coarse)*(1 - v(phase_low) - v(phase_high))
 + + v(phase_low)*(v(even)*(v(coarse) - {force}) + (1 - v(even))*v(after_low))
 + + v(phase_high)*(v(even)*(v(coarse) + {force}) + (1 - v(even))*v(after_high))
 
-* Top plates, 5.4 pF each through 1 kohm
+* Top plates
+* Each step settles through 1 kohm into 5.4 pF while the comparator resets, and the plates
+* float while it evaluates, as the converter's top plates do, so that any charge the drawn
+* cell couples into one input during a decision moves its trip point.
 vcm cm 0 dc 0.002
 binp inp_source 0 v = v(cm) + v(trial)/2
 binn inn_source 0 v = v(cm) - v(trial)/2
-rtop_p inp_source inp 1k
-rtop_n inn_source inn 1k
+bdrive_p inp_source inp i = v(inp_source, inp)*(1m*u({vdd/2} - v(clk)) + 1n)
+bdrive_n inn_source inn i = v(inn_source, inn)*(1m*u({vdd/2} - v(clk)) + 1n)
 ctop_p inp 0 5.4p
 ctop_n inn 0 5.4p
 

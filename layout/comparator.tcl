@@ -32,6 +32,9 @@ set shield_low 8.45
 set inn_y 9.1
 set inp_y 9.75
 set shield_high 10.4
+set pair_top_vdd 19.6
+set drain_drop_y 10.9
+set drain_drop_x 2.9
 set input_top 21.0
 
 # m2 tracks, one net each, by channel. The latch and integration nodes run in mirrored
@@ -70,8 +73,10 @@ set spans [list \
 set int_x 6.0
 set latch_x 5.07
 set risers {
-    {int_p -6.0 {below_pair latch}}
-    {int_n 6.0 {below_pair latch}}
+    {int_p -2.9 {below_pair} {-1.8 10.9}}
+    {int_n 2.9 {below_pair} {-1.8 10.9}}
+    {int_p -6.0 {below_pair latch} {-1.2}}
+    {int_n 6.0 {below_pair latch} {-1.2}}
     {latch_p -5.07 {below_pair latch reset} {-14.6 -3.0}}
     {latch_n 5.07 {below_pair latch reset} {-14.6 -3.0}}
     {VDD -6.9 {pair_shield below_pair} {-3.6}}
@@ -256,9 +261,9 @@ proc pad_to {x y_pad y} {
 foreach row {1 2} {
     if {$row == 1} {
         set bottom $row1_bottom
-        set edge $bottom
-        set side -1
-        set shield $shield_high
+        set edge [expr {$bottom + $pair_w}]
+        set side 1
+        set shield $pair_top_vdd
         set pads $row1_pads
     } else {
         set bottom $row2_bottom
@@ -301,18 +306,21 @@ foreach row {1 2} {
     set pair_stripes($row) $stripes
 }
 
-# Shields on vdd, one each side of the input tracks
+# Shields on vdd, one each side of the input tracks, and the vdd track above row 1
 set shield_x1 -6.9
 set shield_x2 6.9
-rect m2 $shield_x1 [expr {$shield_high - 0.16}] $shield_x2 [expr {$shield_high + 0.16}]
-rect m2 $shield_x1 [expr {$shield_low - 0.16}] $shield_x2 [expr {$shield_low + 0.16}]
+foreach y [list $shield_high $shield_low $pair_top_vdd] {
+    rect m2 $shield_x1 [expr {$y - 0.16}] $shield_x2 [expr {$y + 0.16}]
+}
 
 # INP and INN: m3 lines of equal length from the top edge, mirrored about the centre, each
 # with one m2 track across the channel between the two shields
 set inp_x [lindex $row1_pads 1]
 set inn_x [lindex $row1_pads 2]
-pad_to $inp_x $pad(1,1) $inp_y
-pad_to $inn_x $pad(1,2) $inn_y
+foreach x [list $inp_x $inn_x] k {1 2} {
+    via1 $x $pad(1,$k)
+    via2 $x $pad(1,$k)
+}
 pad_to [lindex $row2_pads 2] $pad(2,2) $inp_y
 pad_to [lindex $row2_pads 1] $pad(2,1) $inn_y
 rect m2 [expr {$inp_x - 0.16}] [expr {$inp_y - 0.16}] [expr {[lindex $row2_pads 2] + 0.16}] [expr {$inp_y + 0.16}]
@@ -322,14 +330,13 @@ foreach x [list $inp_x $inn_x] y [list $inp_y $inn_y] {
     rect m3 [expr {$x - 0.2}] [expr {$inn_y - 0.2}] [expr {$x + 0.2}] $input_top
 }
 
-# Drains: row 1 up to straps that reach the int risers, row 2 down to the tracks below
-set strap_high [expr {$row1_bottom + $pair_w + 0.46}]
+# Drains: row 1 down into the channel between the rows and on over row 2 in m3, row 2 down
+# to the tracks below
 lassign $pair_stripes(1) drain_left tail_stripe drain_right
-foreach x [list $drain_left $drain_right] riser [list -$int_x $int_x] {
-    rect m1 [expr {$x - 0.115}] [expr {$row1_bottom + $pair_w}] [expr {$x + 0.115}] $strap_high
-    rect m1 [expr {min($x, $riser) - 0.16}] [expr {$strap_high - 0.16}] [expr {max($x, $riser) + 0.16}] [expr {$strap_high + 0.16}]
-    via1 $riser $strap_high
-    via2 $riser $strap_high
+foreach x [list $drain_left $drain_right] drop [list -$drain_drop_x $drain_drop_x] {
+    rect m1 [expr {$x - 0.115}] $drain_drop_y [expr {$x + 0.115}] $row1_bottom
+    via1 $x $drain_drop_y
+    rect m2 [expr {min($x, $drop) - 0.16}] [expr {$drain_drop_y - 0.16}] [expr {max($x, $drop) + 0.16}] [expr {$drain_drop_y + 0.16}]
 }
 stub below_pair int_n $drain_left $row2_bottom
 stub below_pair int_p $drain_right $row2_bottom
@@ -434,12 +441,12 @@ foreach riser $risers {
         reach $channel $net $x
         lappend ys $y
     }
-    if {$net eq "int_p" || $net eq "int_n"} {
-        lappend ys $strap_high
+    if {($net eq "int_p" || $net eq "int_n") && abs($x) < 5} {
+        via2 $x $drain_drop_y
     }
     if {$net eq "VDD" && abs($x) == 6.9} {
-        lappend ys $shield_high $shield_low {*}[lmap y $pair_taps {expr {$y + 0.4}}]
-        foreach y [list $shield_high $shield_low] {
+        lappend ys $shield_high $shield_low $pair_top_vdd {*}[lmap y $pair_taps {expr {$y + 0.4}}]
+        foreach y [list $shield_high $shield_low $pair_top_vdd] {
             via2 $x $y
         }
     }
@@ -448,11 +455,13 @@ foreach riser $risers {
 }
 
 # Tracks
+# Integration and latch node tracks are narrower than the rest, to keep their load down.
 dict for {key span} $track_span {
     lassign $key channel net
     lassign $span x1 x2
     set y [track_y $channel $net]
-    rect m2 [expr {$x1 - 0.16}] [expr {$y - 0.16}] [expr {$x2 + 0.16}] [expr {$y + 0.16}]
+    set half [expr {$net in {int_p int_n latch_p latch_n} ? 0.1 : 0.16}]
+    rect m2 [expr {$x1 - 0.16}] [expr {$y - $half}] [expr {$x2 + 0.16}] [expr {$y + $half}]
 }
 
 # Ports in the schematic's order, on metal in the top cell
@@ -481,8 +490,8 @@ proc net_label {name layer x y} {
     box values ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
 }
-net_label int_p m1 -4.0 $strap_high
-net_label int_n m1 4.0 $strap_high
+net_label int_p m1 $drain_left [expr {$row1_bottom + $pair_w / 2.0}]
+net_label int_n m1 $drain_right [expr {$row1_bottom + $pair_w / 2.0}]
 net_label latch_p m1 -$latch_x [expr {$row_p_bottom + $latch_p_w / 2.0}]
 net_label latch_n m1 $latch_x [expr {$row_p_bottom + $latch_p_w / 2.0}]
 net_label tail m1 0 [expr {$row2_bottom + $pair_w / 2.0}]

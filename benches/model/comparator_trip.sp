@@ -8,10 +8,11 @@ SAR9 model parameters: comparator trip point at three top-plate common modes
 vdd vdd 0 {vdd}
 
 * Clock path as in sar9_core and sar_register
-* The clock falls at 0.5 us and then every 1 us, and each decision is read 0.45 us later.
-* The comparator resolves a 1 mV input within about 0.2 us at ss_cold, so the bench runs ten
-* times faster than the converter.
-vclock clock_source 0 pulse({vdd} 0 0.5u 2n 2n 0.498u 1u)
+* The clock falls at 0.2 us and then every 1 us, and each decision is read 0.75 us later, so
+* the bench runs ten times faster than the converter. The drawn comparator resolves 1 mV in
+* about 0.5 us at ss_cold and a 0.55 V common mode, so the comparator evaluates for 0.8 us of
+* each microsecond and resets for the remaining 0.2 us, in which the step settles.
+vclock clock_source 0 pulse({vdd} 0 0.2u 2n 2n 0.798u 1u)
 rclock clock_source clk 50
 xbuf_clk clk 0 0 vdd vdd clk_core sky130_fd_sc_hd__clkbuf_2
 xbuf_conv vdd 0 0 vdd vdd conv sky130_fd_sc_hd__buf_2
