@@ -766,6 +766,122 @@ Mean offset over one seed set
    The mean of one set of samples is therefore not taken as a systematic offset, and the
    budget is judged on the spread.
 
+Sizes tried for the offset's spread and its change over common mode
+   The sizes below ran in the model's trip bench over seeds 1 to 20 at tt, on scratch copies
+   of the comparator's netlist. On the present sizes it gave a sigma of 2.21 mV at the 2 mV
+   common mode and 1.48 mV at 0.55 V over 19 samples (the bisection of sample 18 ended at its
+   window's edge), close to the offset bench's 2.20 and 1.56 mV, and each sample's offset
+   moved between the two common modes by 1.03 mV rms and by up to 2.21 mV
+   (``run_trip_base``, on commit 9acd274's design). Each trial is set against the present
+   sizes on the seeds that both searches completed.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Trial
+        - Samples
+        - Sigma at 2 mV and 0.55 V
+        - Present sizes
+        - Change over common mode, rms and largest
+        - Present sizes
+        - Run
+      * - M10, M11 W 4 L 1 and M12, M13 W 2 L 1
+        - 18
+        - 2.55, 1.29 mV
+        - 2.25, 1.53 mV
+        - 1.69, 3.64 mV
+        - 1.02, 2.21 mV
+        - ``run_trip_latch4``
+      * - pair W 30 L 1
+        - 10
+        - 2.88, 1.69 mV
+        - 2.81, 1.69 mV
+        - 1.33, 2.05 mV
+        - 1.17, 2.21 mV
+        - ``run_trip_w30l1``
+      * - pair W 22.5 L 2
+        - 16
+        - 1.91, 1.13 mV
+        - 2.36, 1.59 mV
+        - 1.07, 2.64 mV
+        - 0.97, 2.21 mV
+        - ``run_trip_pair45``
+      * - pair W 22.5 L 2, M14 and M15 W 0.42 L 0.6
+        - 9
+        - 2.39, 1.45 mV
+        - 2.88, 1.77 mV
+        - 0.99, 1.76 mV
+        - 1.14, 2.21 mV
+        - ``run_trip_p45r``
+
+   Larger latch devices made the spread and the change over common mode worse at 2 mV, and
+   a pair of the same area at a larger W/L changed neither, so the spread at 2 mV follows the
+   pair's area. The two trials with the W 22.5 pair ran with a trip bench that reset the
+   comparator for 0.2 us, which on the present sizes moved the trip points at 0.55 V by up to
+   0.8 mV and left those at 2 mV within 0.1 mV (``run_trip_base_t08``, six seeds), so only
+   their figures at 2 mV compare directly: the W 22.5 pair cut the sigma there from 2.36 to
+   1.91 mV. With it the kick read 0.285 mV at ff_hot (``run_kick_pair45_ff``). The noise,
+   energy and power rows were not read again with it, nor was the offset bench run, so the
+   pair stays at W 15 L 2 and the stretch row on the change over common mode stays open.
+
+Clock track beside a latch track
+   In the first drawing the clk_b track to the tail's gate ran beside the latch_n track in
+   the channel under the latch PMOS and again under the latch NMOS, and the output latch's
+   CLK track lay beside latch_p. The extraction gave clk_b 2.72 fF to latch_n and 0.52 fF to
+   latch_p, and without mismatch the drawn comparator tripped at -13.6 mV at the 2 mV common
+   mode and -3.0 mV at 0.55 V (``run_sys_tt``, tt, drawing before bba2ca1; the schematic
+   gave 0.002 mV in ``run_sys_tt_sch``). The latch and integration tracks now run in
+   mirrored pairs between shields on vdd or vss, no clock track lies beside them, and the
+   clk_b riser sits beyond a vss riser from the latch risers. As a trial without the shields
+   below the latch NMOS and beside the output latch's inputs, each latch node's wiring was
+   15.4 fF against 17.9 fF with them, but clk_b read 1.31 fF to latch_n against 0.59 fF to
+   latch_p and the trip point moved to -6.5 mV (``run_sys5_tt``, tt), so the shields stay.
+
+Latch stubs of unequal length
+   With the clock tracks moved, the trip point was still 0.19 mV at tt (``run_sys_tt4``).
+   Under the latch NMOS the stubs to the lower of the two latch tracks were longer and
+   crossed one more shield, so one latch node read 0.09 to 0.28 fF more to vss than the
+   other, depending on the order of the tracks. Each latch stub now runs on under the other
+   latch track, so that the two nets' stubs match in length and crossings, and each latch
+   track there has a shield on both sides. The two latch nodes then differ by 0.03 fF and
+   the two integration nodes by less than 0.01 fF, and the row reads 0.018 mV at tt, ss_cold
+   and ff_hot (``run_sys6_tt``, ``run_sys6_ss_cold`` and ``run_sys6_ff_hot``, commit
+   074fffe).
+
+Drains of row 1
+   Row 1's drains first left upward to straps and m3 risers outside the rows, 29 um of m3
+   for each integration node. They now drop into the channel between the rows and run over
+   row 2 in m3 to the tracks below it, which cut each integration node's wiring from 13.1 to
+   11.6 fF, and narrower tracks for the integration and latch nodes took it to 11.3 fF.
+
+Decision time of the drawn cell
+   The extraction adds 11.3 fF to each integration node and 17.9 fF to each latch node. At
+   ss_cold and a 0.55 V common mode the drawn cell resolved 1 mV about 0.49 us after the
+   clock edge, against 0.24 us for the schematic (``run_sys2_ss_cold`` and
+   ``run_sys2_ss_sch``). The model's trip bench read each decision 0.45 us after the edge, so
+   on the drawn cell it read the previous decision and its search failed at ss_cold
+   (``run_trip_ext_ss``). The trip bench now lets the comparator evaluate for 0.8 us of a
+   1.3 us cycle and reads each decision 0.75 us after the edge, and on the drawn cell at
+   ss_cold it gives 0.03 to 0.06 mV at the three common modes (``run_trip_ext_ss5``). A first
+   version with a 0.2 us reset in a 1 us cycle moved the schematic's trip points at 0.55 V by
+   up to 0.8 mV (``run_trip_base_t08``), so the reset stays at 0.5 us, with which the first
+   six samples repeat those of the old bench (``run_trip_base_t13``). The converter gives the
+   comparator half of a 10 us clock period.
+
+Lean to the last decision
+   On the drawn cell without mismatch the trip point after a low decision lies 0.13 mV above
+   the one after a high decision at the 2 mV common mode at tt (0.10 mV at ss_cold, 0.16 mV
+   at ff_hot) and 0.03 mV above it at 0.55 V. The schematic shows no lean in the same bench.
+   The systematic offset bench therefore bisects after low and after high decisions and
+   takes the mean of the two trip points.
+
+Integration nodes below ground
+   When the clock rises, both integration nodes first fall below ground and only then rise
+   with the pair's current: to -0.23 V on the drawn cell at tt and to -0.45 V on the
+   schematic, about 10 ns after the edge, in the systematic offset bench's waveforms. Without
+   mismatch the two sides fell together within 1 mV. The reset switches' drains are then
+   forward biased by a few tenths of a volt, which was not followed further.
+
 SSI cells and T-switch
 ----------------------
 

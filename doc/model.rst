@@ -103,8 +103,10 @@ Trip search
 
 The trip deck finds the comparator's trip point at each of the three common modes in one
 transient of 20 decisions. The comparator sees the converter's clock path, the register's nine
-latches on its decision line and the 1 kohm sources of the 5.4 pF top plates, with the clock
-ten times faster than the converter's. A behavioural source sets the input of every decision
+latches on its decision line and the 1 kohm sources of the 5.4 pF top plates, with a clock
+of 1.3 us, about eight times faster than the converter's. The comparator evaluates for
+0.8 us, which the drawn comparator needs at ss_cold and a 0.55 V common mode, and resets for
+0.5 us. A behavioural source sets the input of every decision
 from the decisions before it. Each search step follows the comparator's output until its own
 decision has been read, then holds it and moves the input by its weight at the next rising
 clock edge, down after a high decision and up after a low one.

@@ -16,9 +16,10 @@ set latch_n_w 1.0
 set latch_l 0.5
 set switch_w 0.42
 set switch_l 0.15
+set int_reset_w 0.42
+set int_reset_l 0.15
 
 # Rows and channels, in um
-set row1_bottom 11.2
 set row2_bottom 0.0
 set row_p_bottom -5.6
 set row_n_top -10.2
@@ -27,15 +28,17 @@ set logic_n_top -10.2
 set logic_x0 12.6
 set logic_pitch 1.6
 
-# Gate channel between the pair rows
-set shield_low 8.45
-set inn_y 9.1
-set inp_y 9.75
-set shield_high 10.4
-set pair_top_vdd 19.6
-set drain_drop_y 10.9
+# Gate channel between the pair rows, and row 1 above it
+set channel [expr {$row2_bottom + $pair_w}]
+set shield_low [expr {$channel + 0.95}]
+set inn_y [expr {$channel + 1.6}]
+set inp_y [expr {$channel + 2.25}]
+set shield_high [expr {$channel + 2.9}]
+set drain_drop_y [expr {$channel + 3.4}]
 set drain_drop_x 2.9
-set input_top 21.0
+set row1_bottom [expr {$channel + 3.7}]
+set pair_top_vdd [expr {$row1_bottom + $pair_w + 0.9}]
+set input_top [expr {$pair_top_vdd + 1.4}]
 
 # m2 tracks, one net each, by channel. The latch and integration nodes run in mirrored
 # pairs between shields, and no clock track lies beside them. Below the latch NMOS each
@@ -73,8 +76,8 @@ set spans [list \
 set int_x 6.0
 set latch_x 5.07
 set risers {
-    {int_p -2.9 {below_pair} {-1.8 10.9}}
-    {int_n 2.9 {below_pair} {-1.8 10.9}}
+    {int_p -2.9 {below_pair} {-1.8}}
+    {int_n 2.9 {below_pair} {-1.8}}
     {int_p -6.0 {below_pair latch} {-1.2}}
     {int_n 6.0 {below_pair latch} {-1.2}}
     {latch_p -5.07 {below_pair latch reset} {-14.6 -3.0}}
@@ -368,9 +371,9 @@ foreach side {-1 1} {
     }
     lassign $names int_net own other vss
     # reset of the integration node, drain outermost
-    set x [expr {$side < 0 ? -5.2 : 5.2 - 2 * $sd - $switch_l}]
+    set x [expr {$side < 0 ? -4.37 - 2 * $sd - $int_reset_l : 4.37}]
     set nets [expr {$side < 0 ? [list $int_net clk_b VSS] : [list VSS clk_b $int_net]}]
-    device nmos $x $row_n_y $switch_w $switch_l $nets latch reset 1
+    device nmos $x [expr {$row_n_top - $int_reset_w}] $int_reset_w $int_reset_l $nets latch reset 1
     # latch NMOS, drain inward
     set x [expr {$side < 0 ? -3.8 : 3.8 - 2 * $sd - $latch_l}]
     set nets [expr {$side < 0 ? [list VSS $other $own] : [list $own $other VSS]}]
@@ -443,6 +446,7 @@ foreach riser $risers {
     }
     if {($net eq "int_p" || $net eq "int_n") && abs($x) < 5} {
         via2 $x $drain_drop_y
+        lappend ys $drain_drop_y
     }
     if {$net eq "VDD" && abs($x) == 6.9} {
         lappend ys $shield_high $shield_low $pair_top_vdd {*}[lmap y $pair_taps {expr {$y + 0.4}}]

@@ -8,11 +8,12 @@ SAR9 model parameters: comparator trip point at three top-plate common modes
 vdd vdd 0 {vdd}
 
 * Clock path as in sar9_core and sar_register
-* The clock falls at 0.2 us and then every 1 us, and each decision is read 0.75 us later, so
-* the bench runs ten times faster than the converter. The drawn comparator resolves 1 mV in
-* about 0.5 us at ss_cold and a 0.55 V common mode, so the comparator evaluates for 0.8 us of
-* each microsecond and resets for the remaining 0.2 us, in which the step settles.
-vclock clock_source 0 pulse({vdd} 0 0.2u 2n 2n 0.798u 1u)
+* The clock falls at 0.5 us and then every 1.3 us, and each decision is read 0.75 us later, so
+* the bench runs about eight times faster than the converter. The drawn comparator resolves
+* 1 mV in about 0.5 us at ss_cold and a 0.55 V common mode, so it evaluates for 0.8 us. Its
+* reset stays at 0.5 us: with a 0.2 us reset, trip points at 0.55 V on the schematic moved by
+* up to 0.8 mV.
+vclock clock_source 0 pulse({vdd} 0 0.5u 2n 2n 0.798u 1.3u)
 rclock clock_source clk 50
 xbuf_clk clk 0 0 vdd vdd clk_core sky130_fd_sc_hd__clkbuf_2
 xbuf_conv vdd 0 0 vdd vdd conv sky130_fd_sc_hd__buf_2
@@ -32,10 +33,10 @@ cw_comp_clk comp_clk 0 10f
 .param drop = 750u
 
 .subckt search_step outp outn bottom top params: weight = 0 decision = 0
-bfollow held 0 i = 100u*u({(decision + 0.99)*1u} - time)*(v(held) - v(outp) + v(outn))
+bfollow held 0 i = 100u*u({(decision + 0.99)*1.3u} - time)*(v(held) - v(outp) + v(outn))
 cheld held 0 1p
 rheld held 0 1T
-bstep top bottom v = -{weight}*u(time - {(decision + 1)*1u})*sgn(v(held))
+bstep top bottom v = -{weight}*u(time - {(decision + 1)*1.3u})*sgn(v(held))
 .ends
 
 * Successive approximation over the first span, decisions 0 to 11
@@ -61,7 +62,7 @@ xcoarse11 outp outn coarse11 coarse search_step weight = {span/4096} decision = 
 xfine0 outp outn coarse fine1 search_step weight = {window/2} decision = 13
 xfine1 outp outn fine1 fine2 search_step weight = {window/4} decision = 15
 xfine2 outp outn fine2 fine search_step weight = {window/8} decision = 17
-blow low 0 v = u(time - 12u)*(1 - floor(time/1u) + 2*floor(time/2u))
+blow low 0 v = u(time - 15.6u)*(1 - floor(time/1.3u) + 2*floor(time/2.6u))
 btrial trial 0 v = v(fine) + v(low)*(v(coarse) - {drop} - v(fine))
 
 * Top plates
@@ -105,10 +106,10 @@ set failures = 0
 set point = 0
 foreach common 0.002 0.28 0.55
   alter vcm dc = $common
-  tran 2n 20u
+  tran 2n 26u
   set transient = $curplot
   let last_time = time[length(time) - 1]
-  if last_time lt 19.999e-6
+  if last_time lt 25.999e-6
     echo "error: cm $common: the transient stopped at $&last_time s"
     let failures = $failures + 1
     set failures = "$&failures"
@@ -118,7 +119,7 @@ foreach common 0.002 0.28 0.55
     set grid = $curplot
     let errors = 0
 
-    * Decision n is read at n + 0.95 us and must sit near a rail, and the input that it took
+    * Decision n is read at 1.3n + 1.25 us and must sit near a rail, and the input that it took
     * must be the one that the search expects from the decisions before it.
     let difference = (v(outp) - v(outn))/vecmax(v(vdd))
     let applied = v(trial)
@@ -130,7 +131,7 @@ foreach common 0.002 0.28 0.55
     let highs = 0
     let n = 0
     while n lt 12
-      let index = 475 + 500*n
+      let index = 625 + 650*n
       let level = difference[index]
       let input = applied[index]
       if abs(level) lt 0.8
@@ -162,7 +163,7 @@ foreach common 0.002 0.28 0.55
     let lows = 0
     let highs = 0
     while n lt 20
-      let index = 475 + 500*n
+      let index = 625 + 650*n
       let level = difference[index]
       let input = applied[index]
       if abs(level) lt 0.8
