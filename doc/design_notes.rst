@@ -773,7 +773,9 @@ Sizes tried for the offset's spread and its change over common mode
    window's edge), close to the offset bench's 2.20 and 1.56 mV, and each sample's offset
    moved between the two common modes by 1.03 mV rms and by up to 2.21 mV
    (``run_trip_base``, on commit 9acd274's design). Each trial is set against the present
-   sizes on the seeds that both searches completed.
+   sizes on the seeds that both searches completed. The W 22.5 pair ran on the trip bench's
+   present 1.3 us cycle and the other trials on its earlier 1 us cycle, which give the same
+   trip points on the present sizes (see Decision time of the drawn cell).
 
    .. list-table::
       :header-rows: 1
@@ -800,29 +802,24 @@ Sizes tried for the offset's spread and its change over common mode
         - 1.17, 2.21 mV
         - ``run_trip_w30l1``
       * - pair W 22.5 L 2
-        - 16
-        - 1.91, 1.13 mV
-        - 2.36, 1.59 mV
-        - 1.07, 2.64 mV
-        - 0.97, 2.21 mV
-        - ``run_trip_pair45``
-      * - pair W 22.5 L 2, M14 and M15 W 0.42 L 0.6
-        - 9
-        - 2.39, 1.45 mV
-        - 2.88, 1.77 mV
-        - 0.99, 1.76 mV
-        - 1.14, 2.21 mV
-        - ``run_trip_p45r``
+        - 19
+        - 1.97, 1.13 mV
+        - 2.21, 1.48 mV
+        - 1.03, 2.51 mV
+        - 1.03, 2.21 mV
+        - ``run_trip_pair45_t13``
 
    Larger latch devices made the spread and the change over common mode worse at 2 mV, and
    a pair of the same area at a larger W/L changed neither, so the spread at 2 mV follows the
-   pair's area. The two trials with the W 22.5 pair ran with a trip bench that reset the
-   comparator for 0.2 us, which on the present sizes moved the trip points at 0.55 V by up to
-   0.8 mV and left those at 2 mV within 0.1 mV (``run_trip_base_t08``, six seeds), so only
-   their figures at 2 mV compare directly: the W 22.5 pair cut the sigma there from 2.36 to
-   1.91 mV. With it the kick read 0.285 mV at ff_hot (``run_kick_pair45_ff``). The noise,
-   energy and power rows were not read again with it, nor was the offset bench run, so the
-   pair stays at W 15 L 2 and the stretch row on the change over common mode stays open.
+   pair's area. The W 22.5 pair cut the sigma by a tenth at 2 mV and by a quarter at 0.55 V
+   but left the change over common mode as it was, and with it the kick read 0.285 mV at
+   ff_hot (``run_kick_pair45_ff``). Since it does not shrink the change, and its noise,
+   energy and power rows were not read again nor its offset bench run, the pair stays at
+   W 15 L 2 and the stretch row on the change over common mode stays open. A trial of the
+   W 22.5 pair with M14 and M15 at W 0.42 L 0.6 ran only on the trip bench's first version
+   with a 0.2 us reset (see Decision time of the drawn cell), which moves trip points at
+   0.55 V, so only its figures at 2 mV compare: a sigma of 2.39 mV over nine seeds against
+   2.88 mV on the present sizes (``run_trip_p45r``).
 
 Clock track beside a latch track
    In the first drawing the clk_b track to the tail's gate ran beside the latch_n track in
@@ -881,6 +878,16 @@ Integration nodes below ground
    schematic, about 10 ns after the edge, in the systematic offset bench's waveforms. Without
    mismatch the two sides fell together within 1 mV. The reset switches' drains are then
    forward biased by a few tenths of a volt, which was not followed further.
+
+Converter rows on the drawn cell
+   With the drawn comparator in the converter (commit 8d4f6b3), at tt, the kick read
+   0.169 mV, and 0.187 mV at 1.98 V, against 0.143 mV with the schematic comparator
+   (``run_conv_kick_tt``). The noise fell from 0.157 to 0.132 mV rms, since the integration
+   nodes carry more capacitance (``run_conv_noise_tt``). dc_codes converted its eight inputs
+   exactly with the smallest residue at 2.13 mV, the model agreed with the transistors to the
+   code and to 0.017 mV in the last residue, and the five mismatch samples were within 1 LSB
+   (``run_conv_dc_codes_tt``). The model without mismatch gave 55.30 dB of SNDR
+   (``run_conv_model_tt``).
 
 SSI cells and T-switch
 ----------------------
