@@ -887,7 +887,12 @@ Converter rows on the drawn cell
    exactly with the smallest residue at 2.13 mV, the model agreed with the transistors to the
    code and to 0.017 mV in the last residue, and the five mismatch samples were within 1 LSB
    (``run_conv_dc_codes_tt``). The model without mismatch gave 55.30 dB of SNDR
-   (``run_conv_model_tt``).
+   (``run_conv_model_tt``). At ff_hot the kick read 0.272 mV (``run_conv_kick_ff``), and the
+   sndr_no_mismatch row at ss_cold read 55.32 dB (``run_conv_model_ss``), both as on the
+   schematic comparator. The power row rose from 306.41 to 329.66 nW at tt, 2.3 pJ more a
+   conversion, which the wiring of the integration, latch and clock nodes takes at every
+   decision, and duty_power from 56.26 to 59.07 nW against its 60 nW
+   (``run_conv_power_tt``).
 
 SSI cells and T-switch
 ----------------------

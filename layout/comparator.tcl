@@ -72,8 +72,8 @@ set spans [list \
     logic_gate_p latch_n [list 9.4 $logic_latch_end] logic_gate_p latch_p [list 9.4 $logic_latch_end] \
     logic_shield_low VDD [list 6.9 $logic_latch_end] logic_shield_high VDD [list 6.9 $logic_latch_end]]
 
-# Vertical m3 lines: net, x, the channels that each one joins, and the span of its mirrored twin
-set int_x 6.0
+# Vertical m3 lines: net, x, the channels that each one joins, and how far it runs beyond
+# them, to match its mirrored twin or to cover the shields beside it
 set latch_x 5.07
 set risers {
     {int_p -2.9 {below_pair} {-1.8}}
@@ -240,9 +240,10 @@ snap internal
 
 # Input pair
 # Row 1 holds dummy, M8, M9, dummy and row 2 dummy, M9, M8, dummy, so each device's two halves
-# sit on a diagonal about the centre. The halves of a row share the tail stripe between them.
-# Dummies are islands of their own with every terminal on vdd, gate contacts face the channel
-# between the rows, and the drains leave on the rows' outer sides.
+# sit on a diagonal about the centre. The halves of a row share the tail stripe between them,
+# and dummies are islands of their own with every terminal on vdd. Row 1's gates are contacted
+# above it and row 2's from the channel between the rows, where the input tracks run. Row 1's
+# drains drop through that channel and row 2's leave below it.
 set pair_gap 0.3
 set active_half [expr {(3 * $pair_sd + 2 * $pair_l) / 2.0}]
 set dummy_width [expr {2 * $pair_sd + $pair_l}]
@@ -261,22 +262,18 @@ proc pad_to {x y_pad y} {
     via1 $x $y
 }
 
+# Both rows take their gate contacts and dummy connections on their upper side.
 foreach row {1 2} {
     if {$row == 1} {
         set bottom $row1_bottom
-        set edge [expr {$bottom + $pair_w}]
-        set side 1
         set shield $pair_top_vdd
         set pads $row1_pads
     } else {
         set bottom $row2_bottom
-        set edge [expr {$bottom + $pair_w}]
-        set side 1
         set shield $shield_low
         set pads $row2_pads
     }
     set top [expr {$bottom + $pair_w}]
-    set far_edge [expr {$side < 0 ? $top : $bottom}]
     set islands [list [list [expr {-$dummy_outer}] 1] [list [expr {-$active_half}] 2] [list $dummy_inner 1]]
     set stripes {}
     foreach island $islands {
@@ -287,7 +284,7 @@ foreach row {1 2} {
             set sx [expr {$x1 + $k * ($pair_sd + $pair_l)}]
             set xc [contact_stripe pdiff $sx $bottom $pair_w $pair_sd]
             if {$gates == 1} {
-                pad_to $xc $edge $shield
+                pad_to $xc $top $shield
             } else {
                 lappend stripes $xc
             }
@@ -295,13 +292,13 @@ foreach row {1 2} {
                 set gx1 [expr {$sx + $pair_sd}]
                 set gx2 [expr {$gx1 + $pair_l}]
                 rect pmos $gx1 $bottom $gx2 $top
-                rect poly $gx1 [expr {min($far_edge, $far_edge - $side * 0.13)}] $gx2 [expr {max($far_edge, $far_edge - $side * 0.13)}]
+                rect poly $gx1 [expr {$bottom - 0.13}] $gx2 $bottom
             }
         }
     }
     for {set k 0} {$k < 4} {incr k} {
         set xc [lindex $gate_mid $k]
-        set pad($row,$k) [gate_contact [expr {$xc - $pair_l / 2.0}] [expr {$xc + $pair_l / 2.0}] $edge $side [lindex $pads $k]]
+        set pad($row,$k) [gate_contact [expr {$xc - $pair_l / 2.0}] [expr {$xc + $pair_l / 2.0}] $top 1 [lindex $pads $k]]
     }
     foreach k {0 3} {
         pad_to [lindex $pads $k] $pad($row,$k) $shield
@@ -365,11 +362,10 @@ set row_n_y [expr {$row_n_top - $switch_w}]
 set latch_n_y [expr {$row_n_top - $latch_n_w}]
 foreach side {-1 1} {
     if {$side < 0} {
-        set names {int_p latch_p latch_n VSS}
+        lassign {int_p latch_p latch_n} int_net own other
     } else {
-        set names {int_n latch_n latch_p VSS}
+        lassign {int_n latch_n latch_p} int_net own other
     }
-    lassign $names int_net own other vss
     # reset of the integration node, drain outermost
     set x [expr {$side < 0 ? -4.37 - 2 * $sd - $int_reset_l : 4.37}]
     set nets [expr {$side < 0 ? [list $int_net clk_b VSS] : [list VSS clk_b $int_net]}]
@@ -436,8 +432,8 @@ rect nwell [expr {$logic_x0 - 0.3}] [expr {$logic_p_bottom - 0.18}] [expr {$x + 
 
 # Risers
 foreach riser $risers {
-    lassign $riser net x channels twin
-    set ys $twin
+    lassign $riser net x channels extent
+    set ys $extent
     foreach channel $channels {
         set y [track_y $channel $net]
         via2 $x $y
