@@ -890,9 +890,10 @@ Converter rows on the drawn cell
    (``run_conv_model_tt``). At ff_hot the kick read 0.272 mV (``run_conv_kick_ff``), and the
    sndr_no_mismatch row at ss_cold read 55.32 dB (``run_conv_model_ss``), both as on the
    schematic comparator. The power row rose from 306.41 to 329.66 nW at tt, 2.3 pJ more a
-   conversion, which the wiring of the integration, latch and clock nodes takes at every
-   decision, and duty_power from 56.26 to 59.07 nW against its 60 nW
-   (``run_conv_power_tt``).
+   conversion, and duty_power from 56.26 to 59.07 nW against its 60 nW
+   (``run_conv_power_tt``). The extracted capacitance of the integration, latch and clock
+   nodes, charged at every decision, accounts for about 0.2 pJ a decision by our estimate;
+   no breakdown was run.
 
 SSI cells and T-switch
 ----------------------
