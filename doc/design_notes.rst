@@ -773,9 +773,10 @@ Sizes tried for the offset's spread and its change over common mode
    window's edge), close to the offset bench's 2.20 and 1.56 mV, and each sample's offset
    moved between the two common modes by 1.03 mV rms and by up to 2.21 mV
    (``run_trip_base``, on commit 9acd274's design). Each trial is set against the present
-   sizes on the seeds that both searches completed. The W 22.5 pair ran on the trip bench's
-   present 1.3 us cycle and the other trials on its earlier 1 us cycle, which give the same
-   trip points on the present sizes (see Decision time of the drawn cell).
+   sizes on the seeds that both searches completed. The W 22.5 pair and the larger reset
+   switches ran on the trip bench's present 1.3 us cycle and the other trials on its earlier
+   1 us cycle, which give the same trip points on the present sizes (see Decision time of
+   the drawn cell).
 
    .. list-table::
       :header-rows: 1
@@ -808,18 +809,29 @@ Sizes tried for the offset's spread and its change over common mode
         - 1.03, 2.51 mV
         - 1.03, 2.21 mV
         - ``run_trip_pair45_t13``
+      * - M14, M15 W 0.84 L 0.3
+        - 20
+        - 1.94, 1.27 mV
+        - 2.21, 1.48 mV
+        - 1.08, 2.24 mV
+        - 1.03, 2.21 mV
+        - ``run_trip_rst4_t13``
 
    Larger latch devices made the spread and the change over common mode worse at 2 mV, and
    a pair of the same area at a larger W/L changed neither, so the spread at 2 mV follows the
    pair's area. The W 22.5 pair cut the sigma by a tenth at 2 mV and by a quarter at 0.55 V
    but left the change over common mode as it was, and with it the kick read 0.285 mV at
-   ff_hot (``run_kick_pair45_ff``). Since it does not shrink the change, and its noise,
-   energy and power rows were not read again nor its offset bench run, the pair stays at
-   W 15 L 2 and the stretch row on the change over common mode stays open. A trial of the
-   W 22.5 pair with M14 and M15 at W 0.42 L 0.6 ran only on the trip bench's first version
-   with a 0.2 us reset (see Decision time of the drawn cell), which moves trip points at
-   0.55 V, so only its figures at 2 mV compare: a sigma of 2.39 mV over nine seeds against
-   2.88 mV on the present sizes (``run_trip_p45r``).
+   ff_hot (``run_kick_pair45_ff``). Integration-node reset switches of four times the area,
+   at the same W/L, cut the sigma at 2 mV about as much and also left the change as it was,
+   so the change over common mode comes from neither the pair, the latch devices nor these
+   switches alone. Since no trial shrinks the change, and the noise, energy and power rows
+   were not read again with either of them nor the offset bench run, the pair stays at
+   W 15 L 2, the reset switches keep their size, and the stretch row on the change over
+   common mode stays open. A trial of the W 22.5 pair with M14 and M15 at W 0.42 L 0.6 ran
+   only on the trip bench's first version with a 0.2 us reset (see Decision time of the
+   drawn cell), which moves trip points at 0.55 V, so only its figures at 2 mV compare: a
+   sigma of 2.39 mV over nine seeds against 2.88 mV on the present sizes
+   (``run_trip_p45r``).
 
 Clock track beside a latch track
    In the first drawing the clk_b track to the tail's gate ran beside the latch_n track in
