@@ -5,8 +5,9 @@ vdd vdd 0 {vdd}
 * Clock
 * The comparator evaluates while CLK is high, from 1 us and then every 2 us, and each decision
 * is read 0.95 us later. The drawn comparator takes about 0.5 us to resolve 1 mV at ss_cold and
-* a 0.55 V common mode, twice the schematic's time, so the bench runs at a fifth of the
-* converter's clock rate. Edges of 100 ps stand in for the core's SSI clock gate.
+* a 0.55 V common mode, twice the schematic's time, so the bench's clock runs five times as
+* fast as the converter's rather than ten. Edges of 100 ps stand in for the core's SSI clock
+* gate.
 vclock clk 0 pulse(0 {vdd} 1u 100p 100p 0.9998u 2u)
 
 * Search source
