@@ -774,7 +774,7 @@ Sizes tried for the offset's spread and its change over common mode
    moved between the two common modes by 1.03 mV rms and by up to 2.21 mV
    (``run_trip_base``, on commit 9acd274's design). Each trial is set against the present
    sizes on the seeds that both searches completed. The W 22.5 pair and the larger reset
-   switches ran on the trip bench's present 1.3 us cycle and the other trials on its earlier
+   switches, alone and together, ran on the trip bench's present 1.3 us cycle and the other trials on its earlier
    1 us cycle, which give the same trip points on the present sizes (see Decision time of
    the drawn cell).
 
@@ -816,6 +816,13 @@ Sizes tried for the offset's spread and its change over common mode
         - 1.08, 2.24 mV
         - 1.03, 2.21 mV
         - ``run_trip_rst4_t13``
+      * - pair W 22.5 L 2 with M14, M15 W 0.84 L 0.3
+        - 20
+        - 1.69, 1.06 mV
+        - 2.21, 1.48 mV
+        - 0.97, 1.99 mV
+        - 1.03, 2.21 mV
+        - ``run_trip_p45rst4_t13``
 
    Larger latch devices made the spread and the change over common mode worse at 2 mV, and
    a pair of the same area at a larger W/L changed neither, so the spread at 2 mV follows the
@@ -824,10 +831,11 @@ Sizes tried for the offset's spread and its change over common mode
    ff_hot (``run_kick_pair45_ff``). Integration-node reset switches of four times the area,
    at the same W/L, cut the sigma at 2 mV about as much and also left the change as it was,
    so the change over common mode comes from neither the pair, the latch devices nor these
-   switches alone. Since no trial shrinks the change, and the noise, energy and power rows
-   were not read again with either of them nor the offset bench run, the pair stays at
-   W 15 L 2, the reset switches keep their size, and the stretch row on the change over
-   common mode stays open. A trial of the W 22.5 pair with M14 and M15 at W 0.42 L 0.6 ran
+   switches alone. The two together cut the sigma by a quarter at 2 mV and by 28% at 0.55 V,
+   and the change by 6% rms and 10% at its largest. That is the best size found, but its
+   kick, noise, energy and power rows were not read again nor its offset bench run, so the
+   pair stays at W 15 L 2, the reset switches keep their size, and the stretch row on the
+   change over common mode stays open. A trial of the W 22.5 pair with M14 and M15 at W 0.42 L 0.6 ran
    only on the trip bench's first version with a 0.2 us reset (see Decision time of the
    drawn cell), which moves trip points at 0.55 V, so only its figures at 2 mV compare: a
    sigma of 2.39 mV over nine seeds against 2.88 mV on the present sizes
