@@ -835,10 +835,10 @@ Sizes tried for the offset's spread and its change over common mode
    and the change by 6% rms and 10% at its largest. That is the best size found, but its
    kick, noise, energy and power rows were not read again nor its offset bench run, so the
    pair stays at W 15 L 2, the reset switches keep their size, and the stretch row on the
-   change over common mode stays open. A trial of the W 22.5 pair with M14 and M15 at W 0.42 L 0.6 ran
-   only on the trip bench's first version with a 0.2 us reset (see Decision time of the
-   drawn cell), which moves trip points at 0.55 V, so only its figures at 2 mV compare: a
-   sigma of 2.39 mV over nine seeds against 2.88 mV on the present sizes
+   change over common mode stays open. A trial of the W 22.5 pair with M14 and M15 at
+   W 0.42 L 0.6 ran only on the trip bench's first version with a 0.2 us reset (see Decision
+   time of the drawn cell), which moves trip points at 0.55 V, so only its figures at 2 mV
+   compare: a sigma of 2.39 mV over nine seeds against 2.88 mV on the present sizes
    (``run_trip_p45r``).
 
 Clock track beside a latch track
