@@ -22,9 +22,10 @@ vpd pd 0 0
 
 * Code 2 from 25 us and code 509 from 125 us, at a 0.6 V common mode. Code 2 grounds nearly
 * every p-side group and code 509 nearly every n-side group, so the bottom plates of the two
-* top plates sit on opposite rails in the last decisions.
-vin_p vin_p 0 pwl(0 0.005859375 75u 0.005859375 75.1u 1.194140625)
-vin_n vin_n 0 pwl(0 1.194140625 75u 1.194140625 75.1u 0.005859375)
+* top plates sit on opposite rails in the last decisions. The input returns to code 2 in the
+* second hold, so that the p-side plates step from vref to the input as sampling starts at 225 us.
+vin_p vin_p 0 pwl(0 0.005859375 75u 0.005859375 75.1u 1.194140625 175u 1.194140625 175.1u 0.005859375)
+vin_n vin_n 0 pwl(0 1.194140625 75u 1.194140625 75.1u 0.005859375 175u 0.005859375 175.1u 1.194140625)
 rin_p vin_p vinp 1k
 rin_n vin_n vinn 1k
 
@@ -46,7 +47,7 @@ set num_threads=1
 * clean mid-scale codes and a kick (design notes, "Conversion run time"), so trtol stays 1.
 save vdd xcore.top_p xcore.top_n xcore.comp_clk xcore.xcomparator.latch_p xcore.xcomparator.latch_n
 * The step may grow to 1 us in the holds.
-tran 100n 225u 0 1u
+tran 100n 227u 0 1u
 
 * A failed measure keeps its old value, so every measure starts from a value that no
 * voltage or time here can take and is checked at once.
@@ -114,19 +115,30 @@ while conversion lt 2
   let conversion = conversion + 1
 end
 
-* The step of the n-side bottom plates from vref to the code 509 input, as the second
-* conversion starts, pulls top_n below ground. It is printed for the record, not judged.
-let lowest_top_n = unmeasured
-meas tran lowest_top_n min v(xcore.top_n) from=124u to=127u
-if lowest_top_n ge unmeasured
-  echo "lowest top_n: the measure failed"
-  quit 1
+* As sampling starts after each conversion, the plates that sat on vref step down to the
+* input and pull their top plate below ground, top_n at 125 us and top_p at 225 us.
+let lowest = unmeasured
+foreach start 124e-6 224e-6
+  let stop = $start + 3e-6
+  foreach plate top_p top_n
+    let plate_min = unmeasured
+    meas tran plate_min min v(xcore.$plate) from=$start to=$&stop
+    if plate_min ge unmeasured
+      echo "lowest $plate from $start s: the measure failed"
+      quit 1
+    end
+    echo "lowest $plate from $start s: $&plate_min V"
+    if plate_min lt lowest
+      let lowest = plate_min
+    end
+  end
 end
-echo "lowest top_n as the second conversion starts sampling: $&lowest_top_n V"
 
 let kick_mv = worst * 1e3
 let common_mode_mv = worst_common * 1e3
+let lowest_top_mv = lowest * 1e3
 echo "kick_mv = $&kick_mv"
+echo "lowest_top_mv = $&lowest_top_mv"
 echo "common_mode_mv = $&common_mode_mv"
 .endc
 .end

@@ -7,6 +7,7 @@ E {}
 T {Top-plate reset, two stacked switches a side} -60 -340 0 0 0.3 0.3 {}
 T {sample_d delay, two slow stages then a restoring pair} 400 -340 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -300 -300 0 0 {name=p1 lab=SAMPLE}
+C {devices/ipin.sym} -300 -60 0 0 {name=p7 lab=CLK}
 C {devices/opin.sym} -300 -260 0 0 {name=p2 lab=SAMPLE_D}
 C {devices/iopin.sym} -300 -220 0 0 {name=p3 lab=TOP_P}
 C {devices/iopin.sym} -300 -180 0 0 {name=p4 lab=TOP_N}
@@ -92,3 +93,89 @@ C {devices/lab_pin.sym} 820 30 0 1 {name=l49 lab=SAMPLE_D}
 C {devices/lab_pin.sym} 780 60 0 0 {name=l50 lab=sharp}
 C {devices/lab_pin.sym} 820 90 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 820 60 0 1 {name=l52 lab=VSS}
+T {Strong reset, on from the rise of SAMPLE to the fall of CLK in the sample cycle} -60 260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 340 0 0 {name=M13 W=8 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {drain in the middle of two fingers halves its junction on the plate} 40 320 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 310 0 1 {name=l101 lab=TOP_P}
+C {devices/lab_pin.sym} -20 340 0 0 {name=l102 lab=enable}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l103 lab=VSS}
+C {devices/lab_pin.sym} 20 340 0 1 {name=l104 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=M14 W=8 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {as M13} 40 420 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 410 0 1 {name=l105 lab=TOP_N}
+C {devices/lab_pin.sym} -20 440 0 0 {name=l106 lab=enable}
+C {devices/lab_pin.sym} 20 470 0 1 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 20 440 0 1 {name=l108 lab=VSS}
+T {disarmed = !(sharp | CLK & armed), set by the fall of CLK once sample_d is high} 400 260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 340 0 0 {name=M15 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 310 0 1 {name=l109 lab=disarm_p}
+C {devices/lab_pin.sym} 380 340 0 0 {name=l110 lab=sharp}
+C {devices/lab_pin.sym} 420 370 0 1 {name=l111 lab=disarmed}
+C {devices/lab_pin.sym} 420 340 0 1 {name=l112 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 400 440 0 0 {name=M16 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 410 0 1 {name=l113 lab=VDD}
+C {devices/lab_pin.sym} 380 440 0 0 {name=l114 lab=CLK}
+C {devices/lab_pin.sym} 420 470 0 1 {name=l115 lab=disarm_p}
+C {devices/lab_pin.sym} 420 440 0 1 {name=l116 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 400 540 0 0 {name=M17 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 510 0 1 {name=l117 lab=VDD}
+C {devices/lab_pin.sym} 380 540 0 0 {name=l118 lab=armed}
+C {devices/lab_pin.sym} 420 570 0 1 {name=l119 lab=disarm_p}
+C {devices/lab_pin.sym} 420 540 0 1 {name=l120 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 800 340 0 0 {name=M18 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 310 0 1 {name=l121 lab=disarmed}
+C {devices/lab_pin.sym} 780 340 0 0 {name=l122 lab=sharp}
+C {devices/lab_pin.sym} 820 370 0 1 {name=l123 lab=VSS}
+C {devices/lab_pin.sym} 820 340 0 1 {name=l124 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 440 0 0 {name=M19 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 410 0 1 {name=l125 lab=disarmed}
+C {devices/lab_pin.sym} 780 440 0 0 {name=l126 lab=CLK}
+C {devices/lab_pin.sym} 820 470 0 1 {name=l127 lab=disarm_n}
+C {devices/lab_pin.sym} 820 440 0 1 {name=l128 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 540 0 0 {name=M20 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 510 0 1 {name=l129 lab=disarm_n}
+C {devices/lab_pin.sym} 780 540 0 0 {name=l130 lab=armed}
+C {devices/lab_pin.sym} 820 570 0 1 {name=l131 lab=VSS}
+C {devices/lab_pin.sym} 820 540 0 1 {name=l132 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 640 0 0 {name=M21 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 610 0 1 {name=l133 lab=VDD}
+C {devices/lab_pin.sym} 380 640 0 0 {name=l134 lab=disarmed}
+C {devices/lab_pin.sym} 420 670 0 1 {name=l135 lab=armed}
+C {devices/lab_pin.sym} 420 640 0 1 {name=l136 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 800 640 0 0 {name=M22 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 610 0 1 {name=l137 lab=armed}
+C {devices/lab_pin.sym} 780 640 0 0 {name=l138 lab=disarmed}
+C {devices/lab_pin.sym} 820 670 0 1 {name=l139 lab=VSS}
+C {devices/lab_pin.sym} 820 640 0 1 {name=l140 lab=VSS}
+T {enable = SAMPLE & armed} 1200 260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 340 0 0 {name=M23 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 310 0 1 {name=l141 lab=VDD}
+C {devices/lab_pin.sym} 1180 340 0 0 {name=l142 lab=SAMPLE}
+C {devices/lab_pin.sym} 1220 370 0 1 {name=l143 lab=enable_b}
+C {devices/lab_pin.sym} 1220 340 0 1 {name=l144 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 440 0 0 {name=M24 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 410 0 1 {name=l145 lab=VDD}
+C {devices/lab_pin.sym} 1180 440 0 0 {name=l146 lab=armed}
+C {devices/lab_pin.sym} 1220 470 0 1 {name=l147 lab=enable_b}
+C {devices/lab_pin.sym} 1220 440 0 1 {name=l148 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 340 0 0 {name=M25 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 310 0 1 {name=l149 lab=enable_b}
+C {devices/lab_pin.sym} 1580 340 0 0 {name=l150 lab=SAMPLE}
+C {devices/lab_pin.sym} 1620 370 0 1 {name=l151 lab=enable_n}
+C {devices/lab_pin.sym} 1620 340 0 1 {name=l152 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 440 0 0 {name=M26 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 410 0 1 {name=l153 lab=enable_n}
+C {devices/lab_pin.sym} 1580 440 0 0 {name=l154 lab=armed}
+C {devices/lab_pin.sym} 1620 470 0 1 {name=l155 lab=VSS}
+C {devices/lab_pin.sym} 1620 440 0 1 {name=l156 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 540 0 0 {name=M27 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {charges both strong gates in about a nanosecond} 1240 520 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 510 0 1 {name=l157 lab=VDD}
+C {devices/lab_pin.sym} 1180 540 0 0 {name=l158 lab=enable_b}
+C {devices/lab_pin.sym} 1220 570 0 1 {name=l159 lab=enable}
+C {devices/lab_pin.sym} 1220 540 0 1 {name=l160 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 540 0 0 {name=M28 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 510 0 1 {name=l161 lab=enable}
+C {devices/lab_pin.sym} 1580 540 0 0 {name=l162 lab=enable_b}
+C {devices/lab_pin.sym} 1620 570 0 1 {name=l163 lab=VSS}
+C {devices/lab_pin.sym} 1620 540 0 1 {name=l164 lab=VSS}

@@ -35,7 +35,7 @@ xbuf_t8 seq_t8 vss vss vdd vdd t8 sky130_fd_sc_hd__buf_2
 * sampling network
 xtswitch_p vinp bus_p sample_d vdd vss tswitch
 xtswitch_n vinn bus_n sample_d vdd vss tswitch
-xsampler sample sample_d top_p top_n vdd vss sampler
+xsampler sample clk_core sample_d top_p top_n vdd vss sampler
 
 * DAC, 256 units a side
 xdac top_p bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bpf top_n bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bnf dac_array

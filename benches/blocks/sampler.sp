@@ -6,7 +6,11 @@ vdd vdd 0 {vdd}
 vsrc sample_src 0 pulse(0 {vdd} 2u 2n 2n 10u 200u)
 xdrive sample_src 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
 
-xdut sample sample_d top_p top_n vdd 0 sampler
+* The clock leads sample by a few nanoseconds at both edges, as the sequencer's does.
+vclock clock_src 0 pulse(0 {vdd} 1.996u 2n 2n 4.998u 10u)
+xclock clock_src 0 0 vdd vdd clock sky130_fd_sc_hd__clkbuf_2
+
+xdut sample clock sample_d top_p top_n vdd 0 sampler
 
 * top plates: 5.4 pF each; the bottom plate of top_p steps to 1.15 V after the reset opens,
 * as the DAC does when it leaves the bus for vref

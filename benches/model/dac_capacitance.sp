@@ -31,7 +31,7 @@ xdac top_p bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bpf top_n bn1 bn2 bn3 bn4 bn5 bn6 bn7
 
 * Plate loads as in sar9_core, sampler off and comparator in reset
 xbuf_sample 0 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
-xsampler sample sample_d top_p top_n vdd 0 sampler
+xsampler sample 0 sample_d top_p top_n vdd 0 sampler
 xcomparator top_n top_p 0 dec dec_b vdd 0 comparator
 cw_top_p top_p 0 10f
 cw_top_n top_n 0 10f

@@ -4,7 +4,7 @@ SAR9 model parameters: hold leakage of the top-plate reset switches
 
 vdd vdd 0 {vdd}
 xbuf_sample 0 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
-xsampler sample sample_d top_p top_n vdd 0 sampler
+xsampler sample 0 sample_d top_p top_n vdd 0 sampler
 cload sample_d 0 120f
 vtop_p top_p 0 dc 0.6
 vtop_n top_n 0 dc 0.6
