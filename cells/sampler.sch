@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 20 410 0 1 {name=l105 lab=TOP_N}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l106 lab=enable}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l107 lab=VSS}
 C {devices/lab_pin.sym} 20 440 0 1 {name=l108 lab=VSS}
-T {disarmed = !(sharp | CLK & armed), set by the fall of CLK once sample_d is high} 400 260 0 0 0.3 0.3 {}
+T {disarmed = !(sharp | CLK & armed): set when CLK falls with sample_d high, held through the next rise of CLK} 400 260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 340 0 0 {name=M15 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 310 0 1 {name=l109 lab=disarm_p}
 C {devices/lab_pin.sym} 380 340 0 0 {name=l110 lab=sharp}
@@ -169,7 +169,7 @@ C {devices/lab_pin.sym} 1580 440 0 0 {name=l154 lab=armed}
 C {devices/lab_pin.sym} 1620 470 0 1 {name=l155 lab=VSS}
 C {devices/lab_pin.sym} 1620 440 0 1 {name=l156 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 540 0 0 {name=M27 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {charges both strong gates in about a nanosecond} 1240 520 0 0 0.2 0.2 {}
+T {W 1 drives both strong gates, about 70 fF, and 12 fF of wire} 1240 520 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 510 0 1 {name=l157 lab=VDD}
 C {devices/lab_pin.sym} 1180 540 0 0 {name=l158 lab=enable_b}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l159 lab=enable}
