@@ -688,22 +688,172 @@ Sleep leakage at ff_hot
 Sampler
 -------
 
-Top plates below ground as sampling starts (open)
+Top plates below ground as sampling starts
    When sample_d rises, each bottom plate steps from vref or ground to the input, and the
    stacked reset switches (W 0.42, L 0.5) hold the top plates with a time constant of about
-   0.1 us. After a code 2 conversion at ss_cold, top_n fell to -0.88 V for about 100 ns
-   as the next conversion of code 509 began. We tried four remedies in the kick bench at
-   ss_cold. Stacks of W 2 and W 5 held top_n to -0.41 and -0.19 V, but their larger
-   channel charge, released as sampling ends, moved the residues of decisions 8 and 9 from
-   about 2.4 mV to 3.4 and 5.1 mV. Two stronger stacks of W 6 that let go at mid-cycle were
-   added beside the small one, the first with a CLK-gated device in the middle of a stack of
-   three, the second enabled by the NAND of SAMPLE and CLK. The second held top_n to
-   -0.15 V at ss_cold and -0.22 V at ff_hot, and the droop at ff_hot rose only to
-   0.072 mV, but both moved the residues to about 5.4 mV at ss_cold (up to 8.7 mV at
-   ff_hot). The likely cause, not yet confirmed from the waveforms, is that the clock rises
-   a few nanoseconds before the sequencer lowers sample, so the strong path turns on again
-   just as sampling ends. The case is open and listed in ``signoff/pending``. A remedy must
-   keep the strong path off from before the clock edge that ends sampling.
+   0.1 us. After a code 2 conversion, top_n fell to -0.86 V for about 100 ns as the next
+   conversion of code 509 began, which forward-biases the reset switches' drain junctions.
+   Four earlier remedies were tried in the kick bench at ss_cold. Stacks of W 2 and W 5
+   held top_n to -0.41 and -0.19 V, but their larger channel charge, released as sampling
+   ends, moved the residues of decisions 8 and 9 from about 2.4 mV to 3.4 and 5.1 mV. Two
+   stronger stacks of W 6 that let go at mid-cycle, one with a CLK-gated device in the
+   middle of a stack of three and one enabled by the NAND of SAMPLE and CLK, held top_n to
+   -0.15 V but moved the residues to about 5.4 mV at ss_cold (up to 8.7 mV at ff_hot).
+
+   The kick deck's waveforms bear out the likely cause. At the edge that ends sampling the
+   core's clock rises about 2 ns before sample falls (scratch run kick_tt_w4, tt), so an
+   enable made of SAMPLE and the clock alone is high for that moment, and a strong path
+   turns on again just as the plates are released. The kept remedy, below, holds the strong
+   path off through that edge by construction.
+
+Strong reset in the sample cycle
+   Beside each weak stack a single nfet_01v8 of W 8 and L 0.5 holds its plate while the
+   bottom plates move. It is drawn as two fingers of 4 um with the plate on the shared middle
+   drain, which halves the drain junction on the plate. Its gate, enable, is SAMPLE and
+   armed. armed is a static latch, disarmed = !(sharp | CLK & armed), where sharp is the
+   delay line's inverted sample_d. It is set while sample_d is low, cleared when the clock
+   falls with sample_d high, and held through the clock's rise at the end of the sample
+   cycle, so enable cannot rise there whatever the delay from the clock to sample. It is
+   set again only once sample_d has fallen, long after sample. The strong device thus
+   conducts from the rise of sample to the fall of the clock in cycle 0, and its channel
+   charge goes to ground through the weak stacks half a cycle before sampling ends. In sleep
+   the clock is low and sample high, so armed stays clear and the plates sit on ground
+   through the weak stacks. The clock is the core's buffered clock, a new sampler port CLK.
+
+   The trials ran on the design of commit 9acd274 with the changes applied to scratch copies,
+   and with the kick deck of commit 3b1b74e, which there also saved waveforms (scratch
+   folders named kick_CORNER_TRIAL). The lowest top plate, in mV, as sampling
+   starts after the code 2 and the code 509 conversions:
+
+   ==================================================  ===========  ======  =======  ======
+   Strong path                                         Trial        tt      ss_cold  ff_hot
+   ==================================================  ===========  ======  =======  ======
+   none                                                base         -856    -877     -822
+   AND of SAMPLE and CLK, slow enable, two W 4         w4           -286
+   AND of SAMPLE and CLK, slow enable, two W 8         w8                   -190     -246
+   latch, two W 8 in series                            latch_w8             -123     -183
+   latch, one W 6                                      single_w6                     -134
+   latch, one W 8 (kept)                               single_w8                     -103
+   ==================================================  ===========  ======  =======  ======
+
+   The AND gate needed an L 4 pull-up on enable so that the 2 ns overlap at the end of
+   sampling left it at 10 mV, and at ff_hot enable had reached only 1.2 V when sample_d
+   rose 30 ns after sample. With the latch, enable follows sample within a nanosecond and the
+   strong device is fully on more than 20 ns before the bottom plates move. A stack of two W 8 has the
+   on-resistance of one W 4 and, at 1.15 V and ff_hot, the off current of the whole sampler
+   was 9.4 pA with it against 10.6 pA with one W 4, so the stack saves little leakage for
+   four times the gate charge, and one device was kept.
+
+   With the kept design (commit 3b1b74e, scratch folders kick_CORNER_sch and
+   droop_ff_hot_sch) against the design before it (folders kick_CORNER_base and
+   droop_ff_hot_base):
+
+   ====================================  ===============  ===============  ===============
+   Figure                                tt               ss_cold          ff_hot
+   ====================================  ===============  ===============  ===============
+   lowest top plate, mV                  -856 / -87       -877 / -65       -822 / -103
+   kick, mV                              0.143 / 0.143    0.107 / 0.108    0.275 / 0.275
+   residue before decision 8, mV         2.286 / 2.291    2.292 / 2.293    2.287 / 2.362
+   residue before decision 9, mV         2.265 / 2.255    2.279 / 2.273    2.241 / 2.158
+   droop over 90 us, mV                                                    0.0128 / 0.1161
+   ====================================  ===============  ===============  ===============
+
+   The residues are the held differences of the first conversion (code 2), which the
+   second repeats with the other sign. They move by at most 83 uV, against 3 to 6 mV in the
+   earlier trials. The droop rose ninefold with the strong device's off current but stays
+   far inside the droop row's 2 mV. The dc_codes bench converted its eight inputs exactly at
+   tt and ss_cold, with the smallest residue before decision 9 at 2.126 and 2.168 mV and the
+   model in agreement (scratch runs dc_codes_tt_sch and dc_codes_ss_cold_sch, nominal runs
+   only).
+
+   In the kick deck at ff_hot (scratch run kick_ff_hot_single_w8) enable followed sample
+   within 1 ns and was at the supply when sample_d rose 31 ns later. The n-side bottom plates
+   fell from 1.2 V in about 25 ns, top_n dipped to -102 mV and was back within 1 mV of ground
+   55 ns after its lowest point, and top_p rose to +91 mV as its bottom plates rose to the
+   input. At the clock's fall in cycle 0 enable fell in 2 ns, and both plates dipped by
+   26 mV and were within 1 mV of ground 67 ns later. At the clock's rise that ends sampling
+   enable stayed below 25 mV, and the plates moved only by the weak stacks' own release, as
+   before.
+
+Junction limit of the lowest top plate
+   The lowest_top row holds the lowest top plate above -180 mV. The drains on one plate are
+   the strong device's middle column (1.16 um2, 8.58 um of edge) and the weak stack's top
+   drain. In the drain_junction bench at ff_hot (kit's nfet_01v8, drain, gate and source
+   tied so that no channel current flows, sources given no junction; scratch folder
+   drain_junction_ff_hot, commit 3b1b74e) they pass 40 pA forward at -180 mV, 67 pA at
+   -200 mV and 0.25 nA at -250 mV. At -180 mV that is less than the 60 pA that the
+   sampler's own row lets a held plate lose through the off switches. At tt the same drains
+   pass 9.6 pA at -200 mV.
+
+Drawn sampler
+   The sampler is painted by one Magic script, with no generated subcells. The NMOS sit in
+   one row over a substrate-tapped VSS rail and the PMOS in one n-well under the VDD rail.
+   Sources and drains leave downwards (NMOS) or upwards (PMOS) to a channel of metal 2
+   tracks, every gate leaves to the channel between the rows, and a net that appears in more
+   than one channel crosses on metal 3. The reset section sits at the left, the strong
+   devices outside and the weak stacks inside, mirrored about its centre, with TOP_P and
+   TOP_N on their own tracks below it. The delay line and the enable logic follow to the
+   right, and the two MIM capacitors sit at the right-hand end, their top plates reached on
+   metal 4 and their bottom plates tied to the VSS rail on metal 3. The cell is 49.7 by
+   12.8 um (638.5 um2).
+
+   The sampler configuration's run at commit 88daceb passed Magic's and KLayout's rules and
+   matched the schematic (copied to the scratch folder signoff_sampler_88daceb). The
+   extraction adds 78.5 fF of wiring. A plate held at 1.15 V at ff_hot loses 18.2 pA on the
+   extracted cell against 16.8 pA on the schematic (scratch run leak_ff_hot_sch), with the
+   clock high or low alike, and 2.6 pA before the strong device was added.
+
+Converter rows on the extracted sampler
+   With the sampler's layout key in the converter's configuration (commit 88daceb), the
+   kick, droop and dc_codes benches read as follows (scratch folders kick_CORNER_ext,
+   droop_ff_hot_ext and dc_codes_CORNER_ext, dc_codes without mismatch samples):
+
+   ====================================  ========  ========  ========
+   Figure                                tt        ss_cold   ff_hot
+   ====================================  ========  ========  ========
+   lowest top plate, mV                  -82.1     -61.3     -97.3
+   kick, mV                              0.145     0.110     0.275
+   residue before decision 8, mV         2.297     2.298     2.370
+   residue before decision 9, mV         2.248     2.267     2.148
+   droop over 90 us, mV                                      0.1396
+   dc_codes, largest code error, LSB     0         0         0
+   smallest residue, decision 9, mV      2.122     2.162     2.032
+   ====================================  ========  ========  ========
+
+   The extracted wiring slows the delay line. In the sampler's block bench at tt sample_d
+   rose 46.6 ns after sample and fell 58.9 ns after it, against 38.6 and 48.2 ns on the
+   schematic and 37.2 and 48.0 ns before the strong reset was added (scratch runs
+   sampler_block_tt, sampler_block_tt_sch and sampler_block_tt_base). The supply energy of
+   one sample cycle in that bench rose from 0.89 pJ to 1.13 pJ on the schematic and
+   1.48 pJ on the extracted cell, about 6 nW at 10 kS/s.
+
+   At tt the power bench read 307.70 nW with the schematic sampler against 306.41 nW before
+   it, duty_power 57.64 against 56.26 nW and sleep 15.58 against 14.96 nW (scratch runs
+   power_tt_sch and power_tt_base). On the extracted sampler it read 320.44 nW and
+   duty_power 59.24 nW (power_tt_ext), but most of that step is not the sampler's. In that
+   run the groups of bits 7 and 6 swapped sides in one time step 45 ns after the clock fell
+   in decision 9 of the warm-up conversion, which the bench does not judge (scratch run
+   power_diag_ext, which saved the bottom plates). That conversion read 511 where 286 is due,
+   and at the next sample cycle the reference drew 3.2 pJ to restore the plates, against
+   0.1 pJ in the other runs. It looks like the integration error of "Register bits lost to
+   the truncation tolerance", here at the default tolerance, which the power deck keeps
+   because it holds no XSPICE device.
+   A scratch copy of the power deck with trtol 1 on the extracted sampler (power_tt_ext_trtol1)
+   converted the warm-up input to 286 and read 310.96 nW, duty_power 58.24 nW and sleep
+   15.56 nW, so the drawn sampler costs about 4.6 nW of the power row and 2.0 nW of
+   duty_power. The committed power deck is unchanged.
+
+Magic's exit status after a script error
+   Magic exits 0 when a layout script stops on a Tcl error, and the pattern rule's test for
+   a non-empty .mag passed on the outputs of the previous run. The rule now deletes them
+   before it runs the script.
+
+Planted reset fault on the drawn cell
+   The converter rows simulate the extracted sampler, so a fault in the schematic alone no
+   longer reaches the droop row, and the layout would not match it. The reset_switch_lvt
+   patch now draws the same lvt device of W 3 and L 0.15 in the layout, and its build remakes
+   the netlists and the layout. In a scratch copy of commit 88daceb with the patch applied,
+   the droop at ff_hot read 19.7 mV on the extracted cell (scratch run droop_ff_hot_fault).
 
 Delay measures in the block bench
    A ``.meas`` threshold written as ``{vdd/2}`` inside ``.control`` is not evaluated, and a
