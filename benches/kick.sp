@@ -116,9 +116,10 @@ while conversion lt 2
 end
 
 * As sampling starts after each conversion, the plates that sat on vref step down to the
-* input and pull their top plate below ground, top_n at 125 us and top_p at 225 us.
+* input and pull their top plate below ground, top_n at 125 us and top_p at 225 us. As sampling
+* ends, at 35 and 135 us, a plate below ground floats and loses held charge to its junctions.
 let lowest = unmeasured
-foreach start 124e-6 224e-6
+foreach start 34.9e-6 124e-6 134.9e-6 224e-6
   let stop = $start + 3e-6
   foreach plate top_p top_n
     let plate_min = unmeasured

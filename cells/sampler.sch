@@ -107,17 +107,17 @@ C {devices/lab_pin.sym} -20 440 0 0 {name=l106 lab=enable}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l107 lab=VSS}
 C {devices/lab_pin.sym} 20 440 0 1 {name=l108 lab=VSS}
 T {disarmed = !(sharp | CLK & armed): set when CLK falls with sample_d high, held through the next rise of CLK} 400 260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 340 0 0 {name=M15 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 340 0 0 {name=M15 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 310 0 1 {name=l109 lab=disarm_p}
 C {devices/lab_pin.sym} 380 340 0 0 {name=l110 lab=sharp}
 C {devices/lab_pin.sym} 420 370 0 1 {name=l111 lab=disarmed}
 C {devices/lab_pin.sym} 420 340 0 1 {name=l112 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 440 0 0 {name=M16 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 440 0 0 {name=M16 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 410 0 1 {name=l113 lab=VDD}
 C {devices/lab_pin.sym} 380 440 0 0 {name=l114 lab=CLK}
 C {devices/lab_pin.sym} 420 470 0 1 {name=l115 lab=disarm_p}
 C {devices/lab_pin.sym} 420 440 0 1 {name=l116 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 540 0 0 {name=M17 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 540 0 0 {name=M17 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 510 0 1 {name=l117 lab=VDD}
 C {devices/lab_pin.sym} 380 540 0 0 {name=l118 lab=armed}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l119 lab=disarm_p}
@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} 820 510 0 1 {name=l129 lab=disarm_n}
 C {devices/lab_pin.sym} 780 540 0 0 {name=l130 lab=armed}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l131 lab=VSS}
 C {devices/lab_pin.sym} 820 540 0 1 {name=l132 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 640 0 0 {name=M21 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 640 0 0 {name=M21 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 610 0 1 {name=l133 lab=VDD}
 C {devices/lab_pin.sym} 380 640 0 0 {name=l134 lab=disarmed}
 C {devices/lab_pin.sym} 420 670 0 1 {name=l135 lab=armed}
@@ -148,12 +148,12 @@ C {devices/lab_pin.sym} 780 640 0 0 {name=l138 lab=disarmed}
 C {devices/lab_pin.sym} 820 670 0 1 {name=l139 lab=VSS}
 C {devices/lab_pin.sym} 820 640 0 1 {name=l140 lab=VSS}
 T {enable = SAMPLE & armed} 1200 260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 340 0 0 {name=M23 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 340 0 0 {name=M23 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 310 0 1 {name=l141 lab=VDD}
 C {devices/lab_pin.sym} 1180 340 0 0 {name=l142 lab=SAMPLE}
 C {devices/lab_pin.sym} 1220 370 0 1 {name=l143 lab=enable_b}
 C {devices/lab_pin.sym} 1220 340 0 1 {name=l144 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 440 0 0 {name=M24 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 440 0 0 {name=M24 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 410 0 1 {name=l145 lab=VDD}
 C {devices/lab_pin.sym} 1180 440 0 0 {name=l146 lab=armed}
 C {devices/lab_pin.sym} 1220 470 0 1 {name=l147 lab=enable_b}
@@ -168,7 +168,7 @@ C {devices/lab_pin.sym} 1620 410 0 1 {name=l153 lab=enable_n}
 C {devices/lab_pin.sym} 1580 440 0 0 {name=l154 lab=armed}
 C {devices/lab_pin.sym} 1620 470 0 1 {name=l155 lab=VSS}
 C {devices/lab_pin.sym} 1620 440 0 1 {name=l156 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 540 0 0 {name=M27 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 540 0 0 {name=M27 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 T {W 1 drives both strong gates, about 70 fF, and 12 fF of wire} 1240 520 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 510 0 1 {name=l157 lab=VDD}
 C {devices/lab_pin.sym} 1180 540 0 0 {name=l158 lab=enable_b}

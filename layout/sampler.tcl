@@ -169,18 +169,18 @@ set x [pair $x n 0.42 0.15 {VSS SAMPLE_D} sharp phvt 1 0.15 {VDD SAMPLE_D} sharp
 
 # disarmed = !(sharp | CLK & armed), armed = !disarmed
 set disarmed_x $x
-set x [pair $x n 0.42 0.15 {VSS disarmed} sharp p 0.42 0.15 {disarm_p disarmed} sharp]
-set x [pair $x n 0.42 0.15 {disarm_n disarmed} CLK p 0.42 0.15 {VDD disarm_p} CLK]
-set x [pair $x n 0.42 0.15 {VSS disarm_n} armed p 0.42 0.15 {VDD disarm_p} armed]
+set x [pair $x n 0.42 0.15 {VSS disarmed} sharp phvt 0.42 0.15 {disarm_p disarmed} sharp]
+set x [pair $x n 0.42 0.15 {disarm_n disarmed} CLK phvt 0.42 0.15 {VDD disarm_p} CLK]
+set x [pair $x n 0.42 0.15 {VSS disarm_n} armed phvt 0.42 0.15 {VDD disarm_p} armed]
 set armed_x $x
-set x [pair $x n 0.42 0.15 {VSS armed} disarmed p 0.42 0.15 {VDD armed} disarmed]
+set x [pair $x n 0.42 0.15 {VSS armed} disarmed phvt 0.42 0.15 {VDD armed} disarmed]
 
 # enable = SAMPLE & armed, driving both strong gates
 set enable_b_x $x
-set x [pair $x n 0.42 0.15 {enable_n enable_b} SAMPLE p 0.42 0.15 {VDD enable_b} SAMPLE]
-set x [pair $x n 0.42 0.15 {VSS enable_n} armed p 0.42 0.15 {VDD enable_b} armed]
+set x [pair $x n 0.42 0.15 {enable_n enable_b} SAMPLE phvt 0.42 0.15 {VDD enable_b} SAMPLE]
+set x [pair $x n 0.42 0.15 {VSS enable_n} armed phvt 0.42 0.15 {VDD enable_b} armed]
 set enable_x $x
-set x [pair $x n 0.42 0.15 {VSS enable} enable_b p 1 0.15 {VDD enable} enable_b]
+set x [pair $x n 0.42 0.15 {VSS enable} enable_b phvt 1 0.15 {VDD enable} enable_b]
 set logic_right [expr {$x - $gap}]
 
 # Feed-throughs, at the left edge of each output's pair

@@ -6,8 +6,9 @@
 + bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 vdd vss
 
 * Wire loads are estimated at 0.1 fF per um of routing, with the lengths of a floorplan sketch
-* that puts the drawn DAC array below a row of muxes and logic. The array's own wiring is
-* extracted with it, so only the runs outside it are estimated here.
+* that puts the drawn DAC array below a row of muxes and logic. The drawn array, comparator,
+* sampler and T-switches are extracted with their own wiring. Every run estimated here lies
+* between blocks, so all of them stay until the core is assembled.
 .param wire_c_per_um = 0.1f
 
 * sequencer lines enter through kit buffers

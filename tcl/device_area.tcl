@@ -5,7 +5,7 @@ package require Tcl 8.6
 set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set kit_lef [file join $pdk_root sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
 set upper_levels {spice/sar_register.spice spice/sar_switches.spice spice/sar9_core.spice}
-set dac_layout build/layout/dac_array.mag
+set drawn_cells {dac_array comparator sampler tswitch}
 
 # A factor on W x L alone would not fit both minimum-size logic and the comparator's long
 # input pair, so each transistor is given a footprint of (W + 0.4)(L + 0.6) um for its
@@ -199,7 +199,10 @@ if {[catch {
         set definitions [read_subcircuits $path $definitions]
     }
     set kit_areas [kit_cell_areas $kit_lef]
-    set dac_size [drawn_area $dac_layout]
+    set drawn_sizes {}
+    foreach cell $drawn_cells {
+        dict set drawn_sizes $cell [drawn_area build/layout/$cell.mag]
+    }
 } message]} {
     puts stderr $message
     exit 1
@@ -213,12 +216,13 @@ if {![dict exists $definitions sar9_core]} {
 set block_names {
     dac_array "DAC array"
     comparator "Comparator"
-    tswitch "Sampling network"
-    sampler "Sampling network"
+    tswitch "T-switches"
+    sampler "Sampler"
     sar_register "Bit register"
     sar_switches "Switch control and bottom-plate switches"
 }
 set blocks {}
+set block_cells {}
 if {[catch {
     foreach instance [dict get $definitions sar9_core] {
         lassign $instance cell params
@@ -226,6 +230,7 @@ if {[catch {
             set name "Sequencer line buffers"
         } elseif {[dict exists $block_names $cell]} {
             set name [dict get $block_names $cell]
+            dict lappend block_cells $name $cell
         } else {
             error "no block for $cell in sar9_core"
         }
@@ -245,10 +250,16 @@ puts [format $format Block Transistors "Kit cells" "W x L" Footprint MIM "Cell a
 puts [format $format "" "" "" um2 um2 um2 um2 um2 ""]
 set total 0.0
 dict for {name totals} $blocks {
-    if {$name eq "DAC array"} {
-        lassign $dac_size width height
-        set area [expr {$width * $height}]
+    set cells [expr {[dict exists $block_cells $name] ? [dict get $block_cells $name] : {}}]
+    set cell [lindex $cells 0]
+    if {$cell in $drawn_cells} {
+        lassign [dict get $drawn_sizes $cell] width height
+        set copies [llength $cells]
+        set area [expr {$copies * $width * $height}]
         set how [format "drawn, %.1f x %.1f um" $width $height]
+        if {$copies > 1} {
+            set how "$how, $copies of them"
+        }
     } else {
         set area [expr {$layout_factor * ([dict get $totals footprint] + [dict get $totals mim]
                                           + [dict get $totals kit_area])}]
