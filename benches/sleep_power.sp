@@ -1,7 +1,8 @@
 * SAR9 sleep power: the whole converter with the routed gate-level sequencer, parked by pd
-.option reltol=1e-4
-* The default trtol stays, as in the static and power benches (design notes, "Register bits
-* lost to the truncation tolerance").
+* At the default trtol of 7 the dout flops took the register's bits 35 ns after a falling
+* clock edge in sleep, with no clock edge of their own (design notes,
+* "Register bits lost to the truncation tolerance"). trtol 1 is what every d_cosim deck runs at.
+.option reltol=1e-4 trtol=1
 .include $ROOT/spice/sar9.spice
 .include $ROOT/spice/sar9_core.spice
 .include $ROOT/spice/sar_register.spice

@@ -228,7 +228,7 @@ meets no rising edge of clk is ignored.
    * - Register
      - Closed, holding the bits of the last or the abandoned conversion
    * - Sampler
-     - Both top plates held on ground by the reset switches
+     - Both top plates held on ground by the weak reset stacks. The strong reset is off
    * - Muxes, T-switches and DAC
      - Every bottom plate on its input bus, and both T-switches on
    * - Reference
@@ -237,9 +237,15 @@ meets no rising edge of clk is ignored.
 No node of the core floats. Each input stays connected to its side of the array, 256 units of
 20.3 fF and the bus, through its T-switch, so after the first few microseconds of sleep it
 draws only leakage, and a source that changes during sleep charges that capacitance. A fast
-step also moves the top plates until the reset switches pull them back. In a trial of the
-literal duty-cycled run, an input step of 0.9 V in 100 ns during sleep took the top plates to
-+0.42 and -0.40 V for about half a microsecond (design notes, "Power-down power").
+step also moves the top plates until the reset switches pull them back, and in sleep only the
+weak reset stacks hold them. In a trial of the literal duty-cycled run, before the strong reset
+was added, an input step of 0.9 V in 100 ns during sleep took the top plates to +0.42 and
+-0.40 V for about half a microsecond (design notes, "Power-down power"). A plate below about
+-0.4 V forward-biases its reset switches' drain junctions. A source that moves during sleep or
+in the second half of cycle 0 should slew no faster than about 1 V/us, which by hand estimate
+keeps the plates within about 50 mV of ground through the weak stacks' 10 kohm. The
+converter's own sampling edges keep the plates above -0.18 V with a 1 kohm source (row
+lowest_top).
 
 When pd falls, the first rising edge of clk after the fall starts the count. The second flop
 takes the fall one edge later, the gate opens in the low phase after it, and the ring leaves
@@ -277,9 +283,9 @@ core_clk.
 Performance
 -----------
 
-Every transistor figure is taken on the extracted DAC array (capacitance only), with the other
-blocks as schematics: leaf cells netlisted from xschem, upper levels in SPICE with estimated
-wire loads. The comparator's noise is an estimate from ``.noise`` at its integration point,
+Every transistor figure is taken on the drawn DAC array, comparator, sampler and T-switches,
+each extracted with capacitance only. The SSI cells are schematics netlisted from xschem, and
+the upper levels are SPICE with estimated wire loads between the blocks. The comparator's noise is an estimate from ``.noise`` at its integration point,
 because ngspice has no periodic noise analysis. Limits are the specification's, except in the rows
 marked as our own, and the margin is the limit less the worst figure. The runs are listed
 under Runs below.
@@ -655,11 +661,13 @@ because sleep and the three cycles of wind-down cost nearly as much as the conve
 Area
 ----
 
-The DAC array is the only drawn block. ``tcl/device_area.tcl`` reads its size from the layout
-and estimates every other block of the core from its netlists. Each transistor is given a
-footprint of (W + 0.4 um)(L + 0.6 um) for its contacted diffusion and poly end caps, and the
-estimate is twice the sum of footprints, MIM plates and kit cell areas (from the kit's LEF), to
-leave room for wells, taps and wiring.
+The DAC array, the comparator, the sampler and the T-switches are drawn, and
+``tcl/device_area.tcl`` reads their sizes from the layouts. It estimates the other blocks of
+the core from their netlists. Each transistor is given a footprint of (W + 0.4 um)(L + 0.6 um)
+for its contacted diffusion and poly end caps, and the estimate is twice the sum of
+footprints, MIM plates and kit cell areas (from the kit's LEF), to leave room for wells, taps
+and wiring. The drawn comparator takes seven times its estimate, since its input pair is a
+cross-quad with dummies and its integration and latch tracks run between shields.
 
 .. list-table::
    :header-rows: 1
@@ -676,23 +684,35 @@ leave room for wells, taps and wiring.
      -
      - 17227
      - drawn, 154.6 x 111.4 um
+   * - Comparator
+     - 29
+     - 0
+     - 66.9
+     - 1604
+     - drawn, 40.7 x 39.4 um
    * - Switch control and bottom-plate switches
      - 458
      - 0
      - 70.9
      - 929
      - estimated
+   * - Sampler
+     - 28
+     - 0
+     - 20.5
+     - 634
+     - drawn, 49.7 x 12.8 um
+   * - T-switches, two
+     - 14
+     - 0
+     - 25.0
+     - 384
+     - drawn, 8.0 x 24.0 um each
    * - Bit register
      - 239
      - 0
      - 15.1
      - 294
-     - estimated
-   * - Comparator
-     - 29
-     - 0
-     - 66.9
-     - 220
      - estimated
    * - Sequencer line buffers
      - 0
@@ -700,23 +720,17 @@ leave room for wells, taps and wiring.
      -
      - 200
      - estimated
-   * - Sampling network (T-switches and sampler)
-     - 26
-     - 0
-     - 22.1
-     - 198
-     - estimated
    * - Core, without the sequencer
      -
      -
      -
-     - 19068
+     - 21272
      -
 
 The sequencer is placed and routed by the flow bench at 30 % utilisation in a core of
 3416 um², of which the cells take 1315 um² and fill the rest (the flow of the CI run of commit
 0c4c5a1). The power-down's synchronisers, clock gate and hold buffers added about 230 um² of
-cells. With it the converter comes to about 22500 um².
+cells. With it the converter comes to about 24700 um².
 
 The array takes 90 % of the core. The estimates only say that the rest of the core is small
 beside it, and they stand until the core is drawn.
@@ -775,8 +789,11 @@ Rate raised from 1 to 10 kS/s
 
 Reset switches built for low leakage
    Each top plate is reset through two stacked nfet_01v8 of W 0.42 um and L 0.5 um. The
-   planted fault reset_switch_lvt puts the T-switch's low-threshold device in that place, and
-   the droop row fails on it.
+   planted fault reset_switch_lvt puts a low-threshold device of W 3 and L 0.15 in that
+   place, and the droop row fails on it. Beside each stack a strong nfet_01v8 of W 8 and L 0.5
+   holds the plate only from the rise of sample to the fall of the clock in cycle 0, while the
+   bottom plates move to the input. Without it the plates fell to about -0.86 V as sampling
+   started. Its off current raises the droop from 0.013 mV to about 0.14 mV.
 
 PMOS-input StrongARM comparator
    Monotonic switching walks the top-plate common mode down to about 2 mV by the last decision
@@ -850,7 +867,7 @@ Runs
      - commit 0c4c5a1
    * - area
      - ``make all``, then ``tclsh tcl/device_area.tcl``
-     - design files of commit 0b593d9
+     - design files of commit 7a1221b
 
 The plots need gnuplot (Debian package gnuplot-nox). ``make plots`` draws all five, and the
 droop, wake and duty-cycle plots run their own simulation when their run folder is missing.

@@ -803,6 +803,13 @@ Drawn sampler
    extracted cell against 16.8 pA on the schematic (scratch run leak_ff_hot_sch), with the
    clock high or low alike, and 2.6 pA before the strong device was added.
 
+Standard-threshold PMOS in the enable logic
+   The arm latch and the enable driver were first drawn with minimum-length pfet_01v8. In
+   sleep the clock is low and armed is clear, so the armed inverter's PMOS and the enable
+   driver's PMOS of W 1 sit off with the whole supply across them, the kind of device that
+   leaked about 20 nA at ff_hot in "Static current". The seven PMOS of that logic are now
+   pfet_01v8_hvt of the same sizes (commit 7a1221b), as in the SSI cells. SLEEP_FF_NOTE
+
 Converter rows on the extracted sampler
    With the sampler's layout key in the converter's configuration (commit 88daceb), the
    kick, droop and dc_codes benches read as follows (scratch folders kick_CORNER_ext,
@@ -1191,6 +1198,20 @@ Register bits lost to the truncation tolerance
    converted every code exactly at ss_cold (ptight_ss_cold, 244.91 nW) and read 306.41 nW at
    tt against 306.74 nW (ptight_tt), in 1,086 s of CPU against 925 s. The static, sleep and
    power decks now all keep the default trtol, and the power bench's 17 % is paid in CI.
+
+   With the comparator, sampler and T-switches drawn, the same error came back at tighter
+   tolerances. In the CI run of commit 7a1221b the sleep bench at tt, at the default trtol of
+   7, read dout 126 in sleep: 35 ns after the clock fell at 50 us, as the register took
+   decision 2, the dout flops took the register's bits with no clock edge of their own. The
+   same deck with trtol 1 held dout at 0 (scratch run s_trtol1, 4 minutes), and so did copies
+   with the schematic comparator or the schematic sampler in place of the drawn one at trtol 7.
+   The sleep deck now runs at trtol 1, as every d_cosim deck does. In the same CI run the
+   dc_codes bench, which runs at trtol 1, lost bit 8 of a closed latch at the rising edge of
+   cycle 8 in mismatch sample 4 and read 107 for code 363. The same deck and netlists stopped
+   at 392 us in place of 900 us, which changes the time steps and nothing else, held the bit
+   (scratch run save). That case stays open in ``signoff/pending``. The power bench's warm-up
+   conversion, which it does not judge, read 511 for 286 in one scratch run on the drawn
+   sampler (see "Converter rows on the extracted sampler"), and it converted 286 in the CI run.
 
 Sequencer
 ---------

@@ -271,13 +271,39 @@ The others stay with the blocks that they concern.
        pfet_01v8_hvt of the same size (see the design notes, "Static current").
      - ``make static-power`` and ``make power-corners`` at the three corners, reported in the
        datasheet's Power section.
+   * - The kick bench still read the lowest top plate at -0.86 V at tt and -0.82 V at ff_hot
+       as sampling started, and the 0.17 LSB loss of held charge at ff_hot near the ends of the
+       range had a mechanism that no run had tested.
+     - minor
+     - The sampler gained a strong reset device beside each weak stack, on from the rise of
+       sample to the fall of the clock in cycle 0, so that it is off half a cycle before the
+       edge that ends sampling (design notes, "Strong reset in the sample cycle"). One kick run
+       with probes at ff_hot on the last design with the slices found the loss: as sample_d
+       fell, the floating top plate of the side whose input sat near 1.19 V dipped to -0.73 V
+       and its drain junctions drained it, while the present design's plates stay within
+       21 mV of ground there (error budget, "Residues without mismatch").
+     - Row lowest_top (kick bench, both plates, start and end of sampling, three corners),
+       which read LOWEST_TT, LOWEST_SS and LOWEST_FF mV in the CI run of CI_COMMIT, the
+       sampler's own row off_leakage, and the droop row.
+   * - Mismatch sample 4 at ss_cold missed the DNL stretch row at 0.694 LSB, since its
+       comparator offset moved 2.7 mV between the common modes of the first and last
+       decisions.
+     - minor
+     - The stretch row has been met since the slower comparator tail. For the drawn
+       comparator, a wider pair and larger integration-node reset switches were tried on the
+       trip bench over 20 seeds at tt. The best cut the offset's sigma at the 2 mV common mode
+       from 2.21 to 1.69 mV but its change over common mode only from 1.03 to 0.97 mV rms,
+       and it was not read against the kick, noise and power rows, so the sizes stay (design
+       notes, "Comparator"). The pair is drawn as a cross-quad with dummies, and the extracted
+       comparator's systematic offset is 0.018 mV.
+     - Rows dnl_stretch and codes_mismatch, and the comparator's own row systematic_offset.
 
-Review of the power-down plan
------------------------------
+Review of the power-down plan and the next drawn blocks
+-------------------------------------------------------
 
 One fresh reviewer read the specification and the plan's Power-down section before the mode
-was built, and worked through its cases by hand. The rows below say how the built mode meets
-each finding.
+was built, and worked through its cases by hand. The rows below say how the built mode and
+the drawn T-switch meet each finding.
 
 .. list-table::
    :header-rows: 1
@@ -326,6 +352,14 @@ each finding.
        as the datasheet states. The benches put pd's edges in the middle of a clock phase.
      - Rows wake_cycles and wake_code from dc_codes at every corner, and the sequencer
        bench's count over its wakes.
+   * - An off-state feedthrough row for the T-switch could not fail, or could not pass, and
+       tested nothing that the converter uses, since no mux reads the bus in the hold.
+     - serious
+     - The T-switch's row is its on-resistance at the input level where it peaks, at ss_cold,
+       at most 3.5 kohm. The switch as first sized read 7.91 kohm there, so its gates were
+       widened to NMOS W 6 and PMOS W 15 (design notes, "SSI cells and T-switch").
+     - The T-switch configuration's row on_resistance, 2.89 kohm at 0.86 V on the extracted
+       switch, and the code and ripple rows on it.
 
 Review of the CI-time work
 --------------------------
@@ -414,3 +448,52 @@ on the kit.
      - minor
      - The cell is gone from the project. The plan's Layout section is to drop it.
      - None in the project.
+
+Review of the strong top-plate reset
+------------------------------------
+
+One fresh reviewer read the specification, the plan and a description of the sampler's strong
+reset as a change to the plan, and worked its cases by hand and with small decks of its own on
+the kit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - rst_n asserted in the clock's low phase sends the ring to its sampling state, so sample
+       rises with the clock low. The latch that arms the strong reset then clears as soon as
+       sample_d rises, a few gate delays into the bottom plates' step, and the plate falls to
+       about -0.65 to -0.82 V as before the change, once for each such reset.
+     - minor
+     - Not built. The reviewer's fix clears the arm on the clock's falling edge with a flop
+       in place of the level-sensitive latch. A reset in mid-conversion is rare in use, and
+       each one drives the junctions as every conversion did before the change.
+     - None. No bench asserts rst_n in the low phase and reads the top plates.
+   * - An input that steps while sample_d is high and the strong reset is off, in the second
+       half of cycle 0, in sleep or with the clock stopped low, meets only the weak stacks,
+       and a full-scale step takes the plate to about -0.65 to -0.78 V at ff_hot.
+     - question
+     - The datasheet states that the figures hold for inputs that move no faster than a
+       full-scale 5 kHz sine through the 1 kohm source, and what a step during sleep does to
+       the top plates.
+     - The datasheet's Power-down section.
+   * - The strong devices, the arm latch and the wider T-switch add about 3 to 4 nW at tt that
+       no budget line carries.
+     - minor
+     - The power row was read again on the drawn blocks. Most of the rise came from the drawn
+       comparator's wiring, not from the sampler (design notes, "Converter rows on the drawn
+       cell" under Comparator, and "Converter rows on the extracted sampler").
+     - Rows power and duty_power.
+   * - The limit of -180 mV on lowest_top compared a forward current of a 14 ns dip, while
+       the reset is on, with the hold leakage of a floating plate over 90 us. A limit set on
+       the charge pushed into the substrate would sit near -0.4 V, and the figure rests on
+       the bench's 1 kohm source.
+     - question
+     - The limit stays at -180 mV as a margin, and its comment now says so. The figure
+       covers both plates at the start and the end of sampling, for the code 2 to 509
+       reversal and back, and the datasheet names the 1 kohm source as its condition.
+     - Row lowest_top.
