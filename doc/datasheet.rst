@@ -2,7 +2,7 @@ SAR9 datasheet
 ==============
 
 SAR9 is a 9-bit differential successive-approximation ADC for SKY130, delivered as hard IP for
-a wearable biosignal chip. It converts at 10 kS/s from a 100 kHz clock and draws 306 nW from
+a wearable biosignal chip. It converts at 10 kS/s from a 100 kHz clock and draws 340 nW from
 its 1.8 V supply and its 1.2 V reference at the typical corner. Full scale is ±1.2 V
 differential, so one LSB is 4.6875 mV. The input is sampled on the bottom plates of a
 binary-weighted array of 256 MIM units a side, which is switched monotonically between ground
@@ -308,47 +308,47 @@ under Runs below.
      - 0
      - 0
      - 1 LSB
-     - extracted
+     - drawn blocks
      - CI
    * - The same, five fixed mismatch seeds, untrimmed
      - 2 LSB
-     - 1
+     - 256 (open, see below)
      -
      -
-     - 1 LSB
-     - extracted
+     - missed
+     - drawn blocks
      - CI
    * - Power from supply and reference at 10 kS/s
      - 400 nW
-     - 306.41
+     - 340.03
      -
      -
-     - 93.59 nW
-     - extracted, routed gate-level sequencer
+     - 59.97 nW
+     - drawn blocks, routed gate-level sequencer
      - CI
    * - Power in sleep, clock running (nW, own row)
      - 20 at tt
-     - 14.93
-     - 9.03
-     - 263.13
-     - 5.07 nW at tt
-     - extracted, routed gate-level sequencer
+     - 14.95
+     - 9.05
+     - 262.87
+     - 5.05 nW at tt
+     - drawn blocks, routed gate-level sequencer
      - CI
    * - Power at 1 kS/s with pd between conversions (nW, own row)
      - 60
-     - 56.26
+     - 61.38
      -
      -
-     - 3.74 nW
-     - extracted, routed gate-level sequencer
+     - missed by 1.38 nW (open)
+     - drawn blocks, routed gate-level sequencer
      - CI
    * - Differential droop over the 90 us hold near full scale
      - 2 mV
      -
      -
-     - 0.0128
-     - 1.99 mV
-     - extracted
+     - 0.0266
+     - 1.97 mV
+     - drawn blocks
      - CI
    * - Largest code shift under 100 mV supply ripple
      - 1 LSB
@@ -356,7 +356,7 @@ under Runs below.
      - 0
      - 0
      - 1 LSB
-     - extracted
+     - drawn blocks
      - CI
    * - Shift of the mean of four codes under ripple
      - 0.5 LSB
@@ -364,7 +364,7 @@ under Runs below.
      - 0
      - 0
      - 0.5 LSB
-     - extracted
+     - drawn blocks
      - CI
    * - Ripple-free codes 254 to 257 in order (own row)
      - yes
@@ -372,31 +372,39 @@ under Runs below.
      - yes
      - yes
      -
-     - extracted
+     - drawn blocks
      - CI
    * - Comparator input-referred noise (mV rms)
      - 1.0
-     - 0.157
-     - 0.140
-     - 0.187
-     - 0.81
-     - schematic
+     - 0.132
+     - 0.111
+     - 0.151
+     - 0.85
+     - drawn blocks
      - CI
    * - Comparator kick on the top plates (mV, own row)
      - 0.5
-     - 0.143
-     - 0.107
-     - 0.275
-     - 0.22
-     - extracted
+     - 0.169
+     - 0.132
+     - 0.272
+     - 0.23
+     - drawn blocks
      - CI
    * - The same at ss, -20 C and 1.98 V (mV, own row)
      - 0.5
      -
-     - 0.164
+     - 0.197
      -
-     - 0.34
-     - extracted
+     - 0.30
+     - drawn blocks
+     - CI
+   * - Lowest top plate as sampling starts and ends (mV, own row)
+     - -180
+     - -100.6
+     - -77.8
+     - -116.0
+     - 64 mV
+     - drawn blocks, 1 kohm source
      - CI
    * - DAC group weight error (LSB, own row)
      - 0.1
@@ -406,12 +414,36 @@ under Runs below.
      - 0.082
      - extracted array alone
      - CI
+   * - Comparator trip point without mismatch, 2 mV and 0.55 V common modes (mV, own row)
+     - 0.2
+     - 0.018
+     - 0.018
+     - 0.018
+     - 0.18
+     - extracted comparator alone
+     - CI
+   * - Off leakage from a top plate held at 1.15 V (pA, own row)
+     - 60
+     -
+     -
+     - 18.17
+     - 41.8
+     - extracted sampler alone
+     - CI
+   * - T-switch on-resistance at its peak, 0.86 V (kohm, own row)
+     - 3.5
+     -
+     - 2.89
+     -
+     - 0.61
+     - extracted T-switch alone
+     - CI
    * - SNDR at -0.5 dBFS, 3916.015625 Hz, lowest of five seeds (dB)
      - 52 (54 stretch)
      -
-     - 55.30
+     - 55.27
      -
-     - 3.30 dB
+     - 3.27 dB
      - model
      - CI
    * - SNDR, the same record without mismatch (dB, own row)
@@ -425,9 +457,9 @@ under Runs below.
    * - DNL, largest of five seeds (LSB, stretch)
      - 0.5
      -
-     - 0.346
+     - 0.412
      -
-     - 0.15 LSB
+     - 0.088 LSB
      - model
      - CI
    * - Model codes against transistor codes, eight inputs
@@ -436,7 +468,7 @@ under Runs below.
      - 0
      - 0
      - 1 LSB
-     - model, and extracted in the same dc_codes run
+     - model, and the drawn blocks in the same dc_codes run
      - CI
    * - Code error of the first conversion after pd falls (LSB, own row)
      - 1
@@ -444,7 +476,7 @@ under Runs below.
      - 0
      - 0
      - 1 LSB
-     - extracted
+     - drawn blocks
      - CI
    * - Cycles from the first rising edge after pd falls to done (own row)
      - 11 or 12
@@ -452,7 +484,7 @@ under Runs below.
      - 11
      - 11
      -
-     - extracted, sequencer in Icarus
+     - drawn blocks, sequencer in Icarus
      - CI
    * - Sequencer bench failures, reset test unknown outputs
      - 0
@@ -473,9 +505,9 @@ under Runs below.
 
 The model's figures come from the real-number model with the comparator's offset and noise,
 the group capacitances and the leakage taken from block simulations at ss_cold for each of
-the five mismatch seeds (``doc/model.rst``). The five SNDR figures lie between 55.30 and
-55.43 dB, against 55.4 dB for an ideal 9-bit converter. The DNL of the five seeds reads 0.05
-to 0.35 LSB. Before the comparator's tail was lengthened, one seed read 0.704 LSB at the MSB
+the five mismatch seeds (``doc/model.rst``). The five SNDR figures lie between 55.27 and
+55.45 dB, against 55.4 dB for an ideal 9-bit converter. The DNL of the five seeds reads 0.09
+to 0.41 LSB. Before the comparator's tail was lengthened, one seed read 0.704 LSB at the MSB
 transition, because that sample's comparator offset moved by 2.7 mV between the common modes
 of the first and the last decisions. The flow's slack is taken at the kit's
 ss, 1.60 V, -40 C and ff, 1.95 V, -40 C views with a 5 % derate, since the kit has no views at
@@ -485,15 +517,20 @@ The rows marked as our own are not in the specification. The kick row holds the 
 0.1 LSB share for the comparator's turn-on, the group weight row the budget's share for the
 drawn array, and the ordered-codes row catches a last capacitor that never moves, which the
 code rows alone would pass. The second kick row holds the kick at the crossing of the supply
-range where the bottom-plate switches once parted most. In the mismatch run one seed converted
-all eight inputs 1 LSB low, one seven of them 1 LSB high and one a single input 1 LSB low, as
-an input offset of a few millivolts does, and the other two converted them exactly. The wake
-conversion, the first of the eight, carries the same offset, and read 1 LSB off in the first
-two of those seeds. The sleep row holds the plan's budget for the mode at tt and is printed
+range where the bottom-plate switches once parted most. The lowest-top row keeps the reset
+switches' drain junctions from conducting as sampling starts and ends, and the three block
+rows come from the drawn blocks' own configurations. In the mismatch run one seed converted
+all eight inputs 1 LSB high, as an input offset of a few millivolts does, and three converted
+them exactly. The fourth seed converted seven exactly and read code 363 as 107, because bit
+8's closed register latch let go at the rising edge of cycle 8. The same deck run to an
+earlier stop time held it, so we take it for a solver error, and the row stays open until it
+is mended. The duty-cycled row misses by 1.38 nW since the drawn comparator's wiring added
+about 2.3 pJ a conversion, and it stays open too. The sleep row holds the plan's budget for the mode at tt and is printed
 at the other corners, where leakage dominates at ff_hot (see Power). The duty-cycled row is
 computed from the power bench's own run, as the Power section explains.
 
-The droop run below was made again for its waveform and printed the same 0.0128 mV as CI.
+The droop run below was made on the design files of commit 607bb32, before the strong reset,
+for its waveform, and printed the same 0.0128 mV as the CI run of that time.
 The first 4 us of the trace carry the simulator's point-to-point ringing of about 1 uV while
 the clock is high, and the step of 5 uV at 4 us comes as the comparator's clock rises, after
 which the difference falls smoothly.
@@ -504,7 +541,9 @@ which the difference falls smoothly.
 The model's spectrum below is that of the seed with the lowest SNDR (sample 5 at ss_cold), and
 its linearity that of the seed with the largest DNL (sample 3), both from the CI run of commit
 607bb32. The CI run of commit 0c4c5a1 gave the same lowest SNDR and largest DNL, from the
-same two seeds.
+same two seeds. With the drawn blocks the lowest SNDR, 55.27 dB, comes from sample 3 and the
+largest DNL, 0.412 LSB, from sample 4 (CI run of commit 5c8a049), and the plots were not
+drawn again.
 
 .. image:: model_spectrum_ss_cold.png
    :width: 640px
@@ -516,8 +555,11 @@ Power
 -----
 
 The converter draws from its supply and its reference. Every figure here comes from the whole
-converter at transistor level, with the extracted DAC array, the leaf cells as schematics and
-the sequencer as the flow routed it, in kit cells. Running power is the average over four
+converter at transistor level, with the sequencer as the flow routed it, in kit cells. The
+figures at tt come from the CI run with the drawn DAC array, comparator, sampler and
+T-switches. Those at ss_cold and ff_hot, and the static power, come from runs on the design
+files of commit 0c4c5a1, before the three blocks were drawn, except where the table names
+another run. Running power is the average over four
 whole conversions of the power bench at 10 kS/s, from the first rise of sample to the fifth.
 Sleep power comes from the sleep bench, which raises pd in cycle 1 of a conversion and reads
 the rails over four whole cycles of sleep with the clock running. Static power comes from the
@@ -575,17 +617,18 @@ conversion the same muxes leak through one such device each, which is why sleep 
 the static power at that corner.
 
 The power bench raises pd 2.5 us after done rises at the end of its window, the usual way to
-duty-cycle, and runs on into sleep. From that run at tt, one conversion takes
-30.64 pJ, the three cycles from the fall of done to the closed gate take
-12.61 pJ, and sleep draws 14.96 nW. With one conversion every period T and pd
+duty-cycle, and runs on into sleep. From that run at tt in CI, one conversion takes
+34.00 pJ, the three cycles from the fall of done to the closed gate take
+14.34 pJ, and sleep draws 14.99 nW. With one conversion every period T and pd
 high for the rest of it, the average power is
 
     P = (E_conversion + E_wind_down + P_sleep (T - 13 clock cycles)) / T,
 
-which at 1 kS/s gives 56.26 nW, the duty_power row of our own (at most 60 nW). The literal
-run of one conversion a millisecond, ``make duty-power``, read 56.37 nW over a whole period
-with both its codes exact, 0.2 % above the computed figure. The power bench at ss_cold and
-ff_hot gives 43.32 and 300.16 nW by the same formula. The plot below takes the same
+which at 1 kS/s gives 61.38 nW against the 60 nW of the duty_power row of our own, which is
+therefore open. On the design files of commit 0c4c5a1, before the comparator, sampler and
+T-switches were drawn, the same formula gave 56.26 nW, the literal run of one conversion a
+millisecond, ``make duty-power``, read 56.37 nW over a whole period with both its codes
+exact, and the power bench at ss_cold and ff_hot gave 43.32 and 300.16 nW. The plot below takes the same
 formula from 10 S/s up to 7.7 kS/s, where the 13 running cycles fill the period, and marks the
 running power at 10 kS/s. It is computed from the measured energies and sleep power, not
 simulated at each rate. Below about 100 S/s the average is within a few nanowatts of the sleep
@@ -605,7 +648,8 @@ Power by block
 
 The breakdown bench runs the power deck on copies of the upper levels in which every block
 draws from vdd, and every mux from vref, through its own 0 V source, and it checks that the
-parts add up to the rails' power. At tt it read 305.04 nW from the rails, and the parts add
+parts add up to the rails' power. It was run on the design files of commit 0c4c5a1, before the
+comparator, sampler and T-switches were drawn. At tt it read 305.04 nW from the rails, and the parts add
 up to 305.05 nW. The rails read 1.4 nW below the power row's run, which has no such sources.
 
 .. list-table::
@@ -651,11 +695,11 @@ The Walden figure of merit is
 
 where P is the running power at tt and fs is 10 kS/s. The SNDR is the model's at ss_cold, so
 the figure combines the typical corner's power with the slow corner's SNDR. With the lowest
-SNDR of the five seeds, 55.30 dB, ENOB is 8.89 bits and the figure of merit is 64.4 fJ a
-conversion step. The best seed, 55.43 dB, gives 63.5 fJ.
+SNDR of the five seeds, 55.27 dB, ENOB is 8.89 bits and the figure of merit is 71.7 fJ a
+conversion step. The best seed, 55.45 dB, gives 70.3 fJ.
 
-Duty-cycled at 1 kS/s, with the 56.26 nW of the duty_power row and the same lowest SNDR,
-the figure of merit is 118.3 fJ a conversion step. It is about twice the running figure,
+Duty-cycled at 1 kS/s, with the 61.38 nW of the duty_power row and the same lowest SNDR,
+the figure of merit is 129.5 fJ a conversion step. It is about twice the running figure,
 because sleep and the three cycles of wind-down cost nearly as much as the conversion itself.
 
 Area
@@ -793,7 +837,7 @@ Reset switches built for low leakage
    place, and the droop row fails on it. Beside each stack a strong nfet_01v8 of W 8 and L 0.5
    holds the plate only from the rise of sample to the fall of the clock in cycle 0, while the
    bottom plates move to the input. Without it the plates fell to about -0.86 V as sampling
-   started. Its off current raises the droop from 0.013 mV to about 0.14 mV.
+   started. Its off current raises the droop at ff_hot from 0.013 to 0.027 mV.
 
 PMOS-input StrongARM comparator
    Monotonic switching walks the top-plate common mode down to about 2 mV by the last decision
@@ -833,10 +877,10 @@ Runs
      - Command
      - Design
    * - CI
-     - ``.ci/run`` on a clean clone, which runs ``signoff run signoff/sar9.toml`` and
-       ``signoff run signoff/dac_array.toml`` at tt, ss_cold and ff_hot, five mismatch seeds
-       at tt for the code rows, and five and one without mismatch at ss_cold for the model rows
-     - commit 0c4c5a1
+     - ``.ci/run`` on a clean clone, which runs ``signoff run`` on ``signoff/sar9.toml`` at tt,
+       ss_cold and ff_hot, five mismatch seeds at tt for the code rows, and five and one without
+       mismatch at ss_cold for the model rows, and on the configurations of the four drawn blocks
+     - commit 5c8a049
    * - input_common_mode
      - ``signoff sim signoff/sar9.toml input_common_mode --corner tt --out
        build/signoff/sheet_input_common_mode``
@@ -864,7 +908,7 @@ Runs
      - design files of commit 0c4c5a1
    * - wake and duty-cycle pictures
      - ``make plot-wake plot-duty``, on copies of the CI run's dc_codes and power folders at tt
-     - commit 0c4c5a1
+     - commit 5c8a049
    * - area
      - ``make all``, then ``tclsh tcl/device_area.tcl``
      - design files of commit 7a1221b

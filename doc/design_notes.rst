@@ -808,7 +808,9 @@ Standard-threshold PMOS in the enable logic
    sleep the clock is low and armed is clear, so the armed inverter's PMOS and the enable
    driver's PMOS of W 1 sit off with the whole supply across them, the kind of device that
    leaked about 20 nA at ff_hot in "Static current". The seven PMOS of that logic are now
-   pfet_01v8_hvt of the same sizes (commit 7a1221b), as in the SSI cells. SLEEP_FF_NOTE
+   pfet_01v8_hvt of the same sizes (commit 7a1221b), as in the SSI cells.
+   In the CI run of that commit the sleep bench read 263.29 nW at ff_hot against 263.13 nW
+   before the strong reset. The logic was not run with standard-threshold PMOS at ff_hot.
 
 Converter rows on the extracted sampler
    With the sampler's layout key in the converter's configuration (commit 88daceb), the

@@ -283,7 +283,7 @@ The others stay with the blocks that they concern.
        and its drain junctions drained it, while the present design's plates stay within
        21 mV of ground there (error budget, "Residues without mismatch").
      - Row lowest_top (kick bench, both plates, start and end of sampling, three corners),
-       which read LOWEST_TT, LOWEST_SS and LOWEST_FF mV in the CI run of CI_COMMIT, the
+       which read -100.6, -77.8 and -116.0 mV in the CI runs of 7a1221b and 5c8a049, the
        sampler's own row off_leakage, and the droop row.
    * - Mismatch sample 4 at ss_cold missed the DNL stretch row at 0.694 LSB, since its
        comparator offset moved 2.7 mV between the common modes of the first and last

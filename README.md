@@ -6,8 +6,9 @@ its 1.8 V supply and its 1.2 V reference. Full scale is ±1.2 V differential, so
 4.6875 mV. The bit register and the bottom-plate switch control are soft-supply inverters
 (SSI, Y = !A & B), after the maximal-simplicity SAR of the soft-supply inverter thesis. SKY130
 has no high-threshold NMOS, so the rate is 10 kS/s rather than 1 kS/s, which bounds the hold to
-90 us, and the top-plate reset switches are built for low leakage. The DAC unit array is drawn
-as a common-centroid array in Magic, and every row that uses it runs on its extracted netlist.
+90 us, and the top-plate reset switches are built for low leakage. The DAC unit array, the
+comparator, the sampler and the two T-switches are drawn in Magic, and every row runs on their
+extracted netlists.
 
 ## Block diagram
 
@@ -34,54 +35,71 @@ the switch state.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 0c4c5a1, which
-ran `signoff run` on both configurations and ended SIGNOFF PASS on each. A second clean-clone
-run, of commit d10aef1, came after the power posts were made to share one window average
-with the static bench and one line of the sequencer was rewritten with its gate and routed
-netlists unchanged. It ended SIGNOFF PASS on both configurations in 28 minutes with every
-figure the same. The commits after d10aef1 change documents and the pending list only. In every transistor row the DAC unit array is the
-drawn one, extracted with capacitance only, and the other blocks are their schematics (leaf
-cells netlisted by xschem, upper levels in SPICE with estimated wire loads outside the
-array). The margin is the limit less the worst figure, in the row's unit.
+The figures below come from one run of `.ci/run` on a clean clone of commit 5c8a049, which
+ran `signoff run` on the five configurations. The converter's configuration ended SIGNOFF OPEN,
+with the two rows marked open below in `signoff/pending`, and the four drawn blocks'
+configurations ended SIGNOFF PASS. Only SIGNOFF PASS is signed off. In every transistor row the DAC
+unit array, the comparator, the sampler and the T-switches are the drawn ones, extracted with
+capacitance only, and the SSI cells are their schematics (netlisted by xschem), with the upper
+levels in SPICE and estimated wire loads between the blocks. The run of commit 7a1221b, the
+first with all four blocks drawn, gave the same figures except sleep_power (see below). The
+margin is the limit less the worst figure, in the row's unit. Rows still open are marked, and
+`signoff/pending` gives the reason for each.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin | Source |
 |---|---|---|---|---|---|---|
-| function_tt: largest code error, eight DC inputs | 1 LSB | 0 | | | 1 LSB | dc_codes, extracted DAC |
-| codes: the same at every corner | 1 LSB | 0 | 0 | 0 | 1 LSB | dc_codes, extracted DAC |
-| codes_mismatch: five fixed seeds, untrimmed | 2 LSB | 1 (0 in three samples) | | | 1 LSB | dc_codes, extracted DAC |
-| power: supply and reference at 10 kS/s | 400 nW | 306.41 | | | 93.59 nW | power, extracted DAC, routed gate-level sequencer |
-| droop: 90 us hold near full scale | 2 mV | | | 0.0128 | 1.99 mV | droop, extracted DAC |
-| ripple_code: largest code shift | 1 LSB | 0 | 0 | 0 | 1 LSB | ripple, extracted DAC |
-| ripple_mean: shift of the mean of four codes | 0.5 LSB | 0 | 0 | 0 | 0.5 LSB | ripple, extracted DAC |
-| ripple_successive: clean codes 254 to 257 in order | at least 1 | 1 | 1 | 1 | 0 (a yes or no figure) | ripple, extracted DAC |
-| comparator_noise: input-referred, .noise estimate | 1.0 mV rms | 0.157 | 0.140 | 0.187 | 0.81 mV rms | comparator_noise, schematic |
-| kick: differential top-plate kick | 0.5 mV | 0.143 | 0.107 | 0.275 | 0.22 mV | kick, extracted DAC |
-| kick_high_supply: the same at ss, -20 C, 1.98 V | 0.5 mV | | 0.164 | | 0.34 mV | kick, extracted DAC |
-| group_weights (dac_array): differential group weight error | 0.1 LSB | 0.0151 | 0.0128 | 0.0180 | 0.082 LSB | dac_array_weights, extracted array alone |
-| sndr: -0.5 dBFS sine, 1024 points, five seeds | 52 dB | | 55.30 (lowest) | | 3.30 dB | model, block parameters from the extracted DAC |
-| sndr_stretch | 54 dB | | 55.30 | | 1.30 dB | model |
+| function_tt: largest code error, eight DC inputs | 1 LSB | 0 | | | 1 LSB | dc_codes |
+| codes: the same at every corner | 1 LSB | 0 | 0 | 0 | 1 LSB | dc_codes |
+| codes_mismatch: five fixed seeds, untrimmed (open) | 2 LSB | 256 in sample 4, 1 in sample 2, 0 in three | | | missed | dc_codes |
+| power: supply and reference at 10 kS/s | 400 nW | 340.03 | | | 59.97 nW | power, routed gate-level sequencer |
+| droop: 90 us hold near full scale | 2 mV | | | 0.0266 | 1.97 mV | droop |
+| ripple_code: largest code shift | 1 LSB | 0 | 0 | 0 | 1 LSB | ripple |
+| ripple_mean: shift of the mean of four codes | 0.5 LSB | 0 | 0 | 0 | 0.5 LSB | ripple |
+| ripple_successive: clean codes 254 to 257 in order | at least 1 | 1 | 1 | 1 | 0 (a yes or no figure) | ripple |
+| comparator_noise: input-referred, .noise estimate | 1.0 mV rms | 0.132 | 0.111 | 0.151 | 0.85 mV rms | comparator_noise |
+| kick: differential top-plate kick | 0.5 mV | 0.169 | 0.132 | 0.272 | 0.23 mV | kick |
+| kick_high_supply: the same at ss, -20 C, 1.98 V | 0.5 mV | | 0.197 | | 0.30 mV | kick |
+| lowest_top: lowest top plate as sampling starts and ends | -180 mV | -100.6 | -77.8 | -116.0 | 64 mV | kick |
+| sndr: -0.5 dBFS sine, 1024 points, five seeds | 52 dB | | 55.27 (lowest) | | 3.27 dB | model, block parameters from the drawn blocks |
+| sndr_stretch | 54 dB | | 55.27 | | 1.27 dB | model |
 | sndr_no_mismatch: the same record without mismatch | 52 dB | | 55.32 | | 3.32 dB | model |
-| dnl_stretch: largest DNL, five seeds | 0.5 LSB | | 0.346 | | 0.15 LSB | model |
-| model_agreement: model against transistor codes | 1 LSB | 0 | 0 | 0 | 1 LSB | dc_codes, the model on the same inputs, extracted DAC |
-| wake_code: first conversion after pd falls | 1 LSB | 0 | 0 | 0 | 1 LSB | dc_codes, extracted DAC |
+| dnl_stretch: largest DNL, five seeds | 0.5 LSB | | 0.412 | | 0.088 LSB | model |
+| model_agreement: model against transistor codes | 1 LSB | 0 | 0 | 0 | 1 LSB | dc_codes, the model on the same inputs |
+| wake_code: first conversion after pd falls | 1 LSB | 0 | 0 | 0 | 1 LSB | dc_codes |
 | wake_cycles: first rising edge after pd falls to done | 11 to 12 | 11 | 11 | 11 | | dc_codes, sequencer in Icarus |
-| sleep_power: supply and reference in sleep, clock running | 20 nW at tt | 14.93 | | | 5.07 nW | sleep_power, extracted DAC, routed gate-level sequencer |
-| sleep_power_corners: the same, printed only | 20 nW | | 9.03 | 263.13 | missed at ff_hot | sleep_power |
-| duty_power: one conversion a millisecond, pd high between | 60 nW | 56.26 | | | 3.74 nW | power, computed from its energy per conversion, wind-down and sleep |
+| sleep_power: supply and reference in sleep, clock running | 20 nW at tt | 14.95 | | | 5.05 nW | sleep_power, routed gate-level sequencer |
+| sleep_power_corners: the same, printed only | 20 nW | | 9.05 | 262.87 | missed at ff_hot | sleep_power |
+| duty_power: one conversion a millisecond, pd high between (open) | 60 nW | 61.38 | | | missed by 1.38 nW | power, computed from its energy per conversion, wind-down and sleep |
 | sequencer_bench: mismatched checks | 0 | 0 | | | | RTL in the ideal model |
 | sequencer_reset: unknown outputs after reset | 0 | 0 | | | | RTL and gate netlist |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 6.503, 0.077 | | | 6.503 ns, 0.077 ns | OpenROAD flow, kit's slow and fast views |
+| group_weights (dac_array): differential group weight error | 0.1 LSB | 0.0151 | 0.0128 | 0.0180 | 0.082 LSB | dac_array_weights, extracted array alone |
+| systematic_offset (comparator): trip point without mismatch | 0.2 mV | 0.018 | 0.018 | 0.018 | 0.18 mV | comparator_systematic, extracted comparator alone |
+| off_leakage (sampler): top plate held at 1.15 V | 60 pA | | | 18.17 | 41.8 pA | sampler_leakage, extracted sampler alone |
+| on_resistance (tswitch): peak over the input range | 3.5 kohm | | 2.89 at 0.86 V | | 0.61 kohm | tswitch_ron, extracted switch alone |
 
-In the mismatch row, sample 4 converted all eight inputs 1 LSB low, sample 5 seven of them
-1 LSB high and sample 3 one of them 1 LSB low, which is what an input offset of a few
-millivolts gives, and the other two converted them exactly. The first of the eight is the
-wake conversion, which read 1 LSB off in samples 4 and 5 with the rest of their codes.
+The mismatch row's sample 4 converted code 363 as 107. Bit 8's register latch, closed since
+the first decision, let go at the rising edge of cycle 8, and the same deck and netlists run
+to an earlier stop time held it, so we take it for the integration error met before in the
+closed SSI latches (design notes, "Register bits lost to the truncation tolerance"). It is
+open until a setting or a change of the latch holds it in every run. The sleep deck met the
+same kind of error in the dout flops in the run of 7a1221b and now runs at trtol 1. The
+duty_power row misses by 1.38 nW, because the drawn comparator's wiring added about 2.3 pJ a
+conversion. With the drawn blocks the kick rose at tt from 0.143 to 0.169 mV, the noise fell
+to 0.132 mV rms with the larger integration-node capacitance, and the comparator's decision at
+ss_cold and a 0.55 V common mode slowed from 0.24 to 0.49 us, inside the 5 us half cycle.
+
+With the drawn blocks the mismatch samples are new draws, since the kit's mismatch is drawn
+in device order. Sample 2 converted all eight inputs 1 LSB high, which is what an input offset
+of a few millivolts gives, sample 4 converted seven exactly and lost bit 8 in the eighth, and
+the other three converted them exactly. The first of the eight is the wake conversion.
 
 The model rows run the real-number model (`rtl/sar9_model.sv`, described in
 `doc/model.rst`) with parameters from block simulations at the same corner and seed. The
-DNL stretch row, once missed in one seed of five at 0.704 LSB, is now met. Its miss came from
-a comparator offset that moved by 2.7 mV between the common modes of the first and the last
-decisions, and the slower comparator tail of the power work narrowed that shift. The row
+DNL stretch row, once missed in one seed of five at 0.704 LSB, is met at 0.412 LSB. Its miss
+came from a comparator offset that moved by 2.7 mV between the common modes of the first and
+the last decisions. Larger pair and reset devices tried for the drawn comparator narrowed the
+offset's spread but not that shift, so its sizes stay (design notes, "Comparator"). The row
 sndr_no_mismatch is our own. It takes the sndr row's record once with the
 block parameters of ss_cold without mismatch, and the planted comparator fault is aimed at
 it, since one model run catches the fault where the sndr row takes five.
@@ -91,20 +109,29 @@ model's block decks and the model on the same eight inputs, which gives the mode
 row from the same run. At the mismatch samples it runs the transistors alone, because the
 block decks draw their own mismatch and not the converter's. Beside the codes it prints the
 largest difference between the model's and the transistors' top-plate difference before
-decision 9. It read 0.020, 0.013 and 0.042 mV at tt, ss_cold and ff_hot. Before the power
+decision 9. It read 0.029, 0.024 and 0.112 mV at tt, ss_cold and ff_hot. Before the power
 work it read up to 0.77 mV at the code 2 and code 509 inputs, where the transistors lost held
-charge while sampling, and that loss left with the bottom_switch slices (`doc/model.rst`). The sequencer rows come from an Icarus bench that checks every output on every
+charge while sampling. A kick run with probes traced that loss to a floating top plate that
+the bottom_switch slices pulled to -0.73 V as sampling ended (`doc/error_budget.rst`). The
+sequencer rows come from an Icarus bench that checks every output on every
 cycle around the model, a reset test on the RTL and on the gate netlist, and the kit's stock
 OpenROAD flow, timed at the kit's ss, 1.60 V, -40 C and ff, 1.95 V, -40 C views with a 5 %
 derate. The datasheet is `doc/datasheet.rst`.
 The smallest residue before decision 9, which dc_codes prints beside the code error, ranged
-from 2.03 to 2.24 mV over the five samples.
+from 2.06 to 2.15 mV over the five samples.
 
 The kick row is our own. It holds the differential top-plate kick during the comparator's
 integration in decisions 8 and 9 of the code 2 and code 509 conversions to the error
 budget's share of 0.1 LSB (`doc/error_budget.rst`). The row kick_high_supply holds the same
 figure at ss, -20 C and 1.98 V, the crossing of the supply range where the bottom-plate
 switches once parted most.
+
+The row lowest_top is our own too. As sampling starts, the bottom plates that sat on vref step
+down to the input, and a top plate held only by the weak reset stacks fell to -0.86 V, which
+forward-biases the reset switches' drain junctions. The sampler now holds each plate through a
+strong device from the rise of sample to the fall of the clock in cycle 0, and the row holds
+the lowest plate over the start and the end of sampling, after both code reversals, above
+-180 mV, where the plate's drain junctions pass about 40 pA at ff_hot.
 
 The power-down mode stops the converter between conversions. pd is taken through two flops
 on the free-running clock, the ring is sent back to its sampling state, and the kit clock gate
@@ -120,11 +147,20 @@ At ff_hot sleep reads 263 nW, most of it leakage in the muxes, and the stretch r
 it stands in `signoff/pending`. The datasheet gives the states in sleep, the wake timing and
 the power against conversion rate.
 
-The drawn array (`layout/dac_array.tcl`, picture in `doc/dac_array_layout.png`) is 154.6 by
-111.4 um, two interleaved 256-unit arrays of 3 by 3 um cap_mim_m3_1 units in a ring of
-dummies. `signoff run signoff/dac_array.toml` found no DRC error and matched its LVS, and
-its row group_weights reads the largest error of a group's differential weight on the
-extracted array.
+Four blocks are drawn, each by one Magic script with its own configuration of kind analog,
+which checks DRC in KLayout and Magic, matches LVS, extracts capacitance and runs one row on
+the block alone. Each configuration ended SIGNOFF PASS in the CI runs named above.
+
+| Block | Script | Size | Extracted wiring | Picture |
+|---|---|---|---|---|
+| DAC array, two interleaved 256-unit arrays of 3 by 3 um cap_mim_m3_1 in a ring of dummies | `layout/dac_array.tcl` | 154.6 by 111.4 um | 2539 fF | `doc/dac_array_layout.png` |
+| comparator, input pair as a cross-quad with dummies, latch and resets mirrored | `layout/comparator.tcl` | 40.7 by 39.4 um | 159.6 fF | `doc/comparator_layout.png` |
+| sampler, reset stacks and strong resets mirrored, delay line and arm logic beside them | `layout/sampler.tcl` | 49.7 by 12.8 um | 78.5 fF | `doc/sampler_layout.png` |
+| T-switch, both series gates and the grounding device in one row | `layout/tswitch.tcl` | 8.0 by 24.1 um | 42.8 fF | `doc/tswitch_layout.png` |
+
+The comparator's configuration also runs the planted fault comparator_input_detour, in which
+INP runs on beside the int_p drain line for about twice its length. DRC and LVS pass on it,
+and its systematic offset row reads about 2 mV against 0.2.
 
 The rows that are still open, and the parts that are not built yet, are listed in
 `signoff/pending` with the reason for each.
@@ -214,30 +250,30 @@ builds everything, runs the tests and both sign-off runs, and prints `signoff/pe
 
 ## Bench times
 
-The whole `.ci/run` of commit 0c4c5a1 took 29 minutes on 8 cores, against the 30-minute aim.
-The build and the tests took a minute, `signoff run signoff/dac_array.toml` under a minute,
-and `signoff run signoff/sar9.toml` 27 minutes, of which 25.6 went to the rows and 2.4 to the
-four planted faults. The processes that CI waited for used 164 CPU minutes, and the bench
-runs 168 minutes of wall time. The run of commit 607bb32, before the power-down, took 28
-minutes, and two earlier clean-clone runs took 29.4 and 33.7 minutes for the same figures, so
-the host's speed varies from day to day by more than the margin to the aim, as the pending
-row ci_time records. CI prints the wall time of every run from its run folder
-(`tcl/run_times.tcl`), and the table below is taken from it. Only the writing of documents ran
-beside the run of 0c4c5a1.
+The whole `.ci/run` of commit 5c8a049 took 42 minutes on 8 cores, against the 30-minute aim,
+which the pending row ci_time records. The build and the tests took a minute, the four drawn
+blocks' configurations under a minute each, and `signoff run signoff/sar9.toml` 39 minutes.
+The processes that CI waited for used 226 CPU minutes, and the bench runs 230 minutes of wall
+time, against 164 and 168 for commit 0c4c5a1, whose run took 29 minutes. With the comparator,
+sampler and T-switches extracted, each conversion run carries their wiring and the drawn
+comparator's slower decisions, so dc_codes, ripple and power each take about a fifth longer,
+and the sleep runs, now at trtol 1, half as long again. CI prints the wall time of every run
+from its run folder (`tcl/run_times.tcl`), and the table below is taken from it. Only the
+writing of documents ran beside the run of 5c8a049.
 
-| Bench | Runs | One run, 0c4c5a1 | One run, 607bb32 | Where the time goes |
+| Bench | Runs | One run, 5c8a049 | One run, 0c4c5a1 | Where the time goes |
 |---|---|---|---|---|
-| dc_codes | 8 (3 corners, 5 seeds) | 8.5 to 10.9 min | 9.7 to 11.7 min | 900 us of about 860 transistors, 512 MIM units and the extracted array's wiring, with the sequencer in Icarus, at reltol 1e-4, six cycles of them for the pd pulse. At each corner the model's block decks and the model then take about 1.5 min |
-| ripple | 3 | 11.0 to 11.3 min | 12.7 to 14.5 min | as dc_codes, plus 2 ns supply edges every 485 ns in the rippled half |
-| power | 1 | 17.1 min | 14.8 min | the routed gate-level sequencer at transistor level, with a clock corner every 200 ps through each edge, now at the default trtol and with eight cycles of sleep after the window |
-| sleep_power | 3 | 3.0 to 3.1 min | | 136 us of the converter with the routed sequencer, most of it asleep |
-| kick | 4 (3 corners and ss_cold at 1.98 V) | 1.7 to 2.2 min | 2.0 to 2.9 min | 225 us, as dc_codes |
-| model | 6 (ss_cold, 5 seeds and no mismatch) | 2.2 to 2.3 min | 2.2 to 2.4 min | the trip search, three transients of 20 us at reltol 1e-5, and the model in Icarus |
-| flow | 1 | 1.3 min | 1.2 min | the stock OpenROAD flow on one thread, and OpenSTA at each corner |
-| droop | 1 | 0.3 min | 0.4 min | 110 us with no conversion |
+| dc_codes | 8 (3 corners, 5 seeds) | 11.7 to 14.8 min | 8.5 to 10.9 min | 900 us of about 860 transistors, 512 MIM units and the extracted array's wiring, with the sequencer in Icarus, at reltol 1e-4, six cycles of them for the pd pulse. At each corner the model's block decks and the model then take about 1.5 min |
+| ripple | 3 | 13.6 to 14.5 min | 11.0 to 11.3 min | as dc_codes, plus 2 ns supply edges every 485 ns in the rippled half |
+| power | 1 | 21.8 min | 17.1 min | the routed gate-level sequencer at transistor level, with a clock corner every 200 ps through each edge, now at the default trtol and with eight cycles of sleep after the window |
+| sleep_power | 3 | 4.6 to 5.2 min | 3.0 to 3.1 min | 136 us of the converter with the routed sequencer, most of it asleep |
+| kick | 4 (3 corners and ss_cold at 1.98 V) | 2.4 to 2.8 min | 1.7 to 2.2 min | 225 us, as dc_codes |
+| model | 6 (ss_cold, 5 seeds and no mismatch) | 2.5 to 2.8 min | 2.2 to 2.3 min | the trip search, three transients of 20 us at reltol 1e-5, and the model in Icarus |
+| flow | 1 | 1.3 min | 1.3 min | the stock OpenROAD flow on one thread, and OpenSTA at each corner |
+| droop | 1 | 0.4 min | 0.3 min | 110 us with no conversion |
 | comparator_noise, sequencer_bench, sequencer_reset | 3, 1, 1 | seconds | seconds | |
-| planted faults | 4 | 2.4 min in all | 2.9 min in all | one sleep run at tt (core_clock_ungated), one model run at ss_cold (comparator_input_length), one droop run at ff_hot (reset_switch_lvt) and the sequencer bench (ring_state0_from_last), side by side |
-| all runs | | 168 run minutes | 169 run minutes | |
+| planted faults | 4 | 5.8 min in all | 2.4 min in all | one sleep run at tt (core_clock_ungated), one model run at ss_cold (comparator_input_length), one droop run at ff_hot (reset_switch_lvt) and the sequencer bench (ring_state0_from_last), side by side |
+| all runs | | 230 run minutes | 168 run minutes | |
 
 The power-down added about 20 run minutes: the pd pulse of dc_codes (about 25 s of CPU a run,
 measured on the deck's first 95 us), the three sleep runs, the sleep fault and the power
@@ -248,11 +284,10 @@ so the total stayed at 168 run minutes.
 
 signoff starts runs in the order of the rows, and the rows of the locked limits come before
 our own whatever the order of `signoff/sar9.toml`, so the eight dc_codes runs of the first
-three rows fill the cores for the first 10 to 12 minutes. The power and ripple runs start only
-then, and the power run ends the row phase 25.6 minutes in. Twelve runs of 10 to 15 minutes
-need two waves on 8 cores in any order, so about 25 to 30 minutes is the floor of this set.
-The aim is therefore met in some runs and not in others, only fewer or cheaper long runs can
-bring CI reliably under it, and every run that later work adds must be paid for elsewhere.
+three rows fill the cores for the first 12 to 15 minutes. The power and ripple runs start only
+then, and in the run of 5c8a049 the power run ended the row phase about 36 minutes in. Twelve
+runs of 12 to 22 minutes need two waves on 8 cores in any order, so about 35 minutes is now the
+floor of this set, and only fewer or cheaper long runs can bring CI back under its aim.
 
 Against the CI run of commit f4fecf8 (75 minutes), the time went down in four steps. The
 model_agreement bench, which ran the dc_codes deck a second time at each corner, is gone, and
