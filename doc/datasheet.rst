@@ -556,10 +556,9 @@ Power
 
 The converter draws from its supply and its reference. Every figure here comes from the whole
 converter at transistor level, with the sequencer as the flow routed it, in kit cells. The
-figures at tt come from the CI run with the drawn DAC array, comparator, sampler and
-T-switches. Those at ss_cold and ff_hot, and the static power, come from runs on the design
-files of commit 0c4c5a1, before the three blocks were drawn, except where the table names
-another run. Running power is the average over four
+figures come from the design files of commit 5c8a049, with the drawn DAC array, comparator,
+sampler and T-switches: at tt from its CI run, the sleep power at every corner from that run,
+and the rest from ``make power-corners static-power``. Running power is the average over four
 whole conversions of the power bench at 10 kS/s, from the first rise of sample to the fifth.
 Sleep power comes from the sleep bench, which raises pd in cycle 1 of a conversion and reads
 the rails over four whole cycles of sleep with the clock running. Static power comes from the
@@ -577,23 +576,29 @@ two differ by at most 2.1 %. The runs are listed under Runs below.
      - Static power, clock stopped
      - Static supply current
    * - tt, 1.8 V, 27 C
-     - 306.41 nW
-     - 30.6 pJ
-     - 14.93 nW
-     - 5.42 nW
-     - 2.96 nA
+     - 340.03 nW
+     - 34.0 pJ
+     - 14.95 nW
+     - 5.46 nW
+     - 2.98 nA
    * - ss_cold, 1.62 V, -20 C
-     - 244.91 nW
-     - 24.5 pJ
-     - 9.03 nW
-     - 3.30 nW
-     - 1.98 nA
+     - 269.70 nW (see below)
+     - 27.0 pJ
+     - 9.05 nW
+     - 3.32 nW
+     - 1.99 nA
    * - ff_hot, 1.98 V, 70 C
-     - 512.28 nW
-     - 51.2 pJ
-     - 263.13 nW
-     - 97.58 nW
-     - 49.05 nA
+     - 556.63 nW
+     - 55.7 pJ
+     - 262.87 nW
+     - 97.84 nW
+     - 49.07 nA
+
+The power run at ss_cold converted its four codes exactly and printed its running power, but
+its post then stopped: in sleep dout changed from 481 to 353 with the clock gated, the error
+that the sleep deck met at tt and now avoids with trtol 1 (design notes, "Register bits lost
+to the truncation tolerance"). The power deck still runs at the default trtol, and this case
+is listed in ``signoff/pending``.
 
 The specification's power limit of 400 nW holds at tt. At ff_hot the running power is higher
 because the logic switches faster and with more charge at 1.98 V, and about 98 nW of it is
@@ -628,7 +633,8 @@ which at 1 kS/s gives 61.38 nW against the 60 nW of the duty_power row of our ow
 therefore open. On the design files of commit 0c4c5a1, before the comparator, sampler and
 T-switches were drawn, the same formula gave 56.26 nW, the literal run of one conversion a
 millisecond, ``make duty-power``, read 56.37 nW over a whole period with both its codes
-exact, and the power bench at ss_cold and ff_hot gave 43.32 and 300.16 nW. The plot below takes the same
+exact, and the power bench at ss_cold and ff_hot gave 43.32 and 300.16 nW. On 5c8a049 the
+power bench at ff_hot gives 306.77 nW by the formula. The plot below takes the same
 formula from 10 S/s up to 7.7 kS/s, where the 13 running cycles fill the period, and marks the
 running power at 10 kS/s. It is computed from the measured energies and sleep power, not
 simulated at each rate. Below about 100 S/s the average is within a few nanowatts of the sleep
@@ -896,10 +902,10 @@ Runs
      - design files of commit 607bb32
    * - power at ss_cold and ff_hot
      - ``make power-corners``
-     - design files of commit 0c4c5a1
+     - design files of commit 5c8a049
    * - static power
      - ``make static-power``
-     - design files of commit 0c4c5a1
+     - design files of commit 5c8a049
    * - power by block
      - ``make power-breakdown``
      - design files of commit 0c4c5a1
