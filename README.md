@@ -178,21 +178,22 @@ were made with `make -j3 ripple-phases`, beside other runs of ours on the same m
 | ss_cold | 0 LSB | 0 LSB | yes | 32 min |
 | ff_hot | 0 LSB | 0 LSB | yes | 30 min |
 
-The power figures beside the power row were made on the design files of commit 0c4c5a1.
-The static power bench stops the clock in cycle 5 of a conversion, first high and then low,
-and reads the supply and the reference once they have settled (`make static-power`, one run
-a corner of about 3 CPU minutes). static_nw is the larger of the two states. The power bench
-at the other corners (`make power-corners`, about 20 minutes a run) converted the four codes
-of its window exactly at each, and its post gives the duty-cycled figure there too.
-`make power-breakdown` gives each block's share at tt, and its parts add up to 305.05 nW
-against the rails' 305.04 nW in the same run. The breakdown is in the datasheet's Power
-section.
+The power figures beside the power row were made on the design files of commit 5c8a049, with
+the drawn blocks. The static power bench stops the clock in cycle 5 of a conversion, first
+high and then low, and reads the supply and the reference once they have settled (`make
+static-power`, one run a corner of about 3 CPU minutes). static_nw is the larger of the two
+states. The power bench at the other corners (`make power-corners`, about 25 minutes a run)
+converted the four codes of its window exactly at each. At ff_hot its post gives the
+duty-cycled figure too. At ss_cold the post stopped after the running power, because dout
+changed in sleep (row power_corner_dout in `signoff/pending`). `make power-breakdown` was last
+run on the design files of commit 0c4c5a1, where its parts added up to 305.05 nW against the
+rails' 305.04 nW. The breakdown is in the datasheet's Power section.
 
 | Corner | Running power | Power at 1 kS/s | Static, clock high | Static, clock low | static_nw |
 |---|---|---|---|---|---|
-| tt | the power row | the duty_power row | 5.42 nW (2.96 nA, 0.07 nA) | 5.31 nW (2.90 nA, 0.07 nA) | 5.42 nW |
-| ss_cold | 244.91 nW | 43.32 nW | 3.30 nW (1.98 nA, 0.07 nA) | 3.24 nW (1.95 nA, 0.07 nA) | 3.30 nW |
-| ff_hot | 512.28 nW | 300.16 nW | 97.51 nW (49.05 nA, 0.33 nA) | 97.58 nW (49.01 nA, 0.45 nA) | 97.58 nW |
+| tt | the power row | the duty_power row | 5.46 nW (2.98 nA, 0.07 nA) | 5.33 nW (2.91 nA, 0.07 nA) | 5.46 nW |
+| ss_cold | 269.70 nW | not printed | 3.32 nW (1.99 nA, 0.07 nA) | 3.26 nW (1.96 nA, 0.07 nA) | 3.32 nW |
+| ff_hot | 556.63 nW | 306.77 nW | 97.79 nW (49.11 nA, 0.46 nA) | 97.84 nW (49.07 nA, 0.57 nA) | 97.84 nW |
 
 The currents in brackets are the supply's and the reference's.
 
