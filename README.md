@@ -197,7 +197,8 @@ rails' 305.04 nW. The breakdown is in the datasheet's Power section.
 
 The currents in brackets are the supply's and the reference's.
 
-The literal run of one conversion a millisecond (`make duty-power`, 18 minutes at tt) woke the
+On the design files of commit 0c4c5a1, before the comparator, sampler and T-switches were
+drawn, the literal run of one conversion a millisecond (`make duty-power`, 18 minutes at tt) woke the
 converter twice with pd's edges mid-phase, checked both codes (30 and 416, exact) and read
 56.37 nW over the period from one rise of done to the next, against 56.26 nW computed by the
 duty_power row. Its sleep read 14.99 nW over 815 us, against 14.93 nW from the sleep bench.
