@@ -7,9 +7,9 @@ BUILD := build
 LEAF_CELLS := ssi ssi_latch ssi_mux4 tswitch sampler comparator
 NETLISTS := $(LEAF_CELLS:%=$(BUILD)/cells/%.spice) $(BUILD)/cells/dac_array.spice
 
-.PHONY: all netlists test dc ripple-phases static-power power-corners duty-power clean
+.PHONY: all netlists kit-cells test dc ripple-phases static-power power-corners duty-power clean
 
-all: netlists rtl synth routed layout
+all: netlists rtl synth routed layout kit-cells
 
 include rtl.mk
 include layout.mk
@@ -35,6 +35,13 @@ $(BUILD)/cells/dac_array.spice: cells/dac_array.spice
 
 cells/dac_array.spice: cells/dac_array.tcl
 	tclsh $< > $@
+
+# Every kit cell that a netlist names is simulated from its extracted layout
+KIT_CELL_NETLISTS = $(BUILD)/synth/sar_sequencer.spice $(BUILD)/routed/sar_sequencer.spice \
+  $(wildcard spice/*.spice benches/*.sp benches/blocks/*.sp benches/model/*.sp)
+
+kit-cells: synth routed
+	tclsh tcl/kit_cells.tcl cells/kit_cells.toml $(KIT_CELL_NETLISTS)
 
 # Measurement tests
 test:

@@ -16,6 +16,7 @@ flow:
 # The flow bench starts by clearing build/flow, so the power bench reads a copy of the netlist
 # taken here, from the same flow.
 ROUTED_VERILOG := $(BUILD)/flow/results/sky130hd/sar_sequencer/base/6_final.v
+ROUTED_SPEF := $(BUILD)/flow/results/sky130hd/sar_sequencer/base/6_final.spef
 
 routed: $(BUILD)/routed/sar_sequencer.spice
 
@@ -23,4 +24,4 @@ $(BUILD)/routed/sar_sequencer.spice: rtl/sar_sequencer.sv flow/config.mk flow/co
   flow/post_cts.tcl flow/run.tcl synth/spice_netlist.tcl
 	@mkdir -p $(@D)
 	tclsh flow/run.tcl > $(@D)/flow.log 2>&1 || { tail -20 $(@D)/flow.log; exit 1; }
-	tclsh synth/spice_netlist.tcl $(ROUTED_VERILOG) $(KIT_CELLS_SPICE) $@
+	tclsh synth/spice_netlist.tcl $(ROUTED_VERILOG) $(KIT_CELLS_SPICE) $@ $(ROUTED_SPEF)

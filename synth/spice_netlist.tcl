@@ -1,11 +1,11 @@
 # Types the synthesised sequencer out as a SPICE subcircuit of kit cells in the kit's port order.
-# Usage: tclsh synth/spice_netlist.tcl GATES.v KIT_CELLS.spice OUT.spice
+# Usage: tclsh synth/spice_netlist.tcl GATES.v KIT_CELLS.spice OUT.spice [ROUTED.spef]
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh spice_netlist.tcl GATES.v KIT_CELLS.spice OUT.spice"
+if {[llength $argv] ni {3 4}} {
+    puts stderr "usage: tclsh spice_netlist.tcl GATES.v KIT_CELLS.spice OUT.spice \[ROUTED.spef\]"
     exit 2
 }
-lassign $argv verilog_file kit_file spice_file
+lassign $argv verilog_file kit_file spice_file spef_file
 
 set subckt_name sar_sequencer_gates
 set subckt_ports {
@@ -120,6 +120,7 @@ dict for {net direction} $module_nets {
 }
 
 set instance_lines {}
+set cell_nets [dict create]
 set unconnected 0
 set cell_count 0
 foreach {-> cell instance body} [regexp -all -inline \
@@ -136,7 +137,9 @@ foreach {-> cell instance body} [regexp -all -inline \
         if {[info exists supply_net($pin)]} {
             lappend nodes $supply_net($pin)
         } elseif {[dict exists $connections $pin] && [string trim [dict get $connections $pin]] ne ""} {
-            lappend nodes [node [dict get $connections $pin]]
+            set net [node [dict get $connections $pin]]
+            lappend nodes $net
+            dict set cell_nets $net 1
             dict unset connections $pin
         } elseif {$pin in {LO HI X Y Q Q_N GCLK COUT SUM}} {
             lappend nodes unconnected_[incr unconnected]
@@ -155,9 +158,54 @@ if {$cell_count == 0} {
     fail "no kit cells found in $verilog_file"
 }
 
+# Routed wire loads
+# Each net's wire capacitance from the flow's extraction, its coupling included, goes to vss.
+# The SPEF carries no pin capacitance, which the cells' own netlists hold.
+set wire_lines {}
+set wire_total 0.0
+if {$spef_file ne ""} {
+    set spef [read_text $spef_file]
+    if {![regexp {\*C_UNIT\s+1\s+PF} $spef]} {
+        fail "$spef_file does not give capacitance in pF"
+    }
+    if {![regexp {\*NAME_MAP\n(.*?)\n\*D_NET} $spef -> name_map]} {
+        fail "$spef_file has no name map ahead of its nets"
+    }
+    set spef_names [dict create]
+    foreach {-> index name} [regexp -all -inline -line {^\*([0-9]+)\s+(\S+)$} $name_map] {
+        dict set spef_names $index [string map {\\ ""} $name]
+    }
+    foreach {-> index capacitance} [regexp -all -inline -line \
+            {^\*D_NET\s+\*([0-9]+)\s+(\S+)$} $spef] {
+        if {![dict exists $spef_names $index]} {
+            fail "net *$index of $spef_file is not in its name map"
+        }
+        set name [dict get $spef_names $index]
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*(\[[0-9]+\])?$} $name]} {
+            set name "\\$name"
+        }
+        set net [node $name]
+        if {![dict exists $cell_nets $net]} {
+            fail "$spef_file gives a wire load to $net, which no cell connects"
+        }
+        if {![string is double -strict $capacitance] || $capacitance < 0} {
+            fail "net $net has the capacitance $capacitance in $spef_file"
+        }
+        lappend wire_lines [format "cw_%s %s vss %.4gf" $net $net [expr {$capacitance * 1e3}]]
+        set wire_total [expr {$wire_total + $capacitance * 1e3}]
+    }
+    if {[llength $wire_lines] == 0} {
+        fail "no nets found in $spef_file"
+    }
+}
+
 # Subcircuit
 set channel [open $spice_file w]
 puts $channel "* SAR9 sequencer, $cell_count sky130_fd_sc_hd cells"
+if {$spef_file ne ""} {
+    puts $channel [format "* routed wire loads of %d nets, %.1f fF in all, typed out from %s" \
+        [llength $wire_lines] $wire_total [file tail $spef_file]]
+}
 set header ".subckt $subckt_name"
 foreach port $subckt_ports {
     if {[string length "$header $port"] > 100} {
@@ -168,6 +216,9 @@ foreach port $subckt_ports {
 }
 puts $channel $header
 foreach line [lsort -dictionary $instance_lines] {
+    puts $channel $line
+}
+foreach line [lsort -dictionary $wire_lines] {
     puts $channel $line
 }
 puts $channel ".ends $subckt_name"
