@@ -21,7 +21,7 @@ ROUTED_SPEF := $(BUILD)/flow/results/sky130hd/sar_sequencer/base/6_final.spef
 routed: $(BUILD)/routed/sar_sequencer.spice
 
 $(BUILD)/routed/sar_sequencer.spice: rtl/sar_sequencer.sv flow/config.mk flow/constraint.sdc \
-  flow/post_cts.tcl flow/run.tcl synth/spice_netlist.tcl
+  flow/pre_floorplan.tcl flow/post_cts.tcl flow/run.tcl synth/spice_netlist.tcl
 	@mkdir -p $(@D)
 	tclsh flow/run.tcl > $(@D)/flow.log 2>&1 || { tail -20 $(@D)/flow.log; exit 1; }
 	tclsh synth/spice_netlist.tcl $(ROUTED_VERILOG) $(KIT_CELLS_SPICE) $@ $(ROUTED_SPEF)

@@ -152,6 +152,20 @@ Where the power goes
    and in every group. Without it the reference would draw about 55 nW, what the extracted
    array needs.
 
+Power judged on the kit's pre-layout cells
+   The power bench took every sky130_fd_sc_hd cell from the kit's pre-layout netlists, which
+   carry no junction areas and none of the cell's own wiring, and the routed sequencer's nets
+   had no wire load. It read 340.03 nW at tt in the CI run of commit 5c8a049. With each kit
+   cell taken from its layout extracted by Magic and the routed wires from the flow's SPEF,
+   277.9 fF in all, the same design read 456.21 nW, and a breakdown put 215.04 nW on the
+   sequencer and 50.03 nW on the core's kit buffers (scratch runs power_extracted_tt and
+   bd1_run). A dfrtp_1 with its layout draws about 45 fJ from the supply in a clock cycle with
+   its data still, where the pre-layout netlist draws 19 fJ, so the 21 flops on the gated
+   clock cost about 110 nW. The sequencer now keeps its state in 12 flops on the gated clock,
+   clocks its reset synchroniser only around a reset and drives the gated clock without a
+   tree (Sequencer, "Thermometer state"). The power row then read 372.19 nW and the sleep
+   bench 19.10 nW at tt (scratch runs power_v3_tt and sleep_v3_tt).
+
 Conversion run time
    A dc_codes run at tt took 732 s of CPU for 42,638 accepted and 13,040 rejected time
    points and 191,037 iterations, about 5,300 accepted points a conversion, and loading the
@@ -1238,6 +1252,22 @@ Random flop flips at transistor level
    junction areas. A clock with a corner every 200 ps through each edge and for 3 ns after
    it puts 42 to 48 points in every edge and gave no errors. The power bench and the
    sequencer's block bench take that clock from one include file, benches/clock.sp.
+
+Thermometer state
+   The one-hot ring of ten flops and the t register of eight were replaced by the sample flop
+   and the t register alone, with st decoded from neighbouring t bits and a phase flop that
+   checks the count of bit cycles. On the flow's clock tree of six clkbuf_2 and with 19 hold
+   buffers, the first cut lost a bit of code 416 in the power bench (scratch run
+   power_thermo_tt, see "Register bits lost to the truncation tolerance"). Without the tree,
+   with the flow's tree step pointed at the reset synchroniser's clock, the power bench read
+   367.35 nW (scratch run power_v2_tt). The review of the change found that a parked state
+   is one sample upset away from a bit cycle, so sample is now kept twice. Synthesis merged
+   the two copies even with a keep attribute, so the copy holds the complement. The review
+   also found that the clock gate, now driving all twelve sinks, gave the core_clk port an
+   edge of 1.1 ns at ss_cold and raised the lag of the core's clock buffer behind a line
+   buffer to 0.46 ns against the 0.5 ns rule. One kit clock buffer in the RTL now carries the
+   sequencer's own sinks, which cuts the lag to 0.27 ns (clock_lag bench). The flow removed
+   that buffer before placement until ``flow/pre_floorplan.tcl`` marked it dont_touch.
 
 Power counted without a converter check
    The power figure was once taken without checking that the converter converted, although

@@ -38,9 +38,11 @@ First review
        and a short reset gives a partial sample that done still flags.
      - serious
      - Two-flop reset synchroniser, state 0 loaded from the NOR of states 0 to 8, a full
-       sample cycle after release, and done low after a partial conversion.
-     - Rows sequencer_bench (zero and two tokens forced into the ring, rst_n pulsed in
-       mid-conversion) and sequencer_reset, and the planted fault ring_state0_from_last.
+       sample cycle after release, and done low after a partial conversion. The ring has
+       since given way to the thermometer state reviewed below, which keeps these rules.
+     - Rows sequencer_bench (every state flop upset in running, parked and sleeping states,
+       rst_n pulsed in mid-conversion) and sequencer_reset, and the planted fault
+       done_without_phase.
    * - 1.03 MHz over a 100 us conversion is exactly 103 periods, so four conversions of one
        input are copies, and a 0 V input sits on the 255/256 transition.
      - serious
@@ -497,3 +499,59 @@ the kit.
        covers both plates at the start and the end of sampling, for the code 2 to 509
        reversal and back, and the datasheet names the 1 kohm source as its condition.
      - Row lowest_top.
+
+Review of the thermometer sequencer
+-----------------------------------
+
+With every kit cell simulated from its layout, the power row read 456 nW, and the sequencer
+was rebuilt around a thermometer state with a leaner clock. One fresh reviewer read the
+specification, the plan and a description of that change, and worked its cases by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The power row read 340 nW on pre-layout kit cells and 456 nW on laid-out cells with
+       routed wires.
+     - serious
+     - Laid-out kit cells, SPEF wires, and 12 flops on the gated clock in place of 21.
+     - Row power.
+   * - A parked state differs from the next bit cycle in the sample flop alone, and the
+       phase cannot tell them apart. A sample upset in sleep after a park from cycle 8 gives
+       cycle 9, so done rises with pd high and dout loads a stale code. The same upset in the
+       one cycle that a pd pulse parks the state resumes the abandoned conversion on a new
+       sample.
+     - serious
+     - A second sample flop, kept as its complement so that synthesis keeps it. A
+       disagreement spoils the phase taken at the next edge and blocks done and the dout
+       clock for that edge, about 5 nW at tt.
+     - Row sequencer_bench, which upsets each of the eleven state flops early in cycles 0, 1, 4
+       and 9, in sleep after a park from every cycle, and in the one cycle parked by a pd
+       pulse in every cycle. Removing the copy fails 147 of its checks.
+   * - An upset that raises sample late in a bit cycle samples for only a fraction of a
+       cycle, and one that drops it in the low phase of the first sample cycle after reset
+       fires the comparator on the sampling plates. Both conversions then end with done.
+     - minor
+     - The sample copy of the row above leaves the phase wrong for both.
+     - Row sequencer_bench, with sample raised 400 ns before the edge in every bit cycle and
+       either sample flop dropped after a reset.
+   * - The change's power arithmetic left out the hold buffers, the reset gate and the
+       glitches, and put the row near 380 nW rather than 365 nW.
+     - minor
+     - None needed. The power bench reads the row itself.
+     - Row power at 372.19 nW on the design with the fixes in this table.
+   * - The core-clock rule of 0.5 ns rested on a lag measured with the clock tree in place.
+       With the gate driving all twelve sinks the port edge slows to about 1 ns, and the
+       lag grows to 0.46 ns at ss_cold.
+     - minor
+     - One kit clock buffer in the RTL carries the sequencer's own sinks, so the port edge is
+       0.26 ns and the lag 0.27 ns at ss_cold. The rule stays at 0.5 ns.
+     - The clock_lag bench at the three corners, cited in the constraints.
+   * - st_9 can glitch at the edge that ends cycle 0, as st[8:2] can.
+     - minor
+     - None needed, since the core clock is high then. The RTL's comment names st[9:2].
+     - The flow's hold check on every st line.

@@ -30,20 +30,28 @@ export DONT_BUFFER_PORTS = 1
 
 # Clock tree
 # The default list built the 100 kHz tree of clkbuf_16, whose power in report_power at tt was
-# about twice that of all the flops, so the tree gets the small clock buffers only.
-export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2
+# about twice that of all the flops, so any tree gets the smallest clock buffer only.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_1
 
 # Without port buffers the tree builder balanced one leaf with a bufinv_16 as a dummy load, and
 # the power bench rose to 402.32 nW. These are the flow's own tree arguments with dummy loads
 # turned off.
 #
-# The tree is built on the gated clock alone. On clk the builder balanced the four synchroniser
-# flops against the gated flops with a chain of 11 delay buffers and a tree of 6 more, all of
-# which run through sleep, and Liberty power at tt put about 70 nW on them against the mode's
-# 20 nW. clk now drives the synchronisers and the clock gate directly, and hold repair delays
-# the synchronised reset and pd instead, which switch only at a reset or a pd edge.
+# The tree is built on the reset synchroniser's clock alone, which runs only from an assertion
+# of rst_n to the second edge after its release. The gated clock needs none. The clock gate
+# drives the core's clock buffer, and one clock buffer in the RTL drives the sequencer's
+# thirteen sinks, where the tree that the builder made on the gated clock took six buffers on
+# every edge, about 14 nW at tt. On clk
+# the builder balanced the synchroniser flops against the gated flops with a chain of 11 delay
+# buffers and a tree of 6 more, all of which ran through sleep, so clk drives the pd
+# synchroniser and both clock gates directly, and hold repair delays the synchronised reset and
+# pd instead, which switch only at a reset or a pd edge.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
-  -clk_nets core_clk -buf_list {$(CTS_BUF_LIST)}
+  -clk_nets reset_clk -buf_list {$(CTS_BUF_LIST)}
+
+# The register buffer between the clock gate and the sequencer's own flops stays through the
+# flow's buffer removal.
+export PRE_FLOORPLAN_TCL = $(SEQUENCER_ROOT)/flow/pre_floorplan.tcl
 
 # Timing repair
 # The flow's own repair after the clock tree is skipped, and post_cts.tcl repairs against the

@@ -43,8 +43,10 @@ set_output_delay {*}$outside -min 0.0 $core_lines
 # and the comparator clock are taken as !clk_core & st_k and !clk_core & conv. Its rising
 # edge must close them before st and conv change, so the core lines are also timed from
 # core_clk's arrival at its port on the same edge. The core's clkbuf_2 on about 70 fF lags a
-# buf_2 on an st line by up to 0.37 ns at the slow view, so the lines must change no earlier
-# than 0.5 ns after core_clk, and still settle within 10 ns of it.
+# buf_2 on an st line by up to 0.27 ns at ss_cold in the clock_lag bench, with the 0.26 ns edge
+# that the clock gate gives the port while the register buffer carries the sequencer's own
+# sinks, so the lines must change no earlier than 0.5 ns after core_clk, and still settle
+# within 10 ns of it.
 set forwarded [list -clock clk -reference_pin [get_ports core_clk]]
 set_output_delay {*}$forwarded -max [expr {$period - 10.0}] -add_delay $core_lines
 set_output_delay {*}$forwarded -min -0.5 -add_delay $core_lines

@@ -57,14 +57,14 @@ module sequencer_bench;
     end
   endfunction
 
-  // Tokens in the ring, sample as state 0
-  function automatic int tokens();
-    logic [9:0] ring;
+  // Cycle lines high, sample as cycle 0, exactly one in every cycle of a conversion
+  function automatic int cycle_lines();
+    logic [9:0] lines;
     int count;
-    ring = {st, sample};
-    if ($isunknown(ring)) return -1;
+    lines = {st, sample};
+    if ($isunknown(lines)) return -1;
     count = 0;
-    for (int index = 0; index < 10; index++) count += ring[index];
+    for (int index = 0; index < 10; index++) count += lines[index];
     return count;
   endfunction
 
@@ -81,14 +81,16 @@ module sequencer_bench;
   // Expected sequence
   // The reference follows the architecture's timing table. RESET lasts from rst_n low until
   // the second rising edge after its release, which starts a full sample cycle. DISTURBED
-  // lasts from an upset of the ring until the first cycle with a lone token in state 0.
-  // SLEEP lasts from the edge that parks the ring in state 0 until the edge that leaves it.
+  // lasts from an upset of the state until the first clean cycle 0, with sample alone high.
+  // SLEEP lasts from the edge that parks the state in cycle 0 until the edge that leaves it.
   typedef enum {RESET, RUN, DISTURBED, SLEEP} mode_type;
 
   mode_type   mode = RESET;
   int         cycle = 0;
   int         release_edges = 0;
   int         disturbed_edges = 0;
+  int         gated_edges = 0;
+  logic       split_upset = 1'b0;
   logic       released = 1'b0;
   logic       late_reported = 1'b0;
   logic [8:1] t_expected = '0;
@@ -157,7 +159,7 @@ module sequencer_bench;
     end
   endfunction
 
-  // A synchronised pd sends the ring to state 0 at the next gated edge. A conversion that
+  // A synchronised pd sends the state to cycle 0 at the next gated edge. A conversion that
   // ends there completes as usual, and any other is abandoned with its t lines as they stand.
   function automatic void park;
     if (cycle == 9) begin
@@ -237,12 +239,12 @@ module sequencer_bench;
       DISTURBED: begin
         disturbed_edges++;
         #1;
-        if (tokens() == 1 && sample === 1'b1) begin
+        if (cycle_lines() == 1 && sample === 1'b1 && (!split_upset || gated_edges > 0)) begin
           t_known = 1'b0;
           start_sample_cycle();
-        end else if (released && disturbed_edges > RECOVERY_EDGES && !late_reported) begin
+        end else if (released && gated_edges > RECOVERY_EDGES && !late_reported) begin
           late_reported = 1'b1;
-          check(1'b0, "ring not back to one token in state 0 within one conversion");
+          check(1'b0, "state not back to a clean cycle 0 within one conversion");
         end
       end
     endcase
@@ -260,7 +262,7 @@ module sequencer_bench;
         check(done === 1'b0, $sformatf("reset: done %b", done));
       end
       RUN: begin
-        check(tokens() == 1, $sformatf("cycle %0d: sample %b st %b is not one token", cycle, sample, st));
+        check(cycle_lines() == 1, $sformatf("cycle %0d: sample %b st %b is not one cycle line", cycle, sample, st));
         check(sample === (cycle == 0), $sformatf("cycle %0d: sample %b", cycle, sample));
         check(st === (cycle == 0 ? 9'b0 : 9'b1 << (cycle - 1)),
               $sformatf("cycle %0d: st %b", cycle, st));
@@ -275,7 +277,7 @@ module sequencer_bench;
       end
       DISTURBED:
       if (disturbed_edges > 0)
-        check(done === 1'b0, $sformatf("ring upset: done %b before one full conversion", done));
+        check(done === 1'b0, $sformatf("state upset: done %b before one full conversion", done));
       SLEEP: begin
         check(sample === 1'b1, $sformatf("sleep: sample %b", sample));
         check(conv === 1'b0, $sformatf("sleep: conv %b", conv));
@@ -301,6 +303,8 @@ module sequencer_bench;
   end
 
   always @(core_clk) core_edges++;
+
+  always @(posedge core_clk) gated_edges++;
 
   // No output moves between rising edges, except on reset or an upset
   always @(sample or conv or st or t or done)
@@ -330,7 +334,7 @@ module sequencer_bench;
   // Wake count
   // A wake is counted from the first rising edge after pd falls to the rising edge of done
   // for the first conversion sampled after the fall. It applies once the synchroniser has
-  // taken pd high, so a pulse that meets no rising edge leaves the ring running.
+  // taken pd high, so a pulse that meets no rising edge leaves the sequencer running.
   always @(negedge pd)
     if (rst_n === 1'b1 && (pd_meta_expected || sync_pd_expected)) begin
       wake_armed = 1'b1;
@@ -394,39 +398,84 @@ module sequencer_bench;
     end while (!(mode == RUN && cycle == wanted));
   endtask
 
-  // Ring upset in cycle at_cycle of a conversion, then the first full conversion after it
-  logic [9:0] forced_ring;
+  // State upsets
+  // One state flop (0 is sample, 1 to 8 are t[1] to t[8], 9 is phase, 10 is the inverted copy
+  // of sample) is held at its other level for a while. The state is disturbed until a clean cycle 0, and an
+  // upset of either sample flop needs an edge of the gated clock before that cycle counts,
+  // since the next edge takes its phase from the two. done must stay low until then. An upset
+  // of a t bit or of phase that leaves a clean cycle 0 has recovered at once, and that cycle
+  // keeps the done that it had.
+  logic [10:0] forced_state;
 
-  task automatic upset(input logic [9:0] ring, input int at_cycle, input int next_code);
-    @(cycle_zero);
-    #(PERIOD / 4);
-    apply(centre(400));
-    if (at_cycle != 0) wait_cycle(at_cycle);
-    #(PERIOD / 8);
-
+  task automatic disturb(input int flop, input realtime hold);
     mode = DISTURBED;
     disturbed_edges = 0;
+    gated_edges = 0;
     released = 1'b0;
     late_reported = 1'b0;
-    forced_ring = ring;
-    force model.sequencer.state = forced_ring;
-    #(PERIOD / 8);
-    release model.sequencer.state;
+    split_upset = flop == 0 || flop == 10;
+    forced_state = {model.sequencer.sample_copy_b, model.sequencer.phase, model.sequencer.t,
+                    model.sequencer.sample} ^ (11'b1 << flop);
+    force model.sequencer.sample = forced_state[0];
+    force model.sequencer.t = forced_state[8:1];
+    force model.sequencer.phase = forced_state[9];
+    force model.sequencer.sample_copy_b = forced_state[10];
+    #(hold);
+    release model.sequencer.sample;
+    release model.sequencer.t;
+    release model.sequencer.phase;
+    release model.sequencer.sample_copy_b;
     released = 1'b1;
+    #1;
+    if (!split_upset && cycle_lines() == 1 && sample === 1'b1) begin
+      t_known = 1'b0;
+      mode = RUN;
+      cycle = 0;
+    end
+  endtask
 
+  // Waits for the state to recover, then applies the input of the next conversion
+  task automatic recover(input string what, input int next_code);
     repeat (3 * RECOVERY_EDGES) begin
       if (mode == RUN) break;
       @(posedge clk);
       #2;
     end
     if (mode != RUN) begin
-      check(1'b0, $sformatf("ring %b never recovered", ring));
+      check(1'b0, $sformatf("%s never recovered", what));
       reset_pulse();
       @(cycle_zero);
     end
-    #(PERIOD / 4);
+    if (!(cycle == 0 && $realtime - last_rise < PERIOD / 4)) @(cycle_zero);
+    #(last_rise + PERIOD / 4 - $realtime);
     apply(centre(next_code));
     required[next_code] = 1'b1;
+  endtask
+
+  // Upset offset after the rising edge of cycle at_cycle, then the first full conversion after it
+  task automatic upset(input int flop, input int at_cycle, input realtime offset, input realtime hold,
+                       input int next_code);
+    @(cycle_zero);
+    #(PERIOD / 4);
+    apply(centre(400));
+    if (at_cycle != 0) wait_cycle(at_cycle);
+    #(last_rise + offset - $realtime);
+    disturb(flop, hold);
+    recover($sformatf("upset of state flop %0d in cycle %0d", flop, at_cycle), next_code);
+  endtask
+
+  // Upset in the low phase of the first sample cycle after a reset in cycle 3
+  task automatic reset_upset(input int flop, input int next_code);
+    @(cycle_zero);
+    #(PERIOD / 4);
+    apply(centre(450));
+    wait_cycle(3);
+    #(PERIOD / 4);
+    reset_pulse();
+    @(cycle_zero);
+    #(5 * PERIOD / 8);
+    disturb(flop, PERIOD / 8);
+    recover($sformatf("upset of state flop %0d after reset", flop), next_code);
   endtask
 
   task automatic reset_pulse;
@@ -474,7 +523,7 @@ module sequencer_bench;
     wake_input(wake_code);
   endtask
 
-  // A pd pulse of one cycle that falls in cycle at_cycle, before the ring parks
+  // A pd pulse of one cycle that falls in cycle at_cycle, before the state parks
   task automatic pulse_into(input int at_cycle, input logic low_phase, input int before_code,
                             input int wake_code);
     @(cycle_zero);
@@ -488,6 +537,53 @@ module sequencer_bench;
     wake_input(wake_code);
   endtask
 
+  // An upset in sleep after pd parked the state from cycle at_cycle, then the wake. An upset of
+  // a sample flop can drop the wake conversion, so that wake is not counted.
+  task automatic sleep_upset(input int flop, input int at_cycle, input int wake_code);
+    @(cycle_zero);
+    #(HIGH_PHASE);
+    apply(centre(450));
+    wait_cycle(at_cycle);
+    #(HIGH_PHASE);
+    pd = 1'b1;
+    repeat (6) @(posedge clk);
+    #(LOW_PHASE);
+    disturb(flop, PERIOD / 8);
+    repeat (6) @(posedge clk);
+    #(HIGH_PHASE);
+    pd = 1'b0;
+    #1;
+    if (split_upset) wake_armed = 1'b0;
+    recover($sformatf("upset of state flop %0d in sleep from cycle %0d", flop, at_cycle), wake_code);
+  endtask
+
+  // An upset in the one cycle that a pd pulse in cycle at_cycle parks the state for
+  task automatic pulse_upset(input int flop, input int at_cycle, input int next_code);
+    @(cycle_zero);
+    #(HIGH_PHASE);
+    apply(centre(450));
+    wait_cycle(at_cycle);
+    #(HIGH_PHASE);
+    pd = 1'b1;
+    #(PERIOD);
+    pd = 1'b0;
+    repeat (4) begin
+      if (mode == SLEEP) break;
+      @(posedge clk);
+      #2;
+    end
+    if (mode != SLEEP) begin
+      check(1'b0, $sformatf("pd pulse in cycle %0d never parked the state", at_cycle));
+    end else begin
+      #(LOW_PHASE - 2);
+      disturb(flop, PERIOD / 8);
+      wake_armed = 1'b0;
+    end
+    recover($sformatf("upset of state flop %0d parked by a pulse in cycle %0d", flop, at_cycle),
+            next_code);
+  endtask
+
+  int upset_cycles[4] = '{0, 1, 4, 9};
   int codes[16] = '{0, 1, 255, 256, 510, 511, 2, 127, 128, 383, 384, 509, 100, 170, 300, 431};
 
   // Reset is asserted as an event, so that the clock gate's latch is cleared before the first edge.
@@ -504,25 +600,34 @@ module sequencer_bench;
     convert(centre(254));
     convert(centre(257));
 
-    // Lost and doubled tokens
-    upset(10'b00_0000_0000, 4, 20);
-    upset(10'b00_0000_0000, 0, 21);
-    upset(10'b00_0000_0000, 9, 22);
-    upset(10'b01_0001_0000, 4, 490);
-    upset(10'b00_0001_0001, 4, 491);
-    upset(10'b10_0000_0001, 9, 492);
-    upset(10'b10_0000_0010, 1, 493);
-    upset(10'b00_0000_0011, 0, 494);
+    // Every state flop upset early in cycles 0, 1, 4 and 9, sample raised late in every bit
+    // cycle, and either sample flop dropped in the first sample cycle after a reset
+    foreach (upset_cycles[index])
+      for (int flop = 0; flop < 11; flop++)
+        upset(flop, upset_cycles[index], upset_cycles[index] == 0 ? 3 * PERIOD / 8 : PERIOD / 8,
+              PERIOD / 8, 300 + 11 * index + flop);
+    for (int at_cycle = 1; at_cycle < 10; at_cycle++)
+      upset(0, at_cycle, PERIOD - 400.0, 200.0, 350 + at_cycle);
+    reset_upset(0, 360);
+    reset_upset(10, 361);
+
+    // Every state flop upset in sleep parked from every cycle, and in the one cycle that a pd
+    // pulse parks the state for
+    for (int at_cycle = 0; at_cycle < 10; at_cycle++)
+      for (int flop = 0; flop < 11; flop++) begin
+        sleep_upset(flop, at_cycle, 400 + 11 * at_cycle + flop);
+        pulse_upset(flop, at_cycle, 100 + 11 * at_cycle + flop);
+      end
 
     // Reset in mid-conversion and just before done
     reset_during(5, 30);
     reset_during(9, 31);
 
-    // pd raised in every state of the ring, a few cycles of sleep
+    // pd raised in every cycle, a few cycles of sleep
     for (int at_cycle = 0; at_cycle < 10; at_cycle++)
       sleep_from(at_cycle, at_cycle % 2, 6, 40 + at_cycle, 200 + 20 * at_cycle);
 
-    // pd falling in every state of the ring
+    // pd falling in every cycle
     for (int at_cycle = 0; at_cycle < 10; at_cycle++)
       pulse_into(at_cycle, (at_cycle + 1) % 2, 60 + at_cycle, 210 + 20 * at_cycle);
 
@@ -637,7 +742,7 @@ module sequencer_bench;
   end
 
   initial begin
-    #(PERIOD * 5000);
+    #(PERIOD * 20000);
     $fatal(1, "sequencer_bench: stimulus did not finish");
   end
 
