@@ -1229,6 +1229,20 @@ Register bits lost to the truncation tolerance
    conversion, which it does not judge, read 511 for 286 in one scratch run on the drawn
    sampler (see "Converter rows on the extracted sampler"), and it converted 286 in the CI run.
 
+   On the laid-out kit cells the error came back in the power bench. A run of the first
+   thermometer sequencer (scratch run power_thermo_tt) read 480 for code 416. Between 8 ns
+   and 71 ns after the falling clock edge of cycle 4 ngspice took one step of 63 ns, while the
+   comparator integrated, and in it the storage node QI of the closed latch 3 went from 0 to
+   1.80 V with its enable, R, SB and the decision line all still. The latch's nodes hold about
+   2 fC, well under the default chgtol of 10 fC. On a copy of that deck chgtol 1e-15 held the
+   bit in 32 minutes of CPU against 21, 1e-16 held it in 41 minutes, and method gear lost
+   several bits earlier (scratch runs chg15, chg16 and gear). No setting cured it in general,
+   though. On the final sequencer the deck at chgtol 1e-15 flipped a latch in the warm-up
+   conversion, and with the KLU solver it read 480 for 416 at the default chgtol and 446 for
+   416 at 1e-15. The committed deck at the default chgtol converted all four codes exactly on
+   the final sequencer (scratch run power_v3_tt). Every deck therefore keeps the default
+   chgtol, and the power bench's post, which stops on a wrong code, is what catches a flip.
+
 Sequencer
 ---------
 
