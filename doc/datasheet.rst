@@ -2,7 +2,7 @@ SAR9 datasheet
 ==============
 
 SAR9 is a 9-bit differential successive-approximation ADC for SKY130, delivered as hard IP for
-a wearable biosignal chip. It converts at 10 kS/s from a 100 kHz clock and draws 340 nW from
+a wearable biosignal chip. It converts at 10 kS/s from a 100 kHz clock and draws 372 nW from
 its 1.8 V supply and its 1.2 V reference at the typical corner. Full scale is ±1.2 V
 differential, so one LSB is 4.6875 mV. The input is sampled on the bottom plates of a
 binary-weighted array of 256 MIM units a side, which is switched monotonically between ground
@@ -193,24 +193,31 @@ clear at the start of cycle 1, so a group leaves the input bus for vref without 
 ground. The first cycle after rst_n is released is a full sample cycle, and done stays low
 after a partial conversion.
 
+The sequencer holds its state in the sample flop and the t register itself, which fills by one
+bit at each edge of a conversion, and decodes each st line from two neighbouring t bits. A phase
+flop and a second copy of sample check that nine bit cycles followed a whole sample cycle, so
+a single upset of any state flop keeps done low for the conversion that it hits, and the state
+is back in cycle 0 within one conversion.
+
 Power-down
 ----------
 
 pd stops the converter between conversions, for rates below 10 kS/s. It is asynchronous and
 enters through two flops on clk. Once the second flop has taken it, the next rising edge
-returns the ring to cycle 0 from whatever cycle it was in, and the conversion in progress is abandoned without
-done. The kit clock gate (sky130_fd_sc_hd__dlclkp_1) then stops the clock of the sequencer's
-other flops and of the core in the low phase after that edge. If that edge ends a conversion,
-done rises on it as usual, and the gate closes one cycle later, after done has fallen. In sleep
-only the two pd flops, the two flops of the reset synchroniser and the gate's own latch are
-clocked. rst_n sets the pd flops, so the clock stays stopped through a reset. After the
-release the converter starts with a full sample cycle from the second edge, as before, but
-only if pd is low by then.
+returns the sequencer to cycle 0 from whatever cycle it was in, and the conversion in progress
+is abandoned without done. The kit clock gate (sky130_fd_sc_hd__dlclkp_1) then stops the clock
+of the sequencer's other flops and of the core in the low phase after that edge. If that edge
+ends a conversion, done rises on it as usual, and the gate closes one cycle later, after done
+has fallen. In sleep only the two pd flops and the latches of two clock gates are clocked, the
+main gate and the one that stops the reset synchroniser's two flops once they have released a
+reset. rst_n sets the pd flops, so the clock stays stopped through a reset, and opens the
+synchroniser's gate, so a reset in sleep completes. After the release the converter starts
+with a full sample cycle from the second edge, as before, but only if pd is low by then.
 
-When pd is raised mid-phase, the ring parks on the third rising edge after it. The usual way
-to duty-cycle is to raise pd once done has risen, which lets the ring run two cycles of the
-next conversion before it parks, and to read dout when done falls as usual. A pd pulse that
-meets no rising edge of clk is ignored.
+When pd is raised mid-phase, the sequencer parks on the third rising edge after it. The usual
+way to duty-cycle is to raise pd once done has risen, which lets the sequencer run two cycles
+of the next conversion before it parks, and to read dout when done falls as usual. A pd pulse
+that meets no rising edge of clk is ignored.
 
 .. list-table:: State in sleep
    :header-rows: 1
@@ -248,8 +255,8 @@ converter's own sampling edges keep the plates above -0.18 V with a 1 kohm sourc
 lowest_top).
 
 When pd falls, the first rising edge of clk after the fall starts the count. The second flop
-takes the fall one edge later, the gate opens in the low phase after it, and the ring leaves
-cycle 0 on the next edge. The input is thus sampled through the whole sleep and taken at the
+takes the fall one edge later, the gate opens in the low phase after it, and the sequencer
+leaves cycle 0 on the next edge. The input is thus sampled through the whole sleep and taken at the
 rising edge two cycles after the first, and done for that first conversion rises N = 11
 cycles after the first rising edge. Where the first flop misses a fall that comes close
 before an edge, it is N + 1 = 12 cycles.
@@ -274,7 +281,7 @@ before an edge, it is N + 1 = 12 cycles.
 The dc_codes bench raises pd in cycle 1 of a conversion and lowers it mid-phase 35 us
 later, and its first conversion after the wake is one of its eight codes. The plot below is its
 run at tt. The abandoned conversion's first three decisions show on the top plates, which
-return to ground when the ring parks and stay there through the sleep. The d_cosim sequencer
+return to ground when the sequencer parks and stay there through the sleep. The d_cosim sequencer
 of this bench drives the core's clock buffer from clk, so the plot shows clk rather than
 core_clk.
 
@@ -284,9 +291,12 @@ Performance
 -----------
 
 Every transistor figure is taken on the drawn DAC array, comparator, sampler and T-switches,
-each extracted with capacitance only. The SSI cells are schematics netlisted from xschem, and
-the upper levels are SPICE with estimated wire loads between the blocks. The comparator's noise is an estimate from ``.noise`` at its integration point,
-because ngspice has no periodic noise analysis. Limits are the specification's, except in the rows
+each extracted with capacitance only. Every kit cell, in the routed sequencer and among the
+core's buffers, is simulated from the kit's own layout of the cell, extracted by Magic with its
+junction areas and wiring, and the routed sequencer's nets carry the wire capacitance of the
+flow's extraction. The SSI cells are schematics netlisted from xschem, and the upper levels
+are SPICE with estimated wire loads between the blocks. The comparator's noise is an estimate
+from ``.noise`` at its integration point, because ngspice has no periodic noise analysis. Limits are the specification's, except in the rows
 marked as our own, and the margin is the limit less the worst figure. The runs are listed
 under Runs below.
 
@@ -312,7 +322,7 @@ under Runs below.
      - CI
    * - The same, five fixed mismatch seeds, untrimmed
      - 2 LSB
-     - 256 (open, see below)
+     - 8 (open, see below)
      -
      -
      - missed
@@ -320,33 +330,33 @@ under Runs below.
      - CI
    * - Power from supply and reference at 10 kS/s
      - 400 nW
-     - 340.03
+     - 372.19
      -
      -
-     - 59.97 nW
-     - drawn blocks, routed gate-level sequencer
+     - 27.81 nW
+     - drawn blocks, routed sequencer of laid-out kit cells
      - CI
    * - Power in sleep, clock running (nW, own row)
      - 20 at tt
-     - 14.95
-     - 9.05
-     - 262.87
-     - 5.05 nW at tt
-     - drawn blocks, routed gate-level sequencer
+     - 19.10
+     - 13.13
+     - 261.09
+     - 0.90 nW at tt
+     - drawn blocks, routed sequencer of laid-out kit cells
      - CI
    * - Power at 1 kS/s with pd between conversions (nW, own row)
      - 60
-     - 61.38
+     - 69.15
      -
      -
-     - missed by 1.38 nW (open)
-     - drawn blocks, routed gate-level sequencer
+     - missed by 9.15 nW (open)
+     - drawn blocks, routed sequencer of laid-out kit cells
      - CI
    * - Differential droop over the 90 us hold near full scale
      - 2 mV
      -
      -
-     - 0.0266
+     - 0.0265
      - 1.97 mV
      - drawn blocks
      - CI
@@ -393,9 +403,9 @@ under Runs below.
    * - The same at ss, -20 C and 1.98 V (mV, own row)
      - 0.5
      -
-     - 0.197
+     - 0.191
      -
-     - 0.30
+     - 0.31
      - drawn blocks
      - CI
    * - Lowest top plate as sampling starts and ends (mV, own row)
@@ -496,10 +506,10 @@ under Runs below.
      - CI
    * - Sequencer flow: route violations, worst setup and hold slack
      - 0, 0 ns, 0 ns
-     - 0, 6.503 ns, 0.077 ns
+     - 0, 6.299 ns, 0.078 ns
      -
      -
-     - 6.503 ns setup, 0.077 ns hold
+     - 6.299 ns setup, 0.078 ns hold
      - flow
      - CI
 
@@ -521,12 +531,16 @@ range where the bottom-plate switches once parted most. The lowest-top row keeps
 switches' drain junctions from conducting as sampling starts and ends, and the three block
 rows come from the drawn blocks' own configurations. In the mismatch run one seed converted
 all eight inputs 1 LSB high, as an input offset of a few millivolts does, and three converted
-them exactly. The fourth seed converted seven exactly and read code 363 as 107, because bit
-8's closed register latch let go at the rising edge of cycle 8. The same deck run to an
-earlier stop time held it, so we take it for a solver error, and the row stays open until it
-is mended. The duty-cycled row misses by 1.38 nW since the drawn comparator's wiring added
-about 2.3 pJ a conversion, and it stays open too. The sleep row holds the plan's budget for the mode at tt and is printed
-at the other corners, where leakage dominates at ff_hot (see Power). The duty-cycled row is
+them exactly. The fourth seed converted seven exactly and read its wake input, code 290, as
+298. Its top plates followed a correct conversion to a residue of 2.37 mV before decision 9
+and then moved by 8 LSB in the last cycle, as bit 3's closed register latch let go. Closed
+latches have let go in single long time steps before, and in other runs the same latch held,
+so we take it for a solver error (design notes, "Register bits lost to the truncation
+tolerance"). The row stays open until it is mended. The duty-cycled row misses by 9.15 nW and stays open too. The kit cells' own
+junctions and wiring add to the energy of each conversion and of its wind-down, and the pd
+flops and the latches of the two clock gates are still clocked in sleep (see Power). The sleep
+row holds the plan's budget for the mode at tt and is printed at the other corners, where
+leakage dominates at ff_hot. The duty-cycled row is
 computed from the power bench's own run, as the Power section explains.
 
 The droop run below was made on the design files of commit 607bb32, before the strong reset,
@@ -542,7 +556,7 @@ The model's spectrum below is that of the seed with the lowest SNDR (sample 5 at
 its linearity that of the seed with the largest DNL (sample 3), both from the CI run of commit
 607bb32. The CI run of commit 0c4c5a1 gave the same lowest SNDR and largest DNL, from the
 same two seeds. With the drawn blocks the lowest SNDR, 55.27 dB, comes from sample 3 and the
-largest DNL, 0.412 LSB, from sample 4 (CI run of commit 5c8a049), and the plots were not
+largest DNL, 0.412 LSB, from sample 4 (CI runs of commits 5c8a049 and 4114ba5), and the plots were not
 drawn again.
 
 .. image:: model_spectrum_ss_cold.png
@@ -555,16 +569,17 @@ Power
 -----
 
 The converter draws from its supply and its reference. Every figure here comes from the whole
-converter at transistor level, with the sequencer as the flow routed it, in kit cells. The
-figures come from the design files of commit 5c8a049, with the drawn DAC array, comparator,
-sampler and T-switches: at tt from its CI run, the sleep power at every corner from that run,
-and the rest from ``make power-corners static-power``. Running power is the average over four
-whole conversions of the power bench at 10 kS/s, from the first rise of sample to the fifth.
-Sleep power comes from the sleep bench, which raises pd in cycle 1 of a conversion and reads
-the rails over four whole cycles of sleep with the clock running. Static power comes from the
-static-power bench, which stops the clock in cycle 5 of a conversion, first high and then low,
-and reads the rails once they have settled. The larger of the two states is given, and the
-two differ by at most 2.1 %. The runs are listed under Runs below.
+converter at transistor level, with the drawn DAC array, comparator, sampler and T-switches,
+the sequencer as the flow routed it with its wire loads, and every kit cell from its extracted
+layout. The figures at tt and the sleep power at every corner come from the CI run of commit
+4114ba5, and the rest from ``make power-corners static-power`` on the same design files. Running
+power is the average over four whole conversions of the power bench at 10 kS/s, of codes 30,
+416, 160 and 481, from the first rise of sample to the fifth. Sleep power comes from the sleep
+bench, which raises pd in cycle 1 of a conversion and reads the rails over four whole cycles
+of sleep with the clock running. Static power comes from the static-power bench, which stops
+the clock in cycle 5 of a conversion, first high and then low, and reads the rails once they
+have settled. The larger of the two states is given, and the two differ by at most 3 %. The
+runs are listed under Runs below.
 
 .. list-table::
    :header-rows: 1
@@ -576,87 +591,79 @@ two differ by at most 2.1 %. The runs are listed under Runs below.
      - Static power, clock stopped
      - Static supply current
    * - tt, 1.8 V, 27 C
-     - 340.03 nW
-     - 34.0 pJ
-     - 14.95 nW
-     - 5.46 nW
-     - 2.98 nA
+     - 372.19 nW
+     - 37.2 pJ
+     - 19.10 nW
+     - 4.81 nW
+     - 2.63 nA
    * - ss_cold, 1.62 V, -20 C
-     - 269.70 nW (see below)
-     - 27.0 pJ
-     - 9.05 nW
-     - 3.32 nW
-     - 1.99 nA
+     - 298.51 nW
+     - 29.9 pJ
+     - 13.13 nW
+     - 2.88 nW
+     - 1.72 nA
    * - ff_hot, 1.98 V, 70 C
-     - 556.63 nW
-     - 55.7 pJ
-     - 262.87 nW
-     - 97.84 nW
-     - 49.07 nA
-
-The power run at ss_cold converted its four codes exactly and printed its running power, but
-its post then stopped: in sleep dout changed from 481 to 353 with the clock gated, the error
-that the sleep deck met at tt and now avoids with trtol 1 (design notes, "Register bits lost
-to the truncation tolerance"). The power deck still runs at the default trtol, and this case
-is listed in ``signoff/pending``.
+     - 591.71 nW
+     - 59.2 pJ
+     - 261.09 nW
+     - 94.85 nW
+     - 47.63 nA
 
 The specification's power limit of 400 nW holds at tt. At ff_hot the running power is higher
-because the logic switches faster and with more charge at 1.98 V, and about 98 nW of it is
-leakage. A run with each block's supply through its own 0 V source, made before the mux's
-last change, put about 36 nA of it in the 18 muxes, whose minimum-length PMOS inverters stay
-standard-threshold, and 6 nA in the routed sequencer. The register, the SSI selects
-and the sampler were moved to high-threshold PMOS, which took the static power at ff_hot from
-336 nW to 95 nW (design notes, "Static current"). The power-down added 11.3 nW to the
-running power at tt, nearly all of it in the routed sequencer (see Power by block).
+because the logic switches faster and with more charge at 1.98 V, and about 95 nW of it is
+leakage. A run with each block's supply through its own 0 V source, made on an earlier design,
+put about 36 nA of it in the 18 muxes, whose minimum-length PMOS inverters stay
+standard-threshold, and 6 nA in the routed sequencer. The register, the SSI selects and the
+sampler use high-threshold PMOS, which took the static power at ff_hot from 336 nW to 95 nW
+(design notes, "Static current").
 
 Power-down and duty cycling
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In sleep at tt the routed sequencer draws 11.6 nW of the 14.9 nW, most of it at the edges of
-the free-running clock in the four synchroniser flops and the gate, and the core leaks the
-rest. At ff_hot leakage dominates. A run with each
-block's supply through its own source put 210 nW of the 263 nW in the 18 muxes, where
-sample_d holds three minimum-length standard-threshold PMOS of each mux off with the whole
-supply across them (design notes, "Sleep leakage at ff_hot"). In the hold state of a
-conversion the same muxes leak through one such device each, which is why sleep leaks more than
-the static power at that corner.
+In sleep the clock still reaches the two pd flops and the latches of the two clock gates. At
+tt they take most of the sleep power, and the core leaks about 5 nW of it, as the static
+power shows. At ff_hot leakage dominates. A run with each block's supply through its own
+source, on an earlier design, put 210 nW of 263 nW in the 18 muxes, where sample_d holds three
+minimum-length standard-threshold PMOS of each mux off with the whole supply across them
+(design notes, "Sleep leakage at ff_hot"). In the hold state of a conversion the same muxes
+leak through one such device each, which is why sleep leaks more than the static power at that
+corner.
 
 The power bench raises pd 2.5 us after done rises at the end of its window, the usual way to
-duty-cycle, and runs on into sleep. From that run at tt in CI, one conversion takes
-34.00 pJ, the three cycles from the fall of done to the closed gate take
-14.34 pJ, and sleep draws 14.99 nW. With one conversion every period T and pd
-high for the rest of it, the average power is
+duty-cycle, and runs on into sleep. From its run at tt in CI, one conversion takes 37.22 pJ,
+the three cycles from the fall of done to the closed gate take 15.31 pJ, and sleep draws
+19.10 nW. With one conversion every period T and pd high for the rest of it, the average
+power is
 
     P = (E_conversion + E_wind_down + P_sleep (T - 13 clock cycles)) / T,
 
-which at 1 kS/s gives 61.38 nW against the 60 nW of the duty_power row of our own, which is
-therefore open. On the design files of commit 0c4c5a1, before the comparator, sampler and
-T-switches were drawn, the same formula gave 56.26 nW, the literal run of one conversion a
-millisecond, ``make duty-power``, read 56.37 nW over a whole period with both its codes
-exact, and the power bench at ss_cold and ff_hot gave 43.32 and 300.16 nW. On 5c8a049 the
-power bench at ff_hot gives 306.77 nW by the formula. The plot below takes the same
-formula from 10 S/s up to 7.7 kS/s, where the 13 running cycles fill the period, and marks the
-running power at 10 kS/s. It is computed from the measured energies and sleep power, not
-simulated at each rate. Below about 100 S/s the average is within a few nanowatts of the sleep
-power.
+which at 1 kS/s gives 69.15 nW against the 60 nW of the duty_power row of our own, which is
+therefore missed. The power bench at ss_cold and ff_hot gives 54.58 and 309.23 nW by the same
+formula. The literal run of one conversion a millisecond, ``make duty-power``, woke the
+converter twice with pd's edges mid-phase, converted both its codes (30 and 416) exactly and
+read 69.64 nW over the period from one rise of done to the next. Its sleep read 19.16 nW over
+815 us. The plot below takes the formula from 10 S/s up to 7.7 kS/s, where the 13 running
+cycles fill the period, and marks the running power at 10 kS/s. It is computed from the
+measured energies and sleep power, not simulated at each rate. Below about 100 S/s the average
+is within a few nanowatts of the sleep power.
 
 .. image:: duty_power_tt.png
 
 The two cycles that the duty-cycling move spends on the next conversion can be saved. A pd
 raised in the middle of cycle 7 is taken by the edge that ends the conversion, or by the one
-after it, so the conversion ends with its done and the ring parks with it. Raised in cycle 6,
-it can abandon the conversion in progress, and raised after cycle 7 it lets the ring start the
-next conversion for one or two cycles. The sequencer bench raises pd in every cycle of the ring and checks done and dout
-in each case, but the energy of this timing was not simulated.
+after it, so the conversion ends with its done and the sequencer parks with it. Raised in
+cycle 6, it can abandon the conversion in progress, and raised after cycle 7 it lets the
+sequencer start the next conversion for one or two cycles. The sequencer bench raises pd in
+every cycle and checks done and dout in each case, but the energy of this timing was not
+simulated.
 
 Power by block
 ~~~~~~~~~~~~~~
 
 The breakdown bench runs the power deck on copies of the upper levels in which every block
 draws from vdd, and every mux from vref, through its own 0 V source, and it checks that the
-parts add up to the rails' power. It was run on the design files of commit 0c4c5a1, before the
-comparator, sampler and T-switches were drawn. At tt it read 305.04 nW from the rails, and the parts add
-up to 305.05 nW. The rails read 1.4 nW below the power row's run, which has no such sources.
+parts add up to the rails' power. At tt it read 371.09 nW from the rails, and the parts add up
+to 371.10 nW. The rails read 1.1 nW below the power row's run, which has no such sources.
 
 .. list-table::
    :header-rows: 1
@@ -664,33 +671,35 @@ up to 305.05 nW. The rails read 1.4 nW below the power row's run, which has no s
    * - Part
      - Power at tt
    * - Reference (DAC switching)
-     - 58.39 nW
+     - 58.47 nW
    * - Routed sequencer
-     - 101.01 nW
+     - 129.28 nW
    * - Comparator
-     - 69.82 nW
+     - 94.95 nW
    * - Kit buffers of the 19 sequencer lines and the clock
-     - 44.58 nW
+     - 50.09 nW
    * - Muxes
-     - 14.20 nW
+     - 14.36 nW
    * - Switch-control SSIs
      - 0.48 nW
    * - Register (nine SSI latches, enables and comp_clk)
-     - 7.47 nW
+     - 8.07 nW
    * - Sampler
-     - 8.25 nW
+     - 13.30 nW
    * - T-switches
-     - 0.83 nW
+     - 2.10 nW
    * - Total
-     - 305.05 nW
+     - 371.10 nW
 
 The extracted array needs about 55 nW of reference power for the power bench's four codes.
 Its units alone need 34 nW, and the coupling between the bottom plates of one side adds most
-of the rest. The reference draws 58 nW, so little charge is lost in the switches. The routed
-sequencer draws 10.6 nW more than before the power-down, for the pd synchroniser, the clock
-gate and the flow's timing repair around them. Before
-the power work it drew 133 nW, most of it in the bottom-plate slices as sampling ended
-(design notes, "Where the power goes").
+of the rest, so little of the reference's 58 nW is lost in the switches. Most of the routed
+sequencer's power is the clocking of its flops. With its layout a dfrtp_1 draws about 45 fJ
+from the supply in a clock cycle with its data still (design notes, "Power judged on the kit's
+pre-layout cells"), which is why the sequencer holds its state in twelve flops on the gated
+clock and clocks its dout flops only as a conversion ends. Of the kit
+buffers, the core's clock buffer takes 22.72 nW, the conv and sample buffers 6.27 and 2.68 nW,
+and each of the 17 st and t line buffers about 1.1 nW.
 
 Figure of merit
 ~~~~~~~~~~~~~~~
@@ -701,11 +710,11 @@ The Walden figure of merit is
 
 where P is the running power at tt and fs is 10 kS/s. The SNDR is the model's at ss_cold, so
 the figure combines the typical corner's power with the slow corner's SNDR. With the lowest
-SNDR of the five seeds, 55.27 dB, ENOB is 8.89 bits and the figure of merit is 71.7 fJ a
-conversion step. The best seed, 55.45 dB, gives 70.3 fJ.
+SNDR of the five seeds, 55.27 dB, ENOB is 8.89 bits and the figure of merit is 78.5 fJ a
+conversion step. The best seed, 55.45 dB, gives 76.9 fJ.
 
-Duty-cycled at 1 kS/s, with the 61.38 nW of the duty_power row and the same lowest SNDR,
-the figure of merit is 129.5 fJ a conversion step. It is about twice the running figure,
+Duty-cycled at 1 kS/s, with the 69.15 nW of the duty_power row and the same lowest SNDR, the
+figure of merit is 145.9 fJ a conversion step. It is nearly twice the running figure,
 because sleep and the three cycles of wind-down cost nearly as much as the conversion itself.
 
 Area
@@ -778,9 +787,8 @@ cross-quad with dummies and its integration and latch tracks run between shields
      -
 
 The sequencer is placed and routed by the flow bench at 30 % utilisation in a core of
-3416 um², of which the cells take 1315 um² and fill the rest (the flow of the CI run of commit
-0c4c5a1). The power-down's synchronisers, clock gate and hold buffers added about 230 um² of
-cells. With it the converter comes to about 24700 um².
+2781 um², of which the cells take 1002 um² and fill the rest (the flow of the CI run of commit
+4114ba5). With it the converter comes to about 24100 um².
 
 The array takes 90 % of the core. The estimates only say that the rest of the core is small
 beside it, and they stand until the core is drawn.
@@ -808,23 +816,22 @@ measures. The third conversion repeats the figure.
      - Repeated conversion
      - At 10 kS/s
    * - SSI (sar_register)
-     - 1.06 pJ
-     - 1.31 pJ
-     - 2.37 pJ
-     - 2.41 pJ
-     - 23.7 nW
+     - 1.07 pJ
+     - 1.51 pJ
+     - 2.58 pJ
+     - 2.62 pJ
+     - 25.8 nW
    * - Kit latches
-     - 1.44 pJ
-     - 0.83 pJ
-     - 2.27 pJ
-     - 2.30 pJ
-     - 22.7 nW
+     - 2.18 pJ
+     - 1.05 pJ
+     - 3.23 pJ
+     - 3.27 pJ
+     - 32.3 nW
 
-The SSI register takes about 5 % more energy than the kit-latch register at tt. Before its
-PMOS became high-threshold devices to cut leakage it took 2.51 pJ, about 10 % more. The SSI
-enables and comp_clk take their charge from st_k and conv, which are their soft supplies, so
-the SSI register draws less from its own supply but more through its inputs. Both registers
-hold about 240 transistors.
+The SSI register takes about 20 % less energy than the kit-latch register at tt, with both
+registers' kit cells taken from their extracted layouts. The SSI enables and comp_clk take
+their charge from st_k and conv, which are their soft supplies, so the SSI register draws less
+from its own supply but more through its inputs. Both registers hold about 240 transistors.
 
 Changes from the high-threshold form
 ------------------------------------
@@ -886,7 +893,7 @@ Runs
      - ``.ci/run`` on a clean clone, which runs ``signoff run`` on ``signoff/sar9.toml`` at tt,
        ss_cold and ff_hot, five mismatch seeds at tt for the code rows, and five and one without
        mismatch at ss_cold for the model rows, and on the configurations of the four drawn blocks
-     - commit 5c8a049
+     - commit 4114ba5
    * - input_common_mode
      - ``signoff sim signoff/sar9.toml input_common_mode --corner tt --out
        build/signoff/sheet_input_common_mode``
@@ -895,26 +902,26 @@ Runs
    * - register_energy
      - ``signoff sim signoff/sar9.toml register_energy --corner tt --out
        build/signoff/sheet_register_energy``
-     - design files of commit 607bb32
+     - design files of commit 66548cc
    * - droop picture
      - ``signoff sim signoff/sar9.toml droop --corner ff_hot --out build/signoff/sheet_droop``,
        then ``make plot-droop``
      - design files of commit 607bb32
    * - power at ss_cold and ff_hot
      - ``make power-corners``
-     - design files of commit 5c8a049
+     - design files of commit 66548cc
    * - static power
      - ``make static-power``
-     - design files of commit 5c8a049
+     - design files of commit 66548cc
    * - power by block
      - ``make power-breakdown``
-     - design files of commit 0c4c5a1
+     - design files of commit 66548cc
    * - one conversion a millisecond
      - ``make duty-power``
-     - design files of commit 0c4c5a1
+     - design files of commit 66548cc
    * - wake and duty-cycle pictures
      - ``make plot-wake plot-duty``, on copies of the CI run's dc_codes and power folders at tt
-     - commit 5c8a049
+     - commit 4114ba5
    * - area
      - ``make all``, then ``tclsh tcl/device_area.tcl``
      - design files of commit 7a1221b

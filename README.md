@@ -35,14 +35,15 @@ the switch state.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 5c8a049, which
+The figures below come from one run of `.ci/run` on a clean clone of commit 4114ba5, which
 ran `signoff run` on the five configurations. The converter's configuration ended SIGNOFF OPEN,
 with the two rows marked open below in `signoff/pending`, and the four drawn blocks'
 configurations ended SIGNOFF PASS. Only SIGNOFF PASS is signed off. In every transistor row the DAC
 unit array, the comparator, the sampler and the T-switches are the drawn ones, extracted with
 capacitance only, and the SSI cells are their schematics (netlisted by xschem), with the upper
-levels in SPICE and estimated wire loads between the blocks. The run of commit 7a1221b, the
-first with all four blocks drawn, gave the same figures except sleep_power (see below). The
+levels in SPICE and estimated wire loads between the blocks. Every kit cell, in the routed
+sequencer and among the core's buffers, is simulated from the kit's layout of the cell
+extracted by Magic, and the routed sequencer's nets carry the flow's extracted wire loads. The
 margin is the limit less the worst figure, in the row's unit. Rows still open are marked, and
 `signoff/pending` gives the reason for each.
 
@@ -50,15 +51,15 @@ margin is the limit less the worst figure, in the row's unit. Rows still open ar
 |---|---|---|---|---|---|---|
 | function_tt: largest code error, eight DC inputs | 1 LSB | 0 | | | 1 LSB | dc_codes |
 | codes: the same at every corner | 1 LSB | 0 | 0 | 0 | 1 LSB | dc_codes |
-| codes_mismatch: five fixed seeds, untrimmed (open) | 2 LSB | 256 in sample 4, 1 in sample 2, 0 in three | | | missed | dc_codes |
-| power: supply and reference at 10 kS/s | 400 nW | 340.03 | | | 59.97 nW | power, routed gate-level sequencer |
-| droop: 90 us hold near full scale | 2 mV | | | 0.0266 | 1.97 mV | droop |
+| codes_mismatch: five fixed seeds, untrimmed (open) | 2 LSB | 8 in sample 4, 1 in sample 2, 0 in three | | | missed | dc_codes |
+| power: supply and reference at 10 kS/s | 400 nW | 372.19 | | | 27.81 nW | power, routed sequencer of laid-out kit cells |
+| droop: 90 us hold near full scale | 2 mV | | | 0.0265 | 1.97 mV | droop |
 | ripple_code: largest code shift | 1 LSB | 0 | 0 | 0 | 1 LSB | ripple |
 | ripple_mean: shift of the mean of four codes | 0.5 LSB | 0 | 0 | 0 | 0.5 LSB | ripple |
 | ripple_successive: clean codes 254 to 257 in order | at least 1 | 1 | 1 | 1 | 0 (a yes or no figure) | ripple |
 | comparator_noise: input-referred, .noise estimate | 1.0 mV rms | 0.132 | 0.111 | 0.151 | 0.85 mV rms | comparator_noise |
 | kick: differential top-plate kick | 0.5 mV | 0.169 | 0.132 | 0.272 | 0.23 mV | kick |
-| kick_high_supply: the same at ss, -20 C, 1.98 V | 0.5 mV | | 0.197 | | 0.30 mV | kick |
+| kick_high_supply: the same at ss, -20 C, 1.98 V | 0.5 mV | | 0.191 | | 0.31 mV | kick |
 | lowest_top: lowest top plate as sampling starts and ends | -180 mV | -100.6 | -77.8 | -116.0 | 64 mV | kick |
 | sndr: -0.5 dBFS sine, 1024 points, five seeds | 52 dB | | 55.27 (lowest) | | 3.27 dB | model, block parameters from the drawn blocks |
 | sndr_stretch | 54 dB | | 55.27 | | 1.27 dB | model |
@@ -67,31 +68,33 @@ margin is the limit less the worst figure, in the row's unit. Rows still open ar
 | model_agreement: model against transistor codes | 1 LSB | 0 | 0 | 0 | 1 LSB | dc_codes, the model on the same inputs |
 | wake_code: first conversion after pd falls | 1 LSB | 0 | 0 | 0 | 1 LSB | dc_codes |
 | wake_cycles: first rising edge after pd falls to done | 11 to 12 | 11 | 11 | 11 | | dc_codes, sequencer in Icarus |
-| sleep_power: supply and reference in sleep, clock running | 20 nW at tt | 14.95 | | | 5.05 nW | sleep_power, routed gate-level sequencer |
-| sleep_power_corners: the same, printed only | 20 nW | | 9.05 | 262.87 | missed at ff_hot | sleep_power |
-| duty_power: one conversion a millisecond, pd high between (open) | 60 nW | 61.38 | | | missed by 1.38 nW | power, computed from its energy per conversion, wind-down and sleep |
+| sleep_power: supply and reference in sleep, clock running | 20 nW at tt | 19.10 | | | 0.90 nW | sleep_power, routed sequencer of laid-out kit cells |
+| sleep_power_corners: the same, printed only | 20 nW | | 13.13 | 261.09 | missed at ff_hot | sleep_power |
+| duty_power: one conversion a millisecond, pd high between (open) | 60 nW | 69.15 | | | missed by 9.15 nW | power, computed from its energy per conversion, wind-down and sleep |
 | sequencer_bench: mismatched checks | 0 | 0 | | | | RTL in the ideal model |
 | sequencer_reset: unknown outputs after reset | 0 | 0 | | | | RTL and gate netlist |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 6.503, 0.077 | | | 6.503 ns, 0.077 ns | OpenROAD flow, kit's slow and fast views |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 6.299, 0.078 | | | 6.299 ns, 0.078 ns | OpenROAD flow, kit's slow and fast views |
 | group_weights (dac_array): differential group weight error | 0.1 LSB | 0.0151 | 0.0128 | 0.0180 | 0.082 LSB | dac_array_weights, extracted array alone |
 | systematic_offset (comparator): trip point without mismatch | 0.2 mV | 0.018 | 0.018 | 0.018 | 0.18 mV | comparator_systematic, extracted comparator alone |
 | off_leakage (sampler): top plate held at 1.15 V | 60 pA | | | 18.17 | 41.8 pA | sampler_leakage, extracted sampler alone |
 | on_resistance (tswitch): peak over the input range | 3.5 kohm | | 2.89 at 0.86 V | | 0.61 kohm | tswitch_ron, extracted switch alone |
 
-The mismatch row's sample 4 converted code 363 as 107. Bit 8's register latch, closed since
-the first decision, let go at the rising edge of cycle 8, and the same deck and netlists run
-to an earlier stop time held it, so we take it for the integration error met before in the
-closed SSI latches (design notes, "Register bits lost to the truncation tolerance"). It is
-open until a setting or a change of the latch holds it in every run. The sleep deck met the
-same kind of error in the dout flops in the run of 7a1221b and now runs at trtol 1. The
-duty_power row misses by 1.38 nW, because the drawn comparator's wiring added about 2.3 pJ a
-conversion. With the drawn blocks the kick rose at tt from 0.143 to 0.169 mV, the noise fell
-to 0.132 mV rms with the larger integration-node capacitance, and the comparator's decision at
-ss_cold and a 0.55 V common mode slowed from 0.24 to 0.49 us, inside the 5 us half cycle.
+The mismatch row's sample 4 converted its wake input, code 290, as 298. The top plates
+followed a correct conversion to a residue of 2.37 mV before decision 9 and then moved by
+8 LSB in the last cycle, as bit 3's register latch, closed since decision 6, let go. We take it
+for the integration error met before in the closed SSI latches, which let go in one long time
+step in some runs of a deck and held in others (design notes, "Register bits lost to the
+truncation tolerance"). It is open until a setting or a change of the latch holds it in every
+run. The duty_power row misses by 9.15 nW. The kit cells' own junctions and wiring add to the
+energy of each conversion and its wind-down, and in sleep the pd flops and the latches of the
+two clock gates are still clocked. With the drawn blocks the kick rose at tt from 0.143 to
+0.169 mV, the noise fell to 0.132 mV rms with the larger integration-node capacitance, and the
+comparator's decision at ss_cold and a 0.55 V common mode slowed from 0.24 to 0.49 us, inside
+the 5 us half cycle.
 
 With the drawn blocks the mismatch samples are new draws, since the kit's mismatch is drawn
 in device order. Sample 2 converted all eight inputs 1 LSB high, which is what an input offset
-of a few millivolts gives, sample 4 converted seven exactly and lost bit 8 in the eighth, and
+of a few millivolts gives, sample 4 converted seven exactly and lost bit 3 in the first, and
 the other three converted them exactly. The first of the eight is the wake conversion.
 
 The model rows run the real-number model (`rtl/sar9_model.sv`, described in
@@ -134,16 +137,16 @@ the lowest plate over the start and the end of sampling, after both code reversa
 -180 mV, where the plate's drain junctions pass about 40 pA at ff_hot.
 
 The power-down mode stops the converter between conversions. pd is taken through two flops
-on the free-running clock, the ring is sent back to its sampling state, and the kit clock gate
-(sky130_fd_sc_hd__dlclkp_1) then stops the clock of the sequencer's other flops and of the
-core. The rows sleep_power, duty_power, wake_code and wake_cycles are our own, set from the
+on the free-running clock, the sequencer is sent back to its sampling cycle, and the kit clock
+gate (sky130_fd_sc_hd__dlclkp_1) then stops the clock of the sequencer's other flops and of
+the core. The rows sleep_power, duty_power, wake_code and wake_cycles are our own, set from the
 plan's budget for the mode. The sleep bench raises pd during a conversion and reads four
 cycles of sleep with the clock running, at every corner. The power bench raises pd after its
 window, as a duty-cycling user would once done rises, and its post computes the power at one
-conversion a millisecond from the run's energy per conversion (30.64 pJ), the three cycles
-until the gate closes (12.61 pJ) and its own sleep figure (14.96 nW). The dc_codes bench puts
+conversion a millisecond from the run's energy per conversion (37.22 pJ), the three cycles
+until the gate closes (15.31 pJ) and its own sleep figure (19.10 nW). The dc_codes bench puts
 a pd pulse ahead of its eight conversions, so that the first of them is the wake conversion.
-At ff_hot sleep reads 263 nW, most of it leakage in the muxes, and the stretch row that prints
+At ff_hot sleep reads 261 nW, most of it leakage in the muxes, and the stretch row that prints
 it stands in `signoff/pending`. The datasheet gives the states in sleep, the wake timing and
 the power against conversion rate.
 
@@ -178,30 +181,29 @@ were made with `make -j3 ripple-phases`, beside other runs of ours on the same m
 | ss_cold | 0 LSB | 0 LSB | yes | 32 min |
 | ff_hot | 0 LSB | 0 LSB | yes | 30 min |
 
-The power figures beside the power row were made on the design files of commit 5c8a049, with
-the drawn blocks. The static power bench stops the clock in cycle 5 of a conversion, first
-high and then low, and reads the supply and the reference once they have settled (`make
-static-power`, one run a corner of about 3 CPU minutes). static_nw is the larger of the two
-states. The power bench at the other corners (`make power-corners`, about 25 minutes a run)
-converted the four codes of its window exactly at each. At ff_hot its post gives the
-duty-cycled figure too. At ss_cold the post stopped after the running power, because dout
-changed in sleep (row power_corner_dout in `signoff/pending`). `make power-breakdown` was last
-run on the design files of commit 0c4c5a1, where its parts added up to 305.05 nW against the
-rails' 305.04 nW. The breakdown is in the datasheet's Power section.
+The power figures beside the power row were made on the design files of commit 66548cc, with
+the drawn blocks, every kit cell from its extracted layout and the routed sequencer's wire
+loads. The static power bench stops the clock in cycle 5 of a conversion, first high and then
+low, and reads the supply and the reference once they have settled (`make static-power`, one
+run a corner of about 5 CPU minutes). static_nw is the larger of the two states. The power
+bench at the other corners (`make power-corners`, about 20 minutes a run) converted the four
+codes of its window exactly at each, and its post gives the duty-cycled figure too. `make
+power-breakdown` read 371.09 nW from the rails, and its parts added up to 371.10 nW. The
+breakdown is in the datasheet's Power section.
 
 | Corner | Running power | Power at 1 kS/s | Static, clock high | Static, clock low | static_nw |
 |---|---|---|---|---|---|
-| tt | the power row | the duty_power row | 5.46 nW (2.98 nA, 0.07 nA) | 5.33 nW (2.91 nA, 0.07 nA) | 5.46 nW |
-| ss_cold | 269.70 nW | not printed | 3.32 nW (1.99 nA, 0.07 nA) | 3.26 nW (1.96 nA, 0.07 nA) | 3.32 nW |
-| ff_hot | 556.63 nW | 306.77 nW | 97.79 nW (49.11 nA, 0.46 nA) | 97.84 nW (49.07 nA, 0.57 nA) | 97.84 nW |
+| tt | the power row | the duty_power row | 4.81 nW (2.63 nA, 0.07 nA) | 4.68 nW (2.55 nA, 0.07 nA) | 4.81 nW |
+| ss_cold | 298.51 nW | 54.58 nW | 2.88 nW (1.72 nA, 0.07 nA) | 2.82 nW (1.69 nA, 0.07 nA) | 2.88 nW |
+| ff_hot | 591.71 nW | 309.23 nW | 94.85 nW (47.63 nA, 0.46 nA) | 94.62 nW (47.44 nA, 0.57 nA) | 94.85 nW |
 
 The currents in brackets are the supply's and the reference's.
 
-On the design files of commit 0c4c5a1, before the comparator, sampler and T-switches were
-drawn, the literal run of one conversion a millisecond (`make duty-power`, 18 minutes at tt) woke the
-converter twice with pd's edges mid-phase, checked both codes (30 and 416, exact) and read
-56.37 nW over the period from one rise of done to the next, against 56.26 nW computed by the
-duty_power row. Its sleep read 14.99 nW over 815 us, against 14.93 nW from the sleep bench.
+The literal run of one conversion a millisecond (`make duty-power`, 21 minutes at tt) woke the
+converter twice with pd's edges mid-phase, converted both its codes (30 and 416) exactly and
+read 69.64 nW over the period from one rise of done to the next, against 69.15 nW computed by
+the duty_power row. Its sleep read 19.16 nW over 815 us, against 19.10 nW from the sleep
+bench.
 
 Each block's shortest bench was also run at the crossings of the specification's ranges
 (`make crossings`, again on commit 0b593d9's design), and every block passed what its bench
@@ -242,54 +244,50 @@ builds everything, runs the tests and both sign-off runs, and prints `signoff/pe
 | `make ripple-phases` | the ripple bench with edges on decisions 1 and 8, one run a corner |
 | `make static-power` | the static power bench at tt, ss_cold and ff_hot, one run a corner |
 | `make power-corners` | the power bench at ss_cold and ff_hot, one run a corner |
-| `make duty-power` | one conversion a millisecond with pd high between, at tt, about 20 minutes (outside CI) |
+| `make duty-power` | one conversion a millisecond with pd high between, at tt, about 21 minutes (outside CI) |
 | `make crossings` | the block benches at the crossings of the corners |
 | `make crossing-dc-codes` | dc_codes at ff, 70 C and 1.62 V, with the model on the same inputs |
-| `make routed` | the sequencer through the OpenROAD flow and its routed netlist in SPICE (part of `make all`) |
+| `make routed` | the sequencer through the OpenROAD flow and its routed netlist in SPICE, with the routed wire loads (part of `make all`) |
+| `make kit-cells` | fails while a netlist names a kit cell that `cells/kit_cells.toml` does not extract (part of `make all`) |
 | `make sequencer-bench`, `make sequencer-reset`, `make flow` | the sequencer's bench, reset test and flow, each printing its figures |
 | `make plots` | the datasheet's droop, spectrum, linearity, wake and duty-cycle plots, with gnuplot (outside `all`) |
 | `make power-breakdown` | the power deck with each block's supply through its own 0 V source, each block's share of the power at tt (outside CI) |
 
 ## Bench times
 
-The whole `.ci/run` of commit 5c8a049 took 42 minutes on 8 cores, against the 30-minute aim,
-which the pending row ci_time records. The build and the tests took a minute, the four drawn
-blocks' configurations under a minute each, and `signoff run signoff/sar9.toml` 39 minutes.
-The processes that CI waited for used 226 CPU minutes, and the bench runs 230 minutes of wall
-time, against 164 and 168 for commit 0c4c5a1, whose run took 29 minutes. With the comparator,
-sampler and T-switches extracted, each conversion run carries their wiring and the drawn
-comparator's slower decisions, so dc_codes, ripple and power each take about a fifth longer,
-and the sleep runs, now at trtol 1, half as long again. CI prints the wall time of every run
-from its run folder (`tcl/run_times.tcl`), and the table below is taken from it. Only the
-writing of documents ran beside the run of 5c8a049.
+The whole `.ci/run` of commit 4114ba5 took 35 minutes on 8 cores, against the 30-minute aim,
+which the pending row ci_time records. The build and the tests took about a minute, the four
+drawn blocks' configurations under a minute each, and `signoff run signoff/sar9.toml`
+31 minutes, of which its rows took 27 and its planted faults 5. The processes that CI
+waited for used 203 CPU minutes, and the runs 207 minutes of wall time by their folders,
+against 226 and 230 for commit 5c8a049, whose run took 42 minutes. Every kit cell now comes
+from its extracted layout, but the sequencer has twelve flops on the gated clock in place of
+21, so the power run took 18.1 minutes against 21.8. The conversion runs were faster than in
+the run of 5c8a049 on the same decks, which is the machine's. CI prints the wall time of every
+run from its run folder (`tcl/run_times.tcl`), and the table below is taken from it. Only the
+writing of documents ran beside the run of 4114ba5.
 
-| Bench | Runs | One run, 5c8a049 | One run, 0c4c5a1 | Where the time goes |
+| Bench | Runs | One run, 4114ba5 | One run, 5c8a049 | Where the time goes |
 |---|---|---|---|---|
-| dc_codes | 8 (3 corners, 5 seeds) | 11.7 to 14.8 min | 8.5 to 10.9 min | 900 us of about 860 transistors, 512 MIM units and the extracted array's wiring, with the sequencer in Icarus, at reltol 1e-4, six cycles of them for the pd pulse. At each corner the model's block decks and the model then take about 1.5 min |
-| ripple | 3 | 13.6 to 14.5 min | 11.0 to 11.3 min | as dc_codes, plus 2 ns supply edges every 485 ns in the rippled half |
-| power | 1 | 21.8 min | 17.1 min | the routed gate-level sequencer at transistor level, with a clock corner every 200 ps through each edge, now at the default trtol and with eight cycles of sleep after the window |
-| sleep_power | 3 | 4.6 to 5.2 min | 3.0 to 3.1 min | 136 us of the converter with the routed sequencer, most of it asleep |
-| kick | 4 (3 corners and ss_cold at 1.98 V) | 2.4 to 2.8 min | 1.7 to 2.2 min | 225 us, as dc_codes |
-| model | 6 (ss_cold, 5 seeds and no mismatch) | 2.5 to 2.8 min | 2.2 to 2.3 min | the trip search, three transients of 20 us at reltol 1e-5, and the model in Icarus |
-| flow | 1 | 1.3 min | 1.3 min | the stock OpenROAD flow on one thread, and OpenSTA at each corner |
-| droop | 1 | 0.4 min | 0.3 min | 110 us with no conversion |
-| comparator_noise, sequencer_bench, sequencer_reset | 3, 1, 1 | seconds | seconds | |
-| planted faults | 4 | 5.8 min in all | 2.4 min in all | one sleep run at tt (core_clock_ungated), one model run at ss_cold (comparator_input_length), one droop run at ff_hot (reset_switch_lvt) and the sequencer bench (ring_state0_from_last), side by side |
-| all runs | | 230 run minutes | 168 run minutes | |
-
-The power-down added about 20 run minutes: the pd pulse of dc_codes (about 25 s of CPU a run,
-measured on the deck's first 95 us), the three sleep runs, the sleep fault and the power
-bench's sleep and default trtol, which together took the power run from 14.8 to 17.1 minutes
-(2.7 minutes of CPU for the sleep and 2.7 for the trtol, each measured at tt on its own). The
-other runs were faster than in the run of 607bb32 on the same deck, which is the machine's,
-so the total stayed at 168 run minutes.
+| dc_codes | 8 (3 corners, 5 seeds) | 9.0 to 12.9 min | 11.7 to 14.8 min | 900 us of about 860 transistors, 512 MIM units and the extracted array's wiring, with the sequencer in Icarus, at reltol 1e-4, six cycles of them for the pd pulse. At each corner the model's block decks and the model then take about 1.5 min |
+| ripple | 3 | 13.8 to 14.7 min | 13.6 to 14.5 min | as dc_codes, plus 2 ns supply edges every 485 ns in the rippled half |
+| power | 1 | 18.1 min | 21.8 min | the routed gate-level sequencer at transistor level on the kit cells' extracted layouts, with a clock corner every 200 ps through each edge, at the default trtol and with eight cycles of sleep after the window |
+| sleep_power | 3 | 4.3 to 5.0 min | 4.6 to 5.2 min | 136 us of the converter with the routed sequencer, most of it asleep |
+| kick | 4 (3 corners and ss_cold at 1.98 V) | 2.4 to 2.9 min | 2.4 to 2.8 min | 225 us, as dc_codes |
+| model | 6 (ss_cold, 5 seeds and no mismatch) | 2.8 to 3.0 min | 2.5 to 2.8 min | the trip search, three transients of 20 us at reltol 1e-5, and the model in Icarus |
+| flow | 1 | 1.4 min | 1.3 min | the stock OpenROAD flow on one thread, and OpenSTA at each corner |
+| droop | 1 | 0.4 min | 0.4 min | 110 us with no conversion |
+| comparator_noise, sequencer_bench, sequencer_reset, the 27 kit cells' extractions | 3, 1, 1, 27 | seconds | seconds | |
+| planted faults | 4 | 4.6 min at most, side by side | 5.8 min in all | one sleep run at tt (core_clock_ungated), one model run at ss_cold (comparator_input_length), one droop run at ff_hot (reset_switch_lvt) and the sequencer bench (done_without_phase) |
+| all runs | | 207 run minutes | 230 run minutes | |
 
 signoff starts runs in the order of the rows, and the rows of the locked limits come before
 our own whatever the order of `signoff/sar9.toml`, so the eight dc_codes runs of the first
-three rows fill the cores for the first 12 to 15 minutes. The power and ripple runs start only
-then, and in the run of 5c8a049 the power run ended the row phase about 36 minutes in. Twelve
-runs of 12 to 22 minutes need two waves on 8 cores in any order, so about 35 minutes is now the
-floor of this set, and only fewer or cheaper long runs can bring CI back under its aim.
+three rows fill the cores for the first 9 to 13 minutes. The power and ripple runs start only
+then, and in the run of 4114ba5 the power run ended the row phase about 27 minutes in. Twelve
+runs of 9 to 18 minutes need two waves on 8 cores in any order, so about 27 minutes is the
+floor of this set, and with the faults and the build CI stays above its aim until the long
+runs become fewer or cheaper.
 
 Against the CI run of commit f4fecf8 (75 minutes), the time went down in four steps. The
 model_agreement bench, which ran the dc_codes deck a second time at each corner, is gone, and
@@ -314,14 +312,15 @@ Each bench's `minutes` in `signoff/sar9.toml` is at least 1.8 times its time in 
 |---|---|
 | `cells/*.sch` | leaf cells in xschem: ssi, ssi_latch, ssi_mux4, tswitch, sampler, comparator |
 | `cells/dac_array.spice` | DAC array schematic, typed out by `cells/dac_array.tcl` |
+| `cells/kit_cells.toml` | the kit cells that every configuration of the converter simulates from their extracted layouts |
 | `layout/` | Magic Tcl script that draws the DAC array, and the script that renders its picture |
 | `spice/` | upper levels: sar_register, sar_switches, sar9_core, sar9, and the d_cosim wrapper |
 | `rtl/sar_sequencer.sv` | conversion sequencer |
 | `rtl/sar9_model.sv` | real-number model of the whole converter, around the sequencer RTL |
-| `synth/` | Yosys script and the converter of a gate netlist to kit-cell SPICE |
-| `flow/` | the sequencer's OpenROAD configuration, constraints and flow script |
+| `synth/` | Yosys script and the converter of a gate netlist and its SPEF to kit-cell SPICE with wire loads |
+| `flow/` | the sequencer's OpenROAD configuration, constraints, flow hooks and flow script |
 | `benches/` | ngspice decks of the specification's rows and of our own, the shared bench clock, the crossings, power-breakdown and duty-power configurations, and block benches in `benches/blocks/`, the model's block decks and testbench in `benches/model/`, and the sequencer's benches in `benches/logic/` |
-| `tcl/` | measurements that turn the decks' tables into figures, the spectrum and linearity measurements, the model, dc_codes and sequencer bench commands, and the run-time report that CI prints |
+| `tcl/` | measurements that turn the decks' tables into figures, the spectrum and linearity measurements, the model, dc_codes and sequencer bench commands, the check of the kit cell list, and the run-time report that CI prints |
 | `tests/` | tests of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `doc/` | datasheet, model, design review, design notes, error budget, crossings, and the plots with their gnuplot scripts |
