@@ -20,8 +20,7 @@ proc type_out {spef} {
     set out [file join [temporaryDirectory] typed.spice]
     file delete $out
     set status [catch {exec tclsh [file join $project synth spice_netlist.tcl] \
-        [file join $cases wire_gates.v] [file join $cases wire_cells.spice] $out \
-        [file join $cases $spef] 2>@1} message]
+        [file join $cases wire_gates.v] [file join $cases wire_cells.spice] $out $spef 2>@1} message]
     if {$status == 0} {
         set message [read_text $out]
     }
@@ -31,8 +30,46 @@ proc type_out {spef} {
 
 # Routed wire loads
 
+# A small SPEF in the flow's form, and variants that break one rule each
+set spef {*SPEF "ieee 1481-1999"
+*DESIGN "sar_sequencer"
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*NAME_MAP
+*1 clk
+*2 state\$_DFF_
+*3 core_clk
+*4 st[2]
+*5 q[3]
+
+*PORTS
+clk I
+
+*D_NET *1 0.0021
+*CONN
+*I *1:A I
+*END
+
+*D_NET *2 0.0005
+*END
+
+*D_NET *3 0.0125
+*END
+
+*D_NET *4 0.0033
+*END
+}
+set wire_loads [makeFile $spef wire_loads.spef]
+set broken [dict create \
+    unconnected [makeFile [string map {"*5 q\[3\]\n" "*5 q\[3\]\n*6 pd\n" "*D_NET *4 0.0033" "*D_NET *6 0.0040"} $spef] wire_loads_unconnected.spef] \
+    no-map [makeFile [regsub {\*NAME_MAP\n(\*\d+ [^\n]*\n)+} $spef {}] wire_loads_no_map.spef] \
+    negative [makeFile [string map {"*D_NET *3 0.0125" "*D_NET *3 -0.0125"} $spef] wire_loads_negative.spef] \
+    unit [makeFile [string map {"*C_UNIT 1 PF" "*C_UNIT 1 FF"} $spef] wire_loads_femtofarad.spef]]
+
 test spef-known {each routed net gets its wire capacitance in fF, escaped names made plain} -body {
-    lassign [type_out wire_loads.spef] status text
+    lassign [type_out $wire_loads] status text
     list $status [regexp -all -inline -line {^cw_.*$} $text] \
         [regexp -inline -line {^\* routed.*$} $text]
 } -result {0 {{cw_clk clk vss 2.1f} {cw_core_clk core_clk vss 12.5f} {cw_st2 st2 vss 3.3f} {cw_state__DFF_ state__DFF_ vss 0.5f}} {{* routed wire loads of 4 nets, 18.4 fF in all, typed out from wire_loads.spef}}}
@@ -47,20 +84,20 @@ test spef-none {without a SPEF no wire load is written} -body {
     regexp -line {^cw_} $text
 } -result 0
 
-foreach {name file message} {
-    unconnected wire_loads_unconnected.spef {gives a wire load to pd, which no cell connects}
-    no-map wire_loads_no_map.spef {has no name map ahead of its nets}
-    negative wire_loads_negative.spef {net core_clk has the capacitance -0.0125}
-    unit wire_loads_femtofarad.spef {does not give capacitance in pF}
+foreach {name message} {
+    unconnected {gives a wire load to pd, which no cell connects}
+    no-map {has no name map ahead of its nets}
+    negative {net core_clk has the capacitance -0.0125}
+    unit {does not give capacitance in pF}
 } {
     test spef-$name "a SPEF that $message fails" -body {
-        lassign [type_out $file] status text
+        lassign [type_out [dict get $broken $name]] status text
         list $status [string match "*$message*" $text]
     } -result {1 1}
 }
 
 test spef-missing {a missing SPEF fails} -body {
-    lassign [type_out no_such.spef] status text
+    lassign [type_out [file join [temporaryDirectory] no_such.spef]] status text
     list $status [string match {*cannot read*} $text]
 } -result {1 1}
 
