@@ -296,9 +296,9 @@ core's buffers, is simulated from the kit's own layout of the cell, extracted by
 junction areas and wiring, and the routed sequencer's nets carry the wire capacitance of the
 flow's extraction. The SSI cells are schematics netlisted from xschem, and the upper levels
 are SPICE with estimated wire loads between the blocks. The comparator's noise is an estimate
-from ``.noise`` at its integration point, because ngspice has no periodic noise analysis. Limits are the specification's, except in the rows
-marked as our own, and the margin is the limit less the worst figure. The runs are listed
-under Runs below.
+from ``.noise`` at its integration point, because ngspice has no periodic noise analysis.
+Limits are the specification's, except in the rows marked as our own, and the margin is the
+limit less the worst figure. The runs are listed under Runs below.
 
 .. list-table::
    :header-rows: 1
@@ -536,11 +536,11 @@ them exactly. The fourth seed converted seven exactly and read its wake input, c
 and then moved by 8 LSB in the last cycle, as bit 3's closed register latch let go. Closed
 latches have let go in single long time steps before, and in other runs the same latch held,
 so we take it for a solver error (design notes, "Register bits lost to the truncation
-tolerance"). The row stays open until it is mended. The duty-cycled row misses by 9.15 nW and stays open too. The kit cells' own
-junctions and wiring add to the energy of each conversion and of its wind-down, and the pd
-flops and the latches of the two clock gates are still clocked in sleep (see Power). The sleep
-row holds the plan's budget for the mode at tt and is printed at the other corners, where
-leakage dominates at ff_hot. The duty-cycled row is
+tolerance"). The row stays open until it is mended. The duty-cycled row misses by 9.15 nW and
+stays open too. The kit cells' own junctions and wiring add to the energy of each conversion
+and of its wind-down, and the pd flops and the latches of the two clock gates are still
+clocked in sleep (see Power). The sleep row holds the plan's budget for the mode at tt and is
+printed at the other corners, where leakage dominates at ff_hot. The duty-cycled row is
 computed from the power bench's own run, as the Power section explains.
 
 The droop run below was made on the design files of commit 607bb32, before the strong reset,
@@ -556,8 +556,8 @@ The model's spectrum below is that of the seed with the lowest SNDR (sample 5 at
 its linearity that of the seed with the largest DNL (sample 3), both from the CI run of commit
 607bb32. The CI run of commit 0c4c5a1 gave the same lowest SNDR and largest DNL, from the
 same two seeds. With the drawn blocks the lowest SNDR, 55.27 dB, comes from sample 3 and the
-largest DNL, 0.412 LSB, from sample 4 (CI runs of commits 5c8a049 and 4114ba5), and the plots were not
-drawn again.
+largest DNL, 0.412 LSB, from sample 4 (CI runs of commits 5c8a049 and 4114ba5), and the
+plots were not drawn again.
 
 .. image:: model_spectrum_ss_cold.png
    :width: 640px
@@ -697,9 +697,9 @@ of the rest, so little of the reference's 58 nW is lost in the switches. Most of
 sequencer's power is the clocking of its flops. With its layout a dfrtp_1 draws about 45 fJ
 from the supply in a clock cycle with its data still (design notes, "Power judged on the kit's
 pre-layout cells"), which is why the sequencer holds its state in twelve flops on the gated
-clock and clocks its dout flops only as a conversion ends. Of the kit
-buffers, the core's clock buffer takes 22.72 nW, the conv and sample buffers 6.27 and 2.68 nW,
-and each of the 17 st and t line buffers about 1.1 nW.
+clock and clocks its dout flops only as a conversion ends. Of the kit buffers, the core's clock
+buffer takes 22.72 nW, the conv and sample buffers 6.27 and 2.68 nW, and each of the 17 st and
+t line buffers about 1.1 nW.
 
 Figure of merit
 ~~~~~~~~~~~~~~~

@@ -261,9 +261,10 @@ drawn blocks' configurations under a minute each, and `signoff run signoff/sar9.
 31 minutes, of which its rows took 27 and its planted faults 5. The processes that CI
 waited for used 203 CPU minutes, and the runs 207 minutes of wall time by their folders,
 against 226 and 230 for commit 5c8a049, whose run took 42 minutes. Every kit cell now comes
-from its extracted layout, but the sequencer has twelve flops on the gated clock in place of
-21, so the power run took 18.1 minutes against 21.8. The conversion runs were faster than in
-the run of 5c8a049 on the same decks, which is the machine's. CI prints the wall time of every
+from its extracted layout, and the sequencer has twelve flops on the gated clock in place of
+21. The power run took 18.1 minutes against 21.8, and the conversion runs were faster than in
+the run of 5c8a049 on the same decks, which is the machine's, so the two causes were not told
+apart. CI prints the wall time of every
 run from its run folder (`tcl/run_times.tcl`), and the table below is taken from it. Only the
 writing of documents ran beside the run of 4114ba5.
 
@@ -277,8 +278,8 @@ writing of documents ran beside the run of 4114ba5.
 | model | 6 (ss_cold, 5 seeds and no mismatch) | 2.8 to 3.0 min | 2.5 to 2.8 min | the trip search, three transients of 20 us at reltol 1e-5, and the model in Icarus |
 | flow | 1 | 1.4 min | 1.3 min | the stock OpenROAD flow on one thread, and OpenSTA at each corner |
 | droop | 1 | 0.4 min | 0.4 min | 110 us with no conversion |
-| comparator_noise, sequencer_bench, sequencer_reset, the 27 kit cells' extractions | 3, 1, 1, 27 | seconds | seconds | |
-| planted faults | 4 | 4.6 min at most, side by side | 5.8 min in all | one sleep run at tt (core_clock_ungated), one model run at ss_cold (comparator_input_length), one droop run at ff_hot (reset_switch_lvt) and the sequencer bench (done_without_phase) |
+| comparator_noise, sequencer_bench, sequencer_reset, extraction of the drawn blocks and kit cells | 3, 1, 1, 27 | seconds | seconds | |
+| planted faults | 4 | 8.3 min in all | 5.8 min in all | one sleep run at tt (core_clock_ungated), one model run at ss_cold (comparator_input_length), one droop run at ff_hot (reset_switch_lvt) and the sequencer bench (done_without_phase) |
 | all runs | | 207 run minutes | 230 run minutes | |
 
 signoff starts runs in the order of the rows, and the rows of the locked limits come before
